@@ -1,0 +1,33 @@
+TCLSH ?= tclsh
+KLAYOUT ?= klayout
+export PDK ?= ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+SIZING := designs/lna/sizing.tcl
+NETLIST := cells/lna_core.spice benches/sizing.sp
+GDS := build/gds/lna_core.gds
+
+.PHONY: all netlist layout signoff test clean
+
+all: netlist layout signoff
+
+netlist: $(NETLIST)
+
+$(NETLIST) &: $(SIZING) bin/artery-match tcl/artery/sizing.tcl tcl/artery/netlist.tcl
+	$(TCLSH) bin/artery-match netlist --sizing $(SIZING)
+
+layout: $(GDS)
+
+$(GDS): $(SIZING) layout/lna_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd output=$(GDS) -r layout/lna_core.py
+	test -s $(GDS)
+
+signoff: netlist layout
+	signoff run signoff/lna.toml
+
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+# INPUT DEVICE M1
+set m1_length_um 0.13
+set m1_finger_width_um 5.0
+set m1_fingers 64
+
+# OFF-CHIP INDUCTORS
+set lg_nh 6.0
+set ls_nh 1.0
+set ld_nh 8.0
+
+# SIGNAL CAPACITORS
+set cin_width_um 30
+set cin_length_um 30
+set cx_width_um 8
+set cx_length_um 8
+set cout_width_um 30
+set cout_length_um 30
+
+# SUPPLY DECAP
+set cdecap_width_um 50
+set cdecap_length_um 50
+
+# CONSTANT-GM REFERENCE
+set ref_n_length_um 1.0
+set ref_n_finger_width_um 2.0
+set ref_n1_fingers 2
+set ref_n2_fingers 8
+set ref_p_length_um 1.0
+set ref_p_finger_width_um 4.0
+set ref_p_fingers 2
+set ref_out_fingers 4
+set ref_r_width_um 1.0
+set ref_r_length_um 8.0
+
+# START-UP
+set start_inject_width_um 1.0
+set start_inject_length_um 0.5
+set start_pullup_width_um 0.3
+set start_pullup_length_um 8.0
+set start_sense_width_um 1.0
+set start_sense_length_um 0.5
+
+# MIRROR M2 AND TRIM SEGMENTS
+set m2_length_um 0.13
+set m2_finger_width_um 1.0
+set m2_fingers 8
+set trim_unit_fingers 1
+set switch_width_um 2.0
+set switch_length_um 0.13
+
+# BIAS FILTER AND FEED
+set rfilter_width_um 0.5
+set rfilter_length_um 20.0
+set cfilter_width_um 20
+set cfilter_length_um 20
+set rfeed_width_um 0.5
+set rfeed_length_um 20.0

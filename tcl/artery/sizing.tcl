@@ -1,0 +1,100 @@
+namespace eval ::artery::sizing {
+    namespace export read keys
+
+    # KEYS OF THE LNA SIZING
+    # Each key is "name kind", kind being length (um, positive), count
+    # (whole, at least 1) or inductance (nH, positive).
+    variable keys {
+        m1_length_um length m1_finger_width_um length m1_fingers count
+        lg_nh inductance ls_nh inductance ld_nh inductance
+        cin_width_um length cin_length_um length
+        cx_width_um length cx_length_um length
+        cout_width_um length cout_length_um length
+        cdecap_width_um length cdecap_length_um length
+        ref_n_length_um length ref_n_finger_width_um length
+        ref_n1_fingers count ref_n2_fingers count
+        ref_p_length_um length ref_p_finger_width_um length
+        ref_p_fingers count ref_out_fingers count
+        ref_r_width_um length ref_r_length_um length
+        start_inject_width_um length start_inject_length_um length
+        start_pullup_width_um length start_pullup_length_um length
+        start_sense_width_um length start_sense_length_um length
+        m2_length_um length m2_finger_width_um length m2_fingers count
+        trim_unit_fingers count
+        switch_width_um length switch_length_um length
+        rfilter_width_um length rfilter_length_um length
+        cfilter_width_um length cfilter_length_um length
+        rfeed_width_um length rfeed_length_um length
+    }
+}
+
+proc ::artery::sizing::fail {path message} {
+    return -code error -errorcode {ARTERY SIZING} "$path: $message"
+}
+
+proc ::artery::sizing::keys {} {
+    variable keys
+    return [dict keys $keys]
+}
+
+# The file is read line by line, never evaluated, so that the layout's
+# Python reader and this one accept exactly the same text.
+proc ::artery::sizing::read {path} {
+    variable keys
+    if {![file isfile $path]} {
+        fail $path "no such sizing file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+    } message]} {
+        fail $path "cannot read: $message"
+    }
+
+    # PARSE
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set sizing [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set body [string trim [regsub {;?\s*#.*$} $line {}]]
+        if {$body eq ""} {
+            continue
+        }
+        if {![regexp "^set\\s+(\[a-z\]\[a-z0-9_\]*)\\s+($number)\$" $body -> name value]} {
+            fail $path "line $line_number: garbled line '[string trim $line]', expected 'set NAME NUMBER'"
+        }
+        if {![dict exists $keys $name]} {
+            fail $path "line $line_number: unknown key $name"
+        }
+        if {[dict exists $sizing $name]} {
+            fail $path "line $line_number: key $name is set twice"
+        }
+        dict set sizing $name $value
+    }
+
+    # CHECK
+    foreach {name kind} $keys {
+        if {![dict exists $sizing $name]} {
+            fail $path "missing key $name"
+        }
+        set value [dict get $sizing $name]
+        switch -- $kind {
+            count {
+                if {![string is integer -strict $value] || $value < 1} {
+                    fail $path "$name = $value is not a whole number of at least 1"
+                }
+            }
+            default {
+                if {$value <= 0} {
+                    fail $path "$name = $value is not positive"
+                }
+            }
+        }
+    }
+    if {[dict get $sizing m1_finger_width_um] > 5.0} {
+        fail $path "m1_finger_width_um = [dict get $sizing m1_finger_width_um] is above the 5 um finger limit"
+    }
+    return $sizing
+}
