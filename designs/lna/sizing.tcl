@@ -1,20 +1,20 @@
 # INPUT DEVICE M1
 set m1_length_um 0.13
 set m1_finger_width_um 5.0
-set m1_fingers 64
+set m1_fingers 96
 
 # OFF-CHIP INDUCTORS
-set lg_nh 6.0
-set ls_nh 1.0
+set lg_nh 7.5
+set ls_nh 1.2
 set ld_nh 8.0
 
 # SIGNAL CAPACITORS
-set cin_width_um 30
-set cin_length_um 30
-set cx_width_um 8
-set cx_length_um 8
-set cout_width_um 30
-set cout_length_um 30
+set cin_width_um 65
+set cin_length_um 65
+set cx_width_um 4
+set cx_length_um 4
+set cout_width_um 52
+set cout_length_um 52
 
 # SUPPLY DECAP
 set cdecap_width_um 50
@@ -43,8 +43,8 @@ set start_sense_length_um 0.5
 # MIRROR M2 AND TRIM SEGMENTS
 set m2_length_um 0.13
 set m2_finger_width_um 1.0
-set m2_fingers 8
-set trim_unit_fingers 1
+set m2_fingers 14
+set trim_unit_fingers 2
 set switch_width_um 2.0
 set switch_length_um 0.13
 
