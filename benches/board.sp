@@ -1,8 +1,10 @@
 .include sizing.sp
 
 * BOARD SUPPLY
-* The only place where {vdd} enters. The trim search moves it with alterparam.
-Vsupply vdd_board 0 {vdd}
+* The only place where {vdd} enters. The trim search moves it with alterparam,
+* and the start-up bench sets supply_ramp to power up from 0 V.
+.param supply_ramp=0
+Vsupply vdd_board 0 dc {vdd} pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1e-12)} {vdd})
 Lsupply vdd_board supply_mid {l_supply}
 Rsupply supply_mid vdd_pkg {r_supply}
 
