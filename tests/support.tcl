@@ -1,0 +1,93 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# PROJECT
+set ::root [file dirname [file dirname [file normalize [info script]]]]
+set ::cases [file join $::root tests cases]
+lappend ::auto_path [file join $::root tcl]
+package require artery
+
+# SCRATCH FOLDERS
+# Every test file works under a folder of its own in the system temporary
+# folder, never in the work tree, and removes it when it finishes.
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    set ::scratch_base $::env(TMPDIR)
+} else {
+    set ::scratch_base /tmp
+}
+set ::scratch_base [file join $::scratch_base artery-tests-[pid]-[clock clicks]]
+file mkdir $::scratch_base
+configure -tmpdir $::scratch_base
+set ::scratch_count 0
+
+proc scratch {} {
+    set folder [file join $::scratch_base [incr ::scratch_count]]
+    file mkdir $folder
+    return $folder
+}
+
+proc finish {} {
+    file delete -force $::scratch_base
+    cleanupTests
+}
+
+# FILES
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# COMMANDS
+# Runs a command with stdout and stderr in files, and returns the exit
+# status with both texts.
+proc run {args} {
+    set folder [scratch]
+    set out [file join $folder stdout]
+    set err [file join $folder stderr]
+    set status 0
+    if {[catch {exec -ignorestderr -- {*}$args > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -code error "cannot run $args: $message"
+        }
+        set status [lindex $code 2]
+    }
+    return [dict create status $status stdout [slurp $out] stderr [slurp $err]]
+}
+
+proc artery {args} {
+    return [run [info nameofexecutable] [file join $::root bin artery-match] {*}$args]
+}
+
+# Figures printed as "name = number", as a dict.
+proc figures {text} {
+    set figures [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            return -code error "not a figure line: '$line'"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Message of an error, or a note that none came.
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
