@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 SIZING := designs/lna/sizing.tcl

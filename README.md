@@ -1,0 +1,47 @@
+# artery-match
+
+artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, sizes circuits from closed-form relations and checks its predictions against simulation. We prove it on one block, `lna_core`, an inductively degenerated common-source LNA for 1.8 to 2.2 GHz, which is laid out, extracted and signed off at three corners. The plan is in the project's architecture notes, and doc/design_review.rst keeps the findings of the plan's review.
+
+## The design
+
+`lna_core` is a single common-source stage without a cascode. The input device M1 has its source on its own pad `src`, bonded to board ground through the degeneration bondwire Ls. A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. The benches set the trim code as production test would, by searching the eight codes at 27 C and 1.2 V.
+
+| port | direction | description |
+| --- | --- | --- |
+| rf_in | input | RF input pad, to the gate of M1 through the input DC block |
+| rf_out | output | RF output pad, from the drain of M1 through Cout |
+| ld | inout | drain pad, for the load inductor Ld to the supply |
+| src | inout | source of M1 alone, bonded to board ground through Ls |
+| vdd | supply | 1.2 V for the bias reference, mirror and trim switches |
+| vss | ground | quiet ground for bias, decap and substrate ties |
+| trim[2:0] | input | bias trim code, CMOS levels, static during RF measurement |
+
+Every size and every off-chip value of the first cut is in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files.
+
+## Set-up and use
+
+On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do all the set-up and all the work:
+
+    make          # netlist and layout from source, then signoff run signoff/lna.toml
+    make test     # the Tcl tests, closing on "N passed, N failed"
+
+`make netlist` and `make layout` build the two views alone. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+
+## Tools it needs
+
+- tclsh 8.6 with tcllib and tcltest
+- ngspice 45 with the kit's OSDI models
+- KLayout with the kit's PCells, Magic and Netgen
+- `signoff`, the sign-off command of this machine. It judges the layout, the extracted netlist and every row of signoff/lna.limits.toml, the locked specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Benches
+
+All benches instantiate the core in one board and package model, benches/board.sp.
+
+| bench | what it runs | figures |
+| --- | --- | --- |
+| op | trim search, then .op at the corner | idd_ma, trim_code, m1_ma |
+| sparam | trim search, then .sp from 0.1 to 10 GHz in 5 MHz steps | s11_max_db, s21_min_db, zin at 1.99 and 2.1 GHz, mu_min |
+| startup | trim search, two power-up ramps from 0 V and a release from the zero-current state | startup_fast_ratio, startup_slow_ratio, startup_zero_ratio |
+
+`signoff sim signoff/lna.toml sparam --corner tt --schematic` runs one bench on the schematic while designing. The sparam figures are computed by `bin/artery-match measure sparam`, and every bench's trim search is checked by `bin/artery-match measure trim`.
