@@ -71,6 +71,10 @@ proc ::artery::sizing::read {path} {
         if {[dict exists $sizing $name]} {
             fail $path "line $line_number: key $name is set twice"
         }
+        # expr reads a whole number with a leading zero as octal
+        if {[regexp {^[-+]?[0-9]+$} $value]} {
+            scan $value %d value
+        }
         dict set sizing $name $value
     }
 
