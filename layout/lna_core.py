@@ -1,0 +1,725 @@
+import math
+import os
+import sys
+import tempfile
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sizing_reader  # noqa: E402
+from sizing_reader import SizingError, number  # noqa: E402
+
+# LAYERS
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+}
+LABEL_PURPOSE = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# Cut between a metal and the next one up: layer, size, least space, margin to both metals.
+# Via spaces are those of arrays of more than three rows (V1.b1), so any array is legal.
+CUTS = {
+    "Metal1": ("Via1", 190, 290, 50),
+    "Metal2": ("Via2", 190, 290, 50),
+    "Metal3": ("Via3", 190, 290, 50),
+    "Metal4": ("Via4", 190, 290, 50),
+    "Metal5": ("TopVia1", 420, 420, 420),
+}
+CONTACT, CONTACT_SPACE = 160, 200
+# least pad on each metal around one cut of the layer below or above
+PAD = {"Metal1": 300, "Metal2": 400, "Metal3": 400, "Metal4": 400, "Metal5": 700, "TopMetal1": 1700}
+
+GRID = 5
+PCELL_LIBRARY = "SG13_dev"
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(microns):
+    return int(round(microns * 1000))
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def up(value, step=GRID):
+    return int(math.ceil(value / step)) * step
+
+
+# DRAWING
+
+class Drawing:
+    """A cell and the shapes drawn into it, in nm."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, LABEL_PURPOSE if purpose == "label" else datatype)
+
+    def box(self, name, left, bottom, right, top):
+        if right - left <= 0 or top - bottom <= 0:
+            raise LayoutError(f"empty {name} box in {self.cell.name}: {left} {bottom} {right} {top}")
+        shape = pya.Box(snap(left), snap(bottom), snap(right), snap(top))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
+
+    def label(self, metal, text, x, y):
+        self.cell.shapes(self.layer(metal, "label")).insert(pya.Text(text, pya.Trans(snap(x), snap(y))))
+
+    def cuts(self, name, box, size, space, margin_x, margin_y=None):
+        """A centred array of square cuts inside box, kept margin from its sides."""
+        margin_y = margin_x if margin_y is None else margin_y
+        pitch = size + space
+        columns = (box.width() - 2 * margin_x + space) // pitch
+        rows = (box.height() - 2 * margin_y + space) // pitch
+        if columns < 1 or rows < 1:
+            raise LayoutError(f"no room for a {name} cut in {box} of {self.cell.name}")
+        left = snap(box.left + (box.width() - (columns * pitch - space)) / 2)
+        bottom = snap(box.bottom + (box.height() - (rows * pitch - space)) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.cell.shapes(self.layer(name)).insert(pya.Box(x, y, x + size, y + size))
+
+    def stack(self, box, bottom, top):
+        """Metal box on every layer from bottom to top, with cut arrays between them."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for index in range(low, high + 1):
+            self.box(METALS[index], box.left, box.bottom, box.right, box.top)
+        for index in range(low, high):
+            cut, size, space, margin = CUTS[METALS[index]]
+            self.cuts(cut, box, size, space, margin)
+
+    def tower(self, x, y, bottom, top):
+        """A single cut on each layer from bottom to top, each metal no larger than its pad."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for index in range(low, high + 1):
+            half = PAD[METALS[index]] // 2
+            if METALS[index] in ("Metal2", "Metal3", "Metal4") and index in (low, high):
+                half_x, half_y = 150, 250  # ends of a tower on a 0.3 um wire, 0.15 um2 for M2.d
+            else:
+                half_x = half_y = half
+            self.box(METALS[index], x - half_x, y - half_y, x + half_x, y + half_y)
+        for index in range(low, high):
+            cut, size, _, _ = CUTS[METALS[index]]
+            self.box(cut, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
+
+    def place(self, child, transformation):
+        self.cell.insert(pya.CellInstArray(child.cell_index(), transformation))
+
+
+def region_of(cell, layout, name):
+    number, datatype = LAYERS[name]
+    return pya.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+
+
+def pcell(layout, name, parameters):
+    cell = layout.create_cell(name, PCELL_LIBRARY, parameters)
+    if cell is None:
+        raise LayoutError(f"the kit's library {PCELL_LIBRARY} has no PCell {name}; is KLAYOUT_PATH set to the kit's klayout folder?")
+    return cell
+
+
+def micron_text(value):
+    return number(value) + "u"
+
+
+# DEVICE BLOCKS
+# A block is a cell with its pins: (net, Metal1 box, faces), faces being the
+# channels that the pin may be wired from, "up", "down" or both.
+
+class Block:
+    def __init__(self, name, cell, pins):
+        self.name, self.cell, self.pins = name, cell, pins
+
+    @property
+    def box(self):
+        return self.cell.bbox()
+
+
+def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom_net, gate_net):
+    """A transistor whose even strips join a comb above it and odd ones a comb below; its gate pad lies low on the left."""
+    device = pcell(layout, kind, {"w": micron_text(finger_width * fingers), "l": micron_text(length), "ng": str(fingers)})
+    drawing = Drawing(layout, f"{name}_wired")
+    drawing.place(device, pya.Trans())
+    active = region_of(device, layout, "Activ").bbox()
+    strips = sorted((shape.bbox() for shape in region_of(device, layout, "Metal1").merged().each()), key=lambda box: box.left)
+    poly = sorted((shape.bbox() for shape in region_of(device, layout, "GatPoly").merged().each()), key=lambda box: box.left)
+    if len(strips) != fingers + 1 or len(poly) != fingers:
+        raise LayoutError(f"{name}: the {kind} PCell drew {len(strips)} strips and {len(poly)} gates for {fingers} fingers")
+
+    # COMBS
+    top_strips, bottom_strips = strips[0::2], strips[1::2]
+    top_comb = pya.Box(top_strips[0].left, active.top + 300, max(top_strips[-1].right, top_strips[0].left + 600), active.top + 700)
+    bottom_comb = pya.Box(bottom_strips[0].left, active.bottom - 850, max(bottom_strips[-1].right, bottom_strips[0].left + 600), active.bottom - 450)
+    for strip in top_strips:
+        drawing.box("Metal1", strip.left, strip.top - 10, strip.right, top_comb.top)
+    for strip in bottom_strips:
+        drawing.box("Metal1", strip.left, bottom_comb.bottom, strip.right, strip.bottom + 10)
+    drawing.box("Metal1", top_comb.left, top_comb.bottom, top_comb.right, top_comb.top)
+    drawing.box("Metal1", bottom_comb.left, bottom_comb.bottom, bottom_comb.right, bottom_comb.top)
+
+    # GATE
+    poly_bottom = min(box.bottom for box in poly)
+    contact = pya.Box(active.left - 460, poly_bottom - 240, active.left - 300, poly_bottom - 80)
+    drawing.box("GatPoly", contact.left - 70, poly_bottom - 320, poly[-1].right, poly_bottom)
+    drawing.box("Cont", contact.left, contact.bottom, contact.right, contact.top)
+    gate_pad = pya.Box(contact.left - 670, contact.top + 50 - 400, contact.right + 70, contact.top + 50)
+    drawing.box("Metal1", gate_pad.left, gate_pad.bottom, gate_pad.right, gate_pad.top)
+
+    pins = [(top_net, top_comb, ("up",))]
+    if gate_net == bottom_net:
+        # A diode: the gate pad joins the bottom comb in Metal1.
+        drawing.box("Metal1", gate_pad.left, bottom_comb.bottom, bottom_comb.left + 10, bottom_comb.top)
+        joined = pya.Box(gate_pad.left, bottom_comb.bottom, bottom_comb.right, bottom_comb.top)
+        pins.append((bottom_net, joined, ("down",)))
+    else:
+        pins.append((bottom_net, bottom_comb, ("down",)))
+        pins.append((gate_net, gate_pad, ("down",)))
+    return Block(name, drawing.cell, pins)
+
+
+def resistor_block(layout, name, width, length, left_net, right_net):
+    """A straight rppd laid along x, its end pads lengthened outwards in Metal1."""
+    device = pcell(layout, "rppd", {"w": micron_text(width), "l": micron_text(length), "b": "0"})
+    drawing = Drawing(layout, f"{name}_wired")
+    drawing.place(device, pya.Trans(pya.Trans.R90, 0, 0))
+    pads = sorted((shape.bbox() for shape in region_of(drawing.cell, layout, "Metal1").merged().each()), key=lambda box: box.left)
+    if len(pads) != 2:
+        raise LayoutError(f"{name}: the rppd PCell drew {len(pads)} Metal1 pads, not 2")
+    left = drawing.box("Metal1", pads[0].left - 400, pads[0].bottom, pads[0].right, pads[0].top)
+    right = drawing.box("Metal1", pads[1].left, pads[1].bottom, pads[1].right + 400, pads[1].top)
+    return Block(name, drawing.cell, [(left_net, left, ("up", "down")), (right_net, right, ("up", "down"))])
+
+
+def tap_strip(drawing, left, bottom, right, substrate):
+    """A row of contacts on Activ, on pSD for a substrate tie. Returns its Metal1 box."""
+    active = drawing.box("Activ", left, bottom, right, bottom + 400)
+    if substrate:
+        drawing.box("pSD", left - 30, bottom - 30, right + 30, bottom + 430)
+    drawing.cuts("Cont", active, CONTACT, CONTACT_SPACE, 120)
+    return drawing.box("Metal1", left, bottom, right, bottom + 400)
+
+
+# BIAS BLOCK
+# Rows of devices with channels between them. Channel wires run along x on
+# Metal2, one track for each net; every vertical wire is Metal3 and has a place
+# of its own, so that wires cross only on different layers.
+
+TRACK_WIDTH, TRACK_SPACE = 300, 300
+COLUMN_WIDTH, COLUMN_PITCH = 300, 600
+CHANNEL_MARGIN = 600
+ITEM_GAP = 1200
+
+
+class Channel:
+    def __init__(self, index):
+        self.index, self.nets, self.tracks, self.exits = index, [], {}, {}
+
+
+def bias_block(layout, values):
+    """The constant-gm reference, start-up, mirror with trim, and the bias resistors."""
+    v = values
+    nmos, pmos = [], []
+
+    def n(name, width, length, fingers, top, bottom, gate):
+        nmos.append(mos_block(layout, name, "nmos", width, length, fingers, top, bottom, gate))
+
+    def p(name, width, length, fingers, top, bottom, gate):
+        pmos.append(mos_block(layout, name, "pmos", width, length, fingers, top, bottom, gate))
+
+    # DEVICES
+    # top is the comb away from the shared channel: sources on supplies.
+    n("XMN1", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n1_fingers"], "vss", "nb", "nb")
+    n("XMN2", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n2_fingers"], "nr", "pb", "nb")
+    n("XMS1", v["start_inject_width_um"], v["start_inject_length_um"], 1, "nb", "pb", "su")
+    n("XMS3", v["start_sense_width_um"], v["start_sense_length_um"], 1, "vss", "su", "nb")
+    n("XM2", v["m2_finger_width_um"], v["m2_length_um"], v["m2_fingers"], "vss", "nbias", "nbias")
+    for bit in range(3):
+        weight = 1 << bit
+        n(f"XMT{bit}", v["m2_finger_width_um"], v["m2_length_um"], weight * v["trim_unit_fingers"], "vss", f"seg{bit}", "nbias")
+        n(f"XSW{bit}", v["switch_width_um"], v["switch_length_um"], weight, "nbias", f"seg{bit}", f"trim[{bit}]")
+    p("XMP1", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "nb", "pb")
+    p("XMP2", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "pb", "pb")
+    p("XMP3", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_out_fingers"], "vdd", "nbias", "pb")
+    p("XMS2", v["start_pullup_width_um"], v["start_pullup_length_um"], 1, "vdd", "su", "vss")
+    resistors = [
+        resistor_block(layout, "XRREF", v["ref_r_width_um"], v["ref_r_length_um"], "vss", "nr"),
+        resistor_block(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter"),
+        resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", "nbias"),
+    ]
+
+    drawing = Drawing(layout, "bias")
+
+    # ROWS
+    # Each row is (items, transformation of each item); the pmos row is mirrored
+    # so that its gates face the nmos row.
+    def lay(blocks, mirrored):
+        x, placed = 0, []
+        for block in blocks:
+            turn = pya.Trans(pya.Trans.M0, 0, 0) if mirrored else pya.Trans()
+            box = turn * block.box
+            move = pya.Trans(x - box.left, 0) * turn
+            placed.append((block, move))
+            x += box.width() + ITEM_GAP
+        return placed
+
+    rows = [None, lay(resistors, False), lay(nmos, False), lay(pmos, True), None]
+    width = max(max((move * block.box).right for block, move in row) for row in rows if row) + 2 * CHANNEL_MARGIN
+
+    # PINS
+    # Pins in block coordinates, with the channel (0 above row 1 and so on) that each one uses.
+    facing = {"up": -1, "down": 0}
+    placed_pins = []  # [net, box, row, choices]
+    for index, row in enumerate(rows):
+        for block, move in row or []:
+            for net, box, faces in block.pins:
+                turned = [{"up": "down", "down": "up"}[face] if move.is_mirror() else face for face in faces]
+                placed_pins.append([net, move * box, index, sorted({index + facing[face] for face in turned})])
+    if not placed_pins:
+        raise LayoutError("the bias block has no pins")
+
+    channels = [Channel(index) for index in range(4)]
+    fixed = {}
+    for net, box, row, choices in placed_pins:
+        if len(choices) == 1:
+            fixed.setdefault(net, set()).add(choices[0])
+    for pin in placed_pins:
+        net, choices = pin[0], pin[3]
+        known = [choice for choice in choices if choice in fixed.get(net, ())]
+        pin[3] = (known or choices[-1:])[0]
+        fixed.setdefault(net, set()).add(pin[3])
+
+    # Taps: a substrate tie above channel 0 and a well tie below channel 3.
+    fixed.setdefault("vss", set()).add(0)
+    fixed.setdefault("vdd", set()).add(3)
+    exits = {"vss": (0, ("left", "right")), "vdd": (3, ("left",))}
+    for net, side in (("g1", "left"), ("nfilter", "right")):
+        exits[net] = (min(fixed[net]), (side,))
+
+    # TRACKS
+    order = ["vss", "vdd", "g1", "nfilter", "nbias", "nb", "pb", "nr", "su"]
+    for net in sorted(fixed, key=lambda name: (order.index(name) if name in order else len(order), name)):
+        for index in sorted(fixed[net]):
+            channels[index].nets.append(net)
+    # A net in channels i and k also needs the channels between, for its trunk's vias only.
+    def track_width(net):
+        return 600 if net in ("vss", "vdd") else TRACK_WIDTH
+
+    def channel_height(channel):
+        return 2 * CHANNEL_MARGIN + sum(track_width(net) for net in channel.nets) + TRACK_SPACE * max(len(channel.nets) - 1, 0)
+
+    # Y PLACES, from the top down
+    row_boxes = []
+    for row in rows:
+        row_boxes.append(sum((move * block.box for block, move in row), pya.Box()) if row else None)
+    y = 0
+    offsets, channel_spans = [0] * 5, []
+    tap_boxes = {}
+    # row 0: substrate tie
+    y -= 400
+    tap_boxes["vss"] = (y, y + 400)
+    for index in range(4):
+        top_of_channel = y
+        y -= channel_height(channels[index])
+        channel_spans.append((y, top_of_channel))
+        cursor = top_of_channel - CHANNEL_MARGIN
+        for net in channels[index].nets:
+            channels[index].tracks[net] = (cursor - track_width(net), cursor)
+            cursor -= track_width(net) + TRACK_SPACE
+        row = index + 1
+        if row < 4:
+            box = row_boxes[row]
+            offsets[row] = y - box.top
+            y -= box.height()
+    tap_boxes["vdd"] = (y - 400, y)
+    bottom = y - 400
+
+    # shift the rows into place
+    for row_index in (1, 2, 3):
+        shift = pya.Trans(CHANNEL_MARGIN, offsets[row_index])
+        rows[row_index] = [(block, shift * move) for block, move in rows[row_index]]
+    for pin in placed_pins:
+        pin[1] = pya.Trans(CHANNEL_MARGIN, offsets[pin[2]]) * pin[1]
+
+    # DRAW ROWS AND TAPS
+    for row in rows[1:4]:
+        for block, move in row:
+            drawing.place(block.cell, move)
+    vss_tap = tap_strip(drawing, 0, tap_boxes["vss"][0], width, True)
+    vdd_tap = tap_strip(drawing, 0, tap_boxes["vdd"][0], width, False)
+    well = sum((move * block.box for block, move in rows[3]), pya.Box())
+    drawing.box("NWell", -600, bottom - 600, width + 600, well.top + 600)
+    placed_pins.append(["vss", vss_tap, 0, 0])
+    placed_pins.append(["vdd", vdd_tap, 4, 3])
+
+    # COLUMNS
+    segments = []  # (x, low, high, net)
+
+    def free(x, low, high, net):
+        for other_x, other_low, other_high, other_net in segments:
+            if abs(other_x - x) < COLUMN_PITCH and low < other_high + TRACK_SPACE and other_low < high + TRACK_SPACE:
+                return False
+        return True
+
+    def column(net, low, high, left, right, prefer):
+        start = up(left)
+        candidates = sorted({*range(start, right + 1, 50), min(max(snap(prefer), start), right)}, key=lambda x: (abs(x - prefer), x))
+        for x in candidates:
+            if free(x, low, high, net):
+                segments.append((x, low, high, net))
+                return x
+        blocking = [segment for segment in segments if segment[3] != net and abs(segment[0] - prefer) < COLUMN_PITCH + right - left]
+        raise LayoutError(f"bias block: no place for a Metal3 wire of {net} between x {left} and {right} nm, y {low} to {high}; near it {blocking[:4]}")
+
+    track_users = {}  # (channel, net): [x]
+    vertical = []  # (x, low, high, net, [via y], pin)
+    placed_pins.sort(key=lambda pin: (pin[1].width(), pin[1].left))
+    for net, box, row, channel_index in placed_pins:
+        low_track, high_track = channels[channel_index].tracks[net]
+        track_y = (low_track + high_track) // 2
+        centre_y = box.center().y
+        low, high = min(centre_y - 250, track_y - 150), max(centre_y + 250, track_y + 150)
+        x = column(net, low, high, box.left + 150, box.right - 150, box.center().x)
+        track_users.setdefault((channel_index, net), []).append(x)
+        vertical.append((x, min(centre_y, track_y) - 150, max(centre_y, track_y) + 150, net, [track_y], box))
+
+    for net in fixed:
+        indices = sorted(fixed[net])
+        xs = [x for (index, name), found in track_users.items() if name == net for x in found]
+        for upper, lower in zip(indices, indices[1:]):
+            top_y = sum(channels[upper].tracks[net]) // 2
+            bottom_y = sum(channels[lower].tracks[net]) // 2
+            prefer = sum(xs) // len(xs)
+            x = column(net, bottom_y - 150, top_y + 150, CHANNEL_MARGIN // 2, width - CHANNEL_MARGIN // 2, prefer)
+            track_users.setdefault((upper, net), []).append(x)
+            track_users.setdefault((lower, net), []).append(x)
+            vertical.append((x, bottom_y - 150, top_y + 150, net, [top_y, bottom_y], None))
+
+    # DRAW WIRES
+    for x, low, high, net, vias, box in vertical:
+        drawing.box("Metal3", x - COLUMN_WIDTH // 2, low, x + COLUMN_WIDTH // 2, high)
+        for via_y in vias:
+            drawing.box("Via2", x - 95, via_y - 95, x + 95, via_y + 95)
+        if box is not None:
+            centre_y = box.center().y
+            drawing.box("Via1", x - 95, centre_y - 95, x + 95, centre_y + 95)
+            drawing.box("Metal2", x - 150, centre_y - 250, x + 150, centre_y + 250)
+            drawing.box("Via2", x - 95, centre_y - 95, x + 95, centre_y + 95)
+    ends = {}
+    for (index, net), xs in track_users.items():
+        low_track, high_track = channels[index].tracks[net]
+        left, right = min(xs) - 150, max(xs) + 150
+        if right - left < 600:
+            left, right = (left + right) // 2 - 300, (left + right) // 2 + 300
+        exit_channel, sides = exits.get(net, (None, ()))
+        if exit_channel == index:
+            if "left" in sides:
+                left = 0
+                ends[net, "left"] = (0, (low_track + high_track) // 2, high_track - low_track)
+            if "right" in sides:
+                right = width
+                ends[net, "right"] = (width, (low_track + high_track) // 2, high_track - low_track)
+        drawing.box("Metal2", left, low_track, right, high_track)
+        ends.setdefault((net, "track"), (left, (low_track + high_track) // 2, high_track - low_track))
+    missing = [f"{net} on the {side}" for net, (index, sides) in exits.items() for side in sides if (net, side) not in ends]
+    if missing:
+        raise LayoutError(f"bias block: no track reaches {', '.join(missing)}")
+    return drawing.cell, ends, width, bottom
+
+
+# RF DEVICE
+# M1 in instances of up to 16 fingers side by side. Drains rise on Metal2 and
+# Metal3 to a bus above, sources fall on Metal3 across the gate bar to a bus
+# below, and the gate bar (poly, Metal1 and Metal2) runs under the fingers.
+
+RF_FINGERS_PER_INSTANCE = 16
+RF_INSTANCE_GAP = 800
+RF_BUS = 3000
+RING_WIDTH = 400
+RING_CLEARANCE = 1000
+
+
+def rf_device(layout, fingers, finger_width, length):
+    count = math.ceil(fingers / RF_FINGERS_PER_INSTANCE)
+    shares = [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
+    drawing = Drawing(layout, "m1")
+    strips, poly = [], []
+    x = 0
+    for index, share in enumerate(shares):
+        device = pcell(layout, "nmos", {"w": micron_text(finger_width * share), "l": micron_text(length), "ng": str(share)})
+        drawing.place(device, pya.Trans(x, 0))
+        found = sorted((shape.bbox().moved(x, 0) for shape in region_of(device, layout, "Metal1").merged().each()), key=lambda box: box.left)
+        gates = [shape.bbox().moved(x, 0) for shape in region_of(device, layout, "GatPoly").merged().each()]
+        if len(found) != share + 1 or len(gates) != share:
+            raise LayoutError(f"M1: the nmos PCell drew {len(found)} strips and {len(gates)} gates for {share} fingers")
+        strips += [(box, "src" if position % 2 == 0 else "ld") for position, box in enumerate(found)]
+        poly += gates
+        x = region_of(device, layout, "Activ").bbox().right + x + RF_INSTANCE_GAP
+    active_top = nm(finger_width)
+
+    # STRIPS
+    drain_bottom = active_top + 500
+    drain_top = drain_bottom + RF_BUS
+    gate_top, gate_bottom = -260, -1160
+    source_top = gate_bottom - 500
+    source_bottom = source_top - RF_BUS
+    for box, net in strips:
+        centre = box.center().x
+        strip = pya.Box(centre - 125, 0, centre + 125, active_top)
+        drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
+        drawing.cuts("Via1", strip, 190, 290, 30, 50)
+        drawing.cuts("Via2", strip, 190, 290, 30, 50)
+        if net == "ld":
+            drawing.box("Metal2", strip.left, 0, strip.right, drain_top)
+            drawing.box("Metal3", strip.left, 0, strip.right, drain_top)
+        else:
+            drawing.box("Metal2", strip.left, 0, strip.right, active_top)
+            drawing.box("Metal3", strip.left, source_bottom, strip.right, active_top)
+    left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
+
+    # BUSES
+    drain = pya.Box(left, drain_bottom, right, drain_top)
+    for metal in ("Metal4", "Metal5"):
+        drawing.box(metal, drain.left, drain.bottom, drain.right, drain.top)
+    drawing.box("Metal2", drain.left, drain.bottom, drain.right, drain.top)
+    drawing.box("Metal3", drain.left, drain.bottom, drain.right, drain.top)
+    for cut in ("Via2", "Via3", "Via4"):
+        drawing.cuts(cut, drain, 190, 290, 50)
+    source = pya.Box(left, source_bottom, right, source_top)
+    drawing.stack(source, "Metal3", "Metal5")
+
+    # GATE BAR
+    poly_bar = pya.Box(min(box.left for box in poly), gate_bottom - 20, max(box.right for box in poly), -180)
+    drawing.box("GatPoly", poly_bar.left, poly_bar.bottom, poly_bar.right, poly_bar.top)
+    drawing.cuts("Cont", pya.Box(poly_bar.left + 70, gate_bottom + 50, poly_bar.right - 70, gate_top - 50), CONTACT, CONTACT_SPACE, 0)
+    drawing.box("Metal1", poly_bar.left, gate_bottom, poly_bar.right, gate_top)
+    gate_metal2 = drawing.box("Metal2", poly_bar.left, gate_bottom, poly_bar.right, -300)
+    drawing.cuts("Via1", gate_metal2, 190, 290, 50)
+
+    # SUBSTRATE RING
+    inner = pya.Box(min(poly_bar.left, left) - RING_CLEARANCE, source_bottom - RING_CLEARANCE,
+                    max(poly_bar.right, right) + RING_CLEARANCE, drain_top + RING_CLEARANCE)
+    ring = [pya.Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.bottom),
+            pya.Box(inner.left - RING_WIDTH, inner.top, inner.right + RING_WIDTH, inner.top + RING_WIDTH),
+            pya.Box(inner.left - RING_WIDTH, inner.bottom, inner.left, inner.top),
+            pya.Box(inner.right, inner.bottom, inner.right + RING_WIDTH, inner.top)]
+    for side in ring:
+        drawing.box("Activ", side.left, side.bottom, side.right, side.top)
+        drawing.box("pSD", side.left - 30, side.bottom - 30, side.right + 30, side.top + 30)
+        drawing.box("Metal1", side.left, side.bottom, side.right, side.top)
+    for side in ring[:2]:
+        drawing.cuts("Cont", side.enlarged(-120, 0), CONTACT, CONTACT_SPACE, 0, 120)
+    for side in ring[2:]:
+        drawing.cuts("Cont", side.enlarged(0, -300), CONTACT, CONTACT_SPACE, 120, 0)
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    return {
+        "cell": drawing.cell, "drain": drain, "source": source, "ring": outer, "ring_bottom": ring[0],
+        "gate_bar": pya.Box(poly_bar.left, gate_bottom, poly_bar.right, -300), "inner": inner,
+    }
+
+
+# CAPACITORS
+
+def capacitor(layout, name, width, length):
+    cell = pcell(layout, "cmim", {"w": micron_text(width), "l": micron_text(length)})
+    mim = region_of(cell, layout, "MIM").bbox()
+    plate = region_of(cell, layout, "Metal5").bbox()
+    top = region_of(cell, layout, "TopMetal1").bbox()
+    return {"name": name, "cell": cell, "mim": mim, "bottom": plate, "top": top}
+
+
+def placed(cap, x, y):
+    """The capacitor's boxes with its Metal5 plate's lower left corner at (x, y)."""
+    move = pya.Trans(x - cap["bottom"].left, y - cap["bottom"].bottom)
+    return dict(cap, move=move, mim=move * cap["mim"], bottom=move * cap["bottom"], top=move * cap["top"])
+
+
+# ASSEMBLY
+
+ROW_GAP = 6000
+SIDE_GAP = 8000
+RISER = 600
+STACK = 2600
+
+
+def build(values, output):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    if pya.Library.library_by_name(PCELL_LIBRARY) is None:
+        raise LayoutError(f"the kit's PCell library {PCELL_LIBRARY} is not loaded; run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+    top = Drawing(layout, "lna_core")
+    v = values
+
+    # BLOCKS
+    device = rf_device(layout, v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
+    caps = {name: capacitor(layout, name, v[f"{key}_width_um"], v[f"{key}_length_um"])
+            for name, key in (("XCIN", "cin"), ("XCX", "cx"), ("XCOUT", "cout"), ("XCDECAP", "cdecap"), ("XCFILTER", "cfilter"))}
+    bias, ends, bias_width, bias_bottom = bias_block(layout, v)
+
+    # TOP ROW, in the RF device's coordinates
+    ring = device["ring"]
+    gate_bar = device["gate_bar"]
+    stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
+    cx = placed(caps["XCX"], 0, 0)
+    cx = placed(caps["XCX"], stack_box.right - cx["bottom"].width(), stack_box.top + 1000)
+    cin = placed(caps["XCIN"], 0, 0)
+    cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - cin["bottom"].width()
+    cin = placed(caps["XCIN"], cin_left, stack_box.center().y - cin["bottom"].height() // 2)
+    drain = device["drain"]
+    cout = placed(caps["XCOUT"], 0, 0)
+    cout = placed(caps["XCOUT"], ring.right + 2000, drain.center().y - cout["bottom"].height() // 2)
+    top_row = [ring, stack_box, cx["bottom"], cin["bottom"], cout["bottom"]]
+
+    # BOTTOM ROW, with the decap's plate at the origin
+    decap = placed(caps["XCDECAP"], 0, 0)
+    bias_left = decap["bottom"].right + SIDE_GAP
+    bias_move = pya.Trans(bias_left, -bias_bottom)
+    bias_right = bias_left + bias_width
+    cfilter = placed(caps["XCFILTER"], bias_right + SIDE_GAP - 2000, 0)
+    bottom_top = max(decap["bottom"].top, bias_move.disp.y, cfilter["bottom"].top)
+    gap_low = bottom_top + 2000
+    gap_high = gap_low + 2500
+    top_bottom = min(box.bottom for box in top_row)
+    top_left = min(box.left for box in top_row)
+    shift = pya.Trans(-top_left, gap_high + 2500 - top_bottom)
+
+    def moved(cap):
+        return dict(cap, move=shift * cap["move"], mim=shift * cap["mim"], bottom=shift * cap["bottom"], top=shift * cap["top"])
+
+    cin, cx, cout = moved(cin), moved(cx), moved(cout)
+    stack_box = shift * stack_box
+    ring_bottom = shift * device["ring_bottom"]
+    drain, source, gate_bar = shift * drain, shift * device["source"], shift * gate_bar
+    top.place(device["cell"], shift)
+    for cap in (cin, cx, cout, decap, cfilter):
+        top.place(cap["cell"], cap["move"])
+    top.place(bias, bias_move)
+
+    # G1
+    top.stack(stack_box, "Metal2", "TopMetal1")
+    top.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
+    overlap = (max(stack_box.left, cx["top"].left), min(stack_box.right, cx["top"].right))
+    top.box("TopMetal1", overlap[0], stack_box.top - 500, overlap[1], cx["top"].bottom + 500)
+    strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
+    top.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
+
+    # LD
+    plate = cx["bottom"]
+    band = (drain.bottom, drain.top)
+    low = min(max(band[0], plate.bottom), plate.top - 2000)
+    top.box("Metal5", plate.right - 2000, min(low, band[0]), plate.right, max(low + 2000, band[1]))
+    top.box("Metal5", plate.right - 500, band[0], drain.left + 500, band[1])
+    top.box("Metal5", drain.right - 500, band[0], cout["bottom"].left + 500, band[1])
+
+    # BIAS WIRES
+    def at(key):
+        x, y, width = ends[key]
+        return bias_move * pya.Point(x, y), width
+
+    # g1: Metal3 riser to the row gap, Metal4 across it to under the stack, Metal4 up into it
+    point, width = at(("g1", "left"))
+    riser_x = point.x - 1500
+    top.box("Metal2", riser_x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
+    top.box("Metal3", riser_x - RISER // 2, point.y - 300, riser_x + RISER // 2, gap_low + 300)
+    top.tower(riser_x, point.y, "Metal2", "Metal3")
+    top.tower(riser_x, gap_low, "Metal3", "Metal4")
+    stack_x = stack_box.center().x
+    top.box("Metal4", min(riser_x, stack_x) - RISER // 2, gap_low - RISER // 2, max(riser_x, stack_x) + RISER // 2, gap_low + RISER // 2)
+    top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, stack_box.bottom + 500)
+
+    # vdd and vss to the decap, from risers in the left gap
+    mim = decap["mim"]
+    targets = {"vss": mim.bottom + mim.height() // 3, "vdd": mim.bottom + 2 * mim.height() // 3}
+    for net, offset, top_metal in (("vdd", 3500, "TopMetal1"), ("vss", 5500, "Metal5")):
+        point, width = at((net, "left"))
+        x, target = point.x - offset, targets[net]
+        top.box("Metal2", x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
+        top.tower(x, point.y, "Metal2", "Metal3")
+        top.box("Metal3", x - RISER // 2, min(point.y, target) - 300, x + RISER // 2, max(point.y, target) + 300)
+        top.tower(x, target, "Metal3", top_metal)
+        half = 850 if top_metal == "TopMetal1" else 1000
+        plate = decap["top"] if top_metal == "TopMetal1" else decap["bottom"]
+        top.box(top_metal, plate.right - 500, target - half, x + half, target + half)
+        if net == "vdd":
+            top.label("TopMetal1", "vdd", (plate.right + x) // 2, target)
+        else:
+            top.label("Metal5", "vss", (plate.right + x) // 2, target)
+
+    # nfilter and vss to the filter capacitor, from risers in the right gap
+    mim = cfilter["mim"]
+    targets = {"vss": mim.bottom + mim.height() // 3, "nfilter": mim.bottom + 2 * mim.height() // 3}
+    for net, offset, top_metal in (("nfilter", 1500, "TopMetal1"), ("vss", 3500, "Metal5")):
+        point, width = at((net, "right"))
+        x, target = point.x + offset, targets[net]
+        high = max(point.y, target) + 300
+        if net == "vss":
+            high = gap_high + 300
+        top.box("Metal2", point.x - 10, point.y - width // 2, x + 300, point.y + width // 2)
+        top.tower(x, point.y, "Metal2", "Metal3")
+        top.box("Metal3", x - RISER // 2, min(point.y, target) - 300, x + RISER // 2, high)
+        top.tower(x, target, "Metal3", top_metal)
+        half = 850 if top_metal == "TopMetal1" else 1000
+        plate = cfilter["top"] if top_metal == "TopMetal1" else cfilter["bottom"]
+        top.box(top_metal, x - half, target - half, plate.left + 500, target + half)
+
+    # vss up to the RF device's substrate ring
+    point, _ = at(("vss", "right"))
+    vss_x = point.x + 3500
+    ring_x = ring_bottom.left + 3000
+    top.tower(vss_x, gap_high, "Metal3", "Metal5")
+    top.box("Metal5", min(ring_x, vss_x) - 500, gap_high - 500, max(ring_x, vss_x) + 500, gap_high + 500)
+    top.tower(ring_x, gap_high, "Metal4", "Metal5")
+    top.box("Metal4", ring_x - RISER // 2, gap_high - RISER // 2, ring_x + RISER // 2, ring_bottom.top)
+    top.stack(pya.Box(ring_x - 1000, ring_bottom.bottom, ring_x + 1000, ring_bottom.top), "Metal1", "Metal4")
+
+    # PORTS
+    top.label("Metal5", "rf_in", cin["bottom"].left + 300, cin["bottom"].center().y)
+    top.label("TopMetal1", "rf_out", cout["top"].center().x, cout["top"].center().y)
+    top.label("Metal5", "ld", drain.center().x, drain.center().y)
+    top.label("Metal5", "src", source.center().x, source.center().y)
+    for bit in range(3):
+        x, y, _ = ends[f"trim[{bit}]", "track"]
+        point = bias_move * pya.Point(x + 150, y)
+        top.label("Metal2", f"trim[{bit}]", point.x, point.y)
+
+    # WRITE
+    # The GDS goes to a temporary file beside the target and is renamed when complete.
+    folder = os.path.dirname(os.path.abspath(output))
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=".lna_core.", suffix=".gds", dir=folder)
+    os.close(handle)
+    try:
+        layout.write(temporary)
+        os.replace(temporary, output)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+    return top.cell.dbbox()
+
+
+def main():
+    arguments = globals()
+    missing = [name for name in ("sizing", "output") if not isinstance(arguments.get(name), str) or not arguments.get(name)]
+    if missing:
+        raise LayoutError(f"give {' and '.join(missing)} with -rd, as in klayout -zz -rd sizing=FILE -rd output=FILE.gds -r layout/lna_core.py")
+    values = sizing_reader.read(arguments["sizing"])
+    box = build(values, arguments["output"])
+    print(f"wrote {arguments['output']} from {arguments['sizing']}: {box.width():.1f} x {box.height():.1f} um")
+
+
+try:
+    main()
+except (SizingError, LayoutError) as error:
+    print(f"error: {error}", file=sys.stderr)
+    raise SystemExit(1)
