@@ -5,6 +5,7 @@ import tempfile
 
 import pya
 
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sizing_reader  # noqa: E402
 from sizing_reader import SizingError, number  # noqa: E402
@@ -37,6 +38,10 @@ PCELL_LIBRARY = "SG13_dev"
 
 
 class LayoutError(Exception):
+    pass
+
+
+class ColumnError(LayoutError):
     pass
 
 
@@ -159,8 +164,8 @@ def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom
 
     # COMBS
     top_strips, bottom_strips = strips[0::2], strips[1::2]
-    top_comb = pya.Box(top_strips[0].left, active.top + 300, max(top_strips[-1].right, top_strips[0].left + 600), active.top + 700)
-    bottom_comb = pya.Box(bottom_strips[0].left, active.bottom - 850, max(bottom_strips[-1].right, bottom_strips[0].left + 600), active.bottom - 450)
+    top_comb = pya.Box(top_strips[0].left, active.top + 300, max(top_strips[-1].right, top_strips[0].left + 1200), active.top + 700)
+    bottom_comb = pya.Box(bottom_strips[0].left, active.bottom - 850, max(bottom_strips[-1].right, bottom_strips[0].left + 1200), active.bottom - 450)
     for strip in top_strips:
         drawing.box("Metal1", strip.left, strip.top - 10, strip.right, top_comb.top)
     for strip in bottom_strips:
@@ -218,7 +223,7 @@ def tap_strip(drawing, left, bottom, right, substrate):
 TRACK_WIDTH, TRACK_SPACE = 300, 300
 COLUMN_WIDTH, COLUMN_PITCH = 300, 600
 CHANNEL_MARGIN = 600
-ITEM_GAP = 1200
+ITEM_GAPS = (1200, 2000, 3200, 4800)
 
 
 class Channel:
@@ -226,7 +231,7 @@ class Channel:
         self.index, self.nets, self.tracks, self.exits = index, [], {}, {}
 
 
-def bias_block(layout, values):
+def bias_devices(layout, values):
     """The constant-gm reference, start-up, mirror with trim, and the bias resistors."""
     v = values
     nmos, pmos = [], []
@@ -257,8 +262,24 @@ def bias_block(layout, values):
         resistor_block(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter"),
         resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", "nbias"),
     ]
+    return nmos, pmos, resistors
 
-    drawing = Drawing(layout, "bias")
+
+def bias_block(layout, values):
+    """The bias rows, wired with the narrowest spacing of devices that leaves every wire a place."""
+    devices = bias_devices(layout, values)
+    for gap in ITEM_GAPS:
+        drawing = Drawing(layout, "bias")
+        try:
+            return bias_wiring(drawing, *devices, gap)
+        except ColumnError as error:
+            layout.delete_cell(drawing.cell.cell_index())
+            failure = error
+    raise failure
+
+
+def bias_wiring(drawing, nmos, pmos, resistors, gap):
+    layout = drawing.layout
 
     # ROWS
     # Each row is (items, transformation of each item); the pmos row is mirrored
@@ -270,7 +291,7 @@ def bias_block(layout, values):
             box = turn * block.box
             move = pya.Trans(x - box.left, 0) * turn
             placed.append((block, move))
-            x += box.width() + ITEM_GAP
+            x += box.width() + gap
         return placed
 
     rows = [None, lay(resistors, False), lay(nmos, False), lay(pmos, True), None]
@@ -379,7 +400,7 @@ def bias_block(layout, values):
                 segments.append((x, low, high, net))
                 return x
         blocking = [segment for segment in segments if segment[3] != net and abs(segment[0] - prefer) < COLUMN_PITCH + right - left]
-        raise LayoutError(f"bias block: no place for a Metal3 wire of {net} between x {left} and {right} nm, y {low} to {high}; near it {blocking[:4]}")
+        raise ColumnError(f"bias block: no place for a Metal3 wire of {net} between x {left} and {right} nm, y {low} to {high}; near it {blocking[:4]}")
 
     track_users = {}  # (channel, net): [x]
     vertical = []  # (x, low, high, net, [via y], pin)
@@ -466,9 +487,10 @@ def rf_device(layout, fingers, finger_width, length):
         poly += gates
         x = region_of(device, layout, "Activ").bbox().right + x + RF_INSTANCE_GAP
     active_top = nm(finger_width)
+    stub_top = max(active_top, 600)  # a source stub of Metal2 keeps 0.144 um2 (M2.d) on short fingers
 
     # STRIPS
-    drain_bottom = active_top + 500
+    drain_bottom = stub_top + 500
     drain_top = drain_bottom + RF_BUS
     gate_top, gate_bottom = -260, -1160
     source_top = gate_bottom - 500
@@ -483,7 +505,7 @@ def rf_device(layout, fingers, finger_width, length):
             drawing.box("Metal2", strip.left, 0, strip.right, drain_top)
             drawing.box("Metal3", strip.left, 0, strip.right, drain_top)
         else:
-            drawing.box("Metal2", strip.left, 0, strip.right, active_top)
+            drawing.box("Metal2", strip.left, 0, strip.right, stub_top)
             drawing.box("Metal3", strip.left, source_bottom, strip.right, active_top)
     left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
 
@@ -549,7 +571,7 @@ def placed(cap, x, y):
 ROW_GAP = 6000
 SIDE_GAP = 8000
 RISER = 600
-STACK = 2600
+STACK = 3000
 
 
 def build(values, output):
@@ -609,8 +631,9 @@ def build(values, output):
     # G1
     top.stack(stack_box, "Metal2", "TopMetal1")
     top.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
-    overlap = (max(stack_box.left, cx["top"].left), min(stack_box.right, cx["top"].right))
-    top.box("TopMetal1", overlap[0], stack_box.top - 500, overlap[1], cx["top"].bottom + 500)
+    right = min(stack_box.right, cx["top"].right)
+    left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
+    top.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
     strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
     top.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
 
