@@ -18,7 +18,7 @@ $(NETLIST) &: $(SIZING) bin/artery-match tcl/artery/sizing.tcl tcl/artery/netlis
 
 layout: $(GDS)
 
-$(GDS): $(SIZING) layout/lna_core.py
+$(GDS): $(SIZING) layout/lna_core.py layout/sizing_reader.py
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)
