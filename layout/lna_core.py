@@ -495,18 +495,26 @@ def rf_device(layout, fingers, finger_width, length):
     gate_top, gate_bottom = -260, -1160
     source_top = gate_bottom - 500
     source_bottom = source_top - RF_BUS
+    # On fingers of 2 um or more the drain strips take Metal2 and Metal3 only above
+    # the middle of the finger and the source strips only below it, which keeps
+    # these layers from adding drain-source capacitance along the whole finger.
+    split = active_top // 2 if active_top >= 2000 else None
     for box, net in strips:
         centre = box.center().x
         strip = pya.Box(centre - 125, 0, centre + 125, active_top)
-        drawing.box("Metal1", strip.left, strip.bottom, strip.right, strip.top)
-        drawing.cuts("Via1", strip, 190, 290, 30, 50)
-        drawing.cuts("Via2", strip, 190, 290, 30, 50)
         if net == "ld":
-            drawing.box("Metal2", strip.left, 0, strip.right, drain_top)
-            drawing.box("Metal3", strip.left, 0, strip.right, drain_top)
+            low = split + 120 if split else 0
+            zone = pya.Box(strip.left, low, strip.right, active_top)
+            drawing.box("Metal2", strip.left, low, strip.right, drain_top)
+            drawing.box("Metal3", strip.left, low, strip.right, drain_top)
         else:
-            drawing.box("Metal2", strip.left, 0, strip.right, stub_top)
-            drawing.box("Metal3", strip.left, source_bottom, strip.right, active_top)
+            high = split - 120 if split else active_top
+            zone = pya.Box(strip.left, 0, strip.right, high)
+            drawing.box("Metal2", strip.left, 0, strip.right, high if split else stub_top)
+            drawing.box("Metal3", strip.left, source_bottom, strip.right, high)
+        drawing.box("Metal1", zone.left, zone.bottom, zone.right, zone.top)
+        drawing.cuts("Via1", zone, 190, 290, 30, 50)
+        drawing.cuts("Via2", zone, 190, 290, 30, 50)
     left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
 
     # BUSES
