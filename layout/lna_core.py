@@ -320,8 +320,9 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
         pin[3] = (known or choices[-1:])[0]
         fixed.setdefault(net, set()).add(pin[3])
 
-    # Taps: a substrate tie above channel 0 and a well tie below channel 3.
-    fixed.setdefault("vss", set()).add(0)
+    # Taps: substrate ties above channel 0 and at the top of channel 2, under the
+    # nmos row, so that no N+ area is far from one (LU.b); a well tie below channel 3.
+    fixed.setdefault("vss", set()).update((0, 2))
     fixed.setdefault("vdd", set()).add(3)
     exits = {"vss": (0, ("left", "right")), "vdd": (3, ("left",))}
     for net, side in (("g1", "left"), ("nfilter", "right")):
@@ -350,6 +351,10 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     y -= 400
     tap_boxes["vss"] = (y, y + 400)
     for index in range(4):
+        if index == 2:
+            y -= CHANNEL_MARGIN
+            tap_boxes["vss", 2] = (y - 400, y)
+            y -= 400
         top_of_channel = y
         y -= channel_height(channels[index])
         channel_spans.append((y, top_of_channel))
@@ -381,6 +386,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     well = sum((move * block.box for block, move in rows[3]), pya.Box())
     drawing.box("NWell", -600, bottom - 600, width + 600, well.top + 600)
     placed_pins.append(["vss", vss_tap, 0, 0])
+    placed_pins.append(["vss", tap_strip(drawing, 0, tap_boxes["vss", 2][0], width, True), 2, 2])
     placed_pins.append(["vdd", vdd_tap, 4, 3])
 
     # COLUMNS
