@@ -745,12 +745,30 @@ def build(values, output):
     return top.cell.dbbox()
 
 
+FINGER_KEYS = ("m1_finger_width_um", "ref_n_finger_width_um", "ref_p_finger_width_um", "start_inject_width_um",
+               "start_pullup_width_um", "start_sense_width_um", "m2_finger_width_um", "switch_width_um")
+
+
+def check_drawable(path, values):
+    """Sizes that the kit's PCells can draw: every length on the 5 nm grid, and a
+    finger under 0.3 um a multiple of 10 nm, as the PCells draw no contacts otherwise."""
+    for name, kind in sizing_reader.KEYS:
+        if kind != "length":
+            continue
+        value = values[name]
+        if abs(value * 200 - round(value * 200)) > 1e-6:
+            raise LayoutError(f"{path}: {name} = {number(value)} is off the kit's 5 nm grid")
+        if name in FINGER_KEYS and value < 0.3 and abs(value * 100 - round(value * 100)) > 1e-6:
+            raise LayoutError(f"{path}: {name} = {number(value)} is a finger under 0.3 um that is no multiple of 10 nm")
+
+
 def main():
     arguments = globals()
     missing = [name for name in ("sizing", "output") if not isinstance(arguments.get(name), str) or not arguments.get(name)]
     if missing:
         raise LayoutError(f"give {' and '.join(missing)} with -rd, as in klayout -zz -rd sizing=FILE -rd output=FILE.gds -r layout/lna_core.py")
     values = sizing_reader.read(arguments["sizing"])
+    check_drawable(arguments["sizing"], values)
     box = build(values, arguments["output"])
     print(f"wrote {arguments['output']} from {arguments['sizing']}: {box.width():.1f} x {box.height():.1f} um")
 
