@@ -259,7 +259,6 @@ def bias_devices(layout, values):
     p("XMS2", v["start_pullup_width_um"], v["start_pullup_length_um"], 1, "vdd", "su", "vss")
     resistors = [
         resistor_block(layout, "XRREF", v["ref_r_width_um"], v["ref_r_length_um"], "vss", "nr"),
-        resistor_block(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter"),
         resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", "nbias"),
     ]
     return nmos, pmos, resistors
@@ -325,8 +324,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     fixed.setdefault("vss", set()).update((0, 2))
     fixed.setdefault("vdd", set()).add(3)
     exits = {"vss": (0, ("left", "right")), "vdd": (3, ("left",))}
-    for net, side in (("g1", "left"), ("nfilter", "right")):
-        exits[net] = (min(fixed[net]), (side,))
+    exits["nfilter"] = (min(fixed["nfilter"]), ("left", "right"))
 
     # TRACKS
     order = ["vss", "vdd", "g1", "nfilter", "nbias", "nb", "pb", "nr", "su"]
@@ -615,7 +613,13 @@ def build(values, output):
     drain = device["drain"]
     cout = placed(caps["XCOUT"], 0, 0)
     cout = placed(caps["XCOUT"], ring.right + 2000, drain.center().y - cout["bottom"].height() // 2)
-    top_row = [ring, stack_box, cx["bottom"], cin["bottom"], cout["bottom"]]
+    # XRFEED hangs under the g1 stack, so that g1 takes no wire to the bias rows.
+    feed = resistor_block(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter")
+    turn = pya.Trans(pya.Trans.R270, 0, 0)
+    feed_top, feed_bottom = (turn * box for _, box, _ in feed.pins)
+    feed_move = pya.Trans(stack_box.center().x - (turn * feed.box).center().x, stack_box.bottom - 1200 - feed_top.top) * turn
+    feed_top, feed_bottom = (feed_move * box for _, box, _ in feed.pins)
+    top_row = [ring, stack_box, cx["bottom"], cin["bottom"], cout["bottom"], feed_move * feed.box]
 
     # BOTTOM ROW, with the decap's plate at the origin
     decap = placed(caps["XCDECAP"], 0, 0)
@@ -641,6 +645,8 @@ def build(values, output):
     for cap in (cin, cx, cout, decap, cfilter):
         top.place(cap["cell"], cap["move"])
     top.place(bias, bias_move)
+    top.place(feed.cell, shift * feed_move)
+    feed_top, feed_bottom = shift * feed_top, shift * feed_bottom
 
     # G1
     top.stack(stack_box, "Metal2", "TopMetal1")
@@ -664,16 +670,23 @@ def build(values, output):
         x, y, width = ends[key]
         return bias_move * pya.Point(x, y), width
 
-    # g1: Metal3 riser to the row gap, Metal4 across it to under the stack, Metal4 up into it
-    point, width = at(("g1", "left"))
+    # XRFEED's g1 end up to the stack in Metal2
+    stack_x = stack_box.center().x
+    centre = feed_top.center()
+    top.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
+    top.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
+
+    # nfilter: Metal3 riser to the row gap, Metal4 across it and up to XRFEED's other end
+    point, width = at(("nfilter", "left"))
     riser_x = point.x - 1500
     top.box("Metal2", riser_x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
     top.box("Metal3", riser_x - RISER // 2, point.y - 300, riser_x + RISER // 2, gap_low + 300)
     top.tower(riser_x, point.y, "Metal2", "Metal3")
     top.tower(riser_x, gap_low, "Metal3", "Metal4")
-    stack_x = stack_box.center().x
+    centre = feed_bottom.center()
+    top.tower(centre.x, centre.y, "Metal1", "Metal4")
     top.box("Metal4", min(riser_x, stack_x) - RISER // 2, gap_low - RISER // 2, max(riser_x, stack_x) + RISER // 2, gap_low + RISER // 2)
-    top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, stack_box.bottom + 500)
+    top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, centre.y + 250)
 
     # vdd and vss to the decap, from risers in the left gap
     mim = decap["mim"]
