@@ -380,9 +380,9 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
         for block, move in row:
             drawing.place(block.cell, move)
     vss_tap = tap_strip(drawing, 0, tap_boxes["vss"][0], width, True)
-    vdd_tap = tap_strip(drawing, 0, tap_boxes["vdd"][0], width, False)
     well = sum((move * block.box for block, move in rows[3]), pya.Box())
-    drawing.box("NWell", -600, bottom - 600, width + 600, well.top + 600)
+    vdd_tap = tap_strip(drawing, well.left - 400, tap_boxes["vdd"][0], well.right + 400, False)
+    drawing.box("NWell", well.left - 1000, bottom - 600, well.right + 1000, well.top + 600)
     placed_pins.append(["vss", vss_tap, 0, 0])
     placed_pins.append(["vss", tap_strip(drawing, 0, tap_boxes["vss", 2][0], width, True), 2, 2])
     placed_pins.append(["vdd", vdd_tap, 4, 3])
