@@ -227,8 +227,8 @@ ITEM_GAPS = (1200, 2000, 3200, 4800)
 
 
 class Channel:
-    def __init__(self, index):
-        self.index, self.nets, self.tracks, self.exits = index, [], {}, {}
+    def __init__(self):
+        self.nets, self.tracks = [], {}
 
 
 def bias_devices(layout, values):
@@ -243,7 +243,8 @@ def bias_devices(layout, values):
         pmos.append(mos_block(layout, name, "pmos", width, length, fingers, top, bottom, gate))
 
     # DEVICES
-    # top is the comb away from the shared channel: sources on supplies.
+    # The top comb faces away from the channel that the nmos and pmos rows share,
+    # so it takes the source where that is a supply.
     n("XMN1", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n1_fingers"], "vss", "nb", "nb")
     n("XMN2", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n2_fingers"], "nr", "pb", "nb")
     n("XMS1", v["start_inject_width_um"], v["start_inject_length_um"], 1, "nb", "pb", "su")
@@ -278,8 +279,6 @@ def bias_block(layout, values):
 
 
 def bias_wiring(drawing, nmos, pmos, resistors, gap):
-    layout = drawing.layout
-
     # ROWS
     # Each row is (items, transformation of each item); the pmos row is mirrored
     # so that its gates face the nmos row.
@@ -308,7 +307,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     if not placed_pins:
         raise LayoutError("the bias block has no pins")
 
-    channels = [Channel(index) for index in range(4)]
+    channels = [Channel() for _ in range(4)]
     fixed = {}
     for net, box, row, choices in placed_pins:
         if len(choices) == 1:
@@ -327,11 +326,11 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     exits["nfilter"] = (min(fixed["nfilter"]), ("left", "right"))
 
     # TRACKS
-    order = ["vss", "vdd", "g1", "nfilter", "nbias", "nb", "pb", "nr", "su"]
+    order = ["vss", "vdd", "nfilter", "nbias", "nb", "pb", "nr", "su"]
     for net in sorted(fixed, key=lambda name: (order.index(name) if name in order else len(order), name)):
         for index in sorted(fixed[net]):
             channels[index].nets.append(net)
-    # A net in channels i and k also needs the channels between, for its trunk's vias only.
+
     def track_width(net):
         return 600 if net in ("vss", "vdd") else TRACK_WIDTH
 
@@ -343,7 +342,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     for row in rows:
         row_boxes.append(sum((move * block.box for block, move in row), pya.Box()) if row else None)
     y = 0
-    offsets, channel_spans = [0] * 5, []
+    offsets = [0] * 5
     tap_boxes = {}
     # row 0: substrate tie
     y -= 400
@@ -355,7 +354,6 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
             y -= 400
         top_of_channel = y
         y -= channel_height(channels[index])
-        channel_spans.append((y, top_of_channel))
         cursor = top_of_channel - CHANNEL_MARGIN
         for net in channels[index].nets:
             channels[index].tracks[net] = (cursor - track_width(net), cursor)
@@ -480,7 +478,7 @@ def rf_device(layout, fingers, finger_width, length):
     drawing = Drawing(layout, "m1")
     strips, poly = [], []
     x = 0
-    for index, share in enumerate(shares):
+    for share in shares:
         device = pcell(layout, "nmos", {"w": micron_text(finger_width * share), "l": micron_text(length), "ng": str(share)})
         drawing.place(device, pya.Trans(x, 0))
         found = sorted((shape.bbox().moved(x, 0) for shape in region_of(device, layout, "Metal1").merged().each()), key=lambda box: box.left)
@@ -580,7 +578,6 @@ def placed(cap, x, y):
 
 # ASSEMBLY
 
-ROW_GAP = 6000
 SIDE_GAP = 8000
 RISER = 600
 STACK = 3000
