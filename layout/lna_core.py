@@ -20,8 +20,8 @@ LAYERS = {
 LABEL_PURPOSE = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
-# Cut between a metal and the next one up: layer, size, least space, margin to both metals.
-# Via spaces are those of arrays of more than three rows (V1.b1), so any array is legal.
+# Cuts from each metal to the next one up, as layer, size, least space and margin to both metals.
+# Via spaces are those of arrays of more than three rows (V1.b1), so that any array is legal.
 CUTS = {
     "Metal1": ("Via1", 190, 290, 50),
     "Metal2": ("Via2", 190, 290, 50),
@@ -30,7 +30,7 @@ CUTS = {
     "Metal5": ("TopVia1", 420, 420, 420),
 }
 CONTACT, CONTACT_SPACE = 160, 200
-# least pad on each metal around one cut of the layer below or above
+# least metal pad around one cut
 PAD = {"Metal1": 300, "Metal2": 400, "Metal3": 400, "Metal4": 400, "Metal5": 700, "TopMetal1": 1700}
 
 GRID = 5
@@ -139,8 +139,8 @@ def micron_text(value):
 
 
 # DEVICE BLOCKS
-# A block is a cell with its pins: (net, Metal1 box, faces), faces being the
-# channels that the pin may be wired from, "up", "down" or both.
+# A block is a cell with its pins. Each pin is a net, a Metal1 box and the
+# channels that may wire it, "up", "down" or both.
 
 class Block:
     def __init__(self, name, cell, pins):
@@ -217,7 +217,7 @@ def tap_strip(drawing, left, bottom, right, substrate):
 
 # BIAS BLOCK
 # Rows of devices with channels between them. Channel wires run along x on
-# Metal2, one track for each net; every vertical wire is Metal3 and has a place
+# Metal2, one track for each net. Every vertical wire is Metal3 and has a place
 # of its own, so that wires cross only on different layers.
 
 TRACK_WIDTH, TRACK_SPACE = 300, 300
@@ -280,7 +280,7 @@ def bias_block(layout, values):
 
 def bias_wiring(drawing, nmos, pmos, resistors, gap):
     # ROWS
-    # Each row is (items, transformation of each item); the pmos row is mirrored
+    # Each row holds its blocks with their placements. The pmos row is mirrored
     # so that its gates face the nmos row.
     def lay(blocks, mirrored):
         x, placed = 0, []
@@ -296,7 +296,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     width = max(max((move * block.box).right for block, move in row) for row in rows if row) + 2 * CHANNEL_MARGIN
 
     # PINS
-    # Pins in block coordinates, with the channel (0 above row 1 and so on) that each one uses.
+    # Channel k runs between rows k and k + 1.
     facing = {"up": -1, "down": 0}
     placed_pins = []  # [net, box, row, choices]
     for index, row in enumerate(rows):
@@ -318,8 +318,8 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
         pin[3] = (known or choices[-1:])[0]
         fixed.setdefault(net, set()).add(pin[3])
 
-    # Taps: substrate ties above channel 0 and at the top of channel 2, under the
-    # nmos row, so that no N+ area is far from one (LU.b); a well tie below channel 3.
+    # Substrate ties lie above channel 0 and under the nmos row, so that every
+    # N+ area stays near one (LU.b). The well tie lies below channel 3.
     fixed.setdefault("vss", set()).update((0, 2))
     fixed.setdefault("vdd", set()).add(3)
     exits = {"vss": (0, ("left", "right")), "vdd": (3, ("left",))}
@@ -337,14 +337,14 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     def channel_height(channel):
         return 2 * CHANNEL_MARGIN + sum(track_width(net) for net in channel.nets) + TRACK_SPACE * max(len(channel.nets) - 1, 0)
 
-    # Y PLACES, from the top down
+    # Y PLACES
     row_boxes = []
     for row in rows:
         row_boxes.append(sum((move * block.box for block, move in row), pya.Box()) if row else None)
     y = 0
     offsets = [0] * 5
     tap_boxes = {}
-    # row 0: substrate tie
+    # substrate tie above channel 0
     y -= 400
     tap_boxes["vss"] = (y, y + 400)
     for index in range(4):
@@ -366,7 +366,7 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     tap_boxes["vdd"] = (y - 400, y)
     bottom = y - 400
 
-    # shift the rows into place
+    # rows into place
     for row_index in (1, 2, 3):
         shift = pya.Trans(CHANNEL_MARGIN, offsets[row_index])
         rows[row_index] = [(block, shift * move) for block, move in rows[row_index]]
@@ -667,13 +667,13 @@ def build(values, output):
         x, y, width = ends[key]
         return bias_move * pya.Point(x, y), width
 
-    # XRFEED's g1 end up to the stack in Metal2
+    # XRFEED to the g1 stack
     stack_x = stack_box.center().x
     centre = feed_top.center()
     top.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
     top.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
 
-    # nfilter: Metal3 riser to the row gap, Metal4 across it and up to XRFEED's other end
+    # nfilter up to XRFEED
     point, width = at(("nfilter", "left"))
     riser_x = point.x - 1500
     top.box("Metal2", riser_x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
@@ -685,7 +685,7 @@ def build(values, output):
     top.box("Metal4", min(riser_x, stack_x) - RISER // 2, gap_low - RISER // 2, max(riser_x, stack_x) + RISER // 2, gap_low + RISER // 2)
     top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, centre.y + 250)
 
-    # vdd and vss to the decap, from risers in the left gap
+    # vdd and vss to the decap
     mim = decap["mim"]
     targets = {"vss": mim.bottom + mim.height() // 3, "vdd": mim.bottom + 2 * mim.height() // 3}
     for net, offset, top_metal in (("vdd", 3500, "TopMetal1"), ("vss", 5500, "Metal5")):
@@ -703,7 +703,7 @@ def build(values, output):
         else:
             top.label("Metal5", "vss", (plate.right + x) // 2, target)
 
-    # nfilter and vss to the filter capacitor, from risers in the right gap
+    # nfilter and vss to CFILTER
     mim = cfilter["mim"]
     targets = {"vss": mim.bottom + mim.height() // 3, "nfilter": mim.bottom + 2 * mim.height() // 3}
     for net, offset, top_metal in (("nfilter", 1500, "TopMetal1"), ("vss", 3500, "Metal5")):
@@ -720,7 +720,7 @@ def build(values, output):
         plate = cfilter["top"] if top_metal == "TopMetal1" else cfilter["bottom"]
         top.box(top_metal, x - half, target - half, plate.left + 500, target + half)
 
-    # vss up to the RF device's substrate ring
+    # vss to M1's substrate ring
     point, _ = at(("vss", "right"))
     vss_x = point.x + 3500
     ring_x = ring_bottom.left + 3000
