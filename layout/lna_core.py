@@ -514,7 +514,8 @@ def rf_device(layout, fingers, finger_width, length):
             zone = pya.Box(strip.left, 0, strip.right, high)
             drawing.box("Metal2", strip.left, 0, strip.right, high if split else stub_top)
             drawing.box("Metal3", strip.left, source_bottom, strip.right, high)
-        drawing.box("Metal1", zone.left, zone.bottom, zone.right, zone.top)
+        # A strip on a finger under 0.36 um runs on above the fingers to keep 0.09 um2 (M1.d).
+        drawing.box("Metal1", zone.left, zone.bottom, zone.right, max(zone.top, zone.bottom + 400))
         drawing.cuts("Via1", zone, 190, 290, 30, 50)
         drawing.cuts("Via2", zone, 190, 290, 30, 50)
     left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
@@ -603,7 +604,8 @@ def build(values, output):
     gate_bar = device["gate_bar"]
     stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
     cx = placed(caps["XCX"], 0, 0)
-    cx = placed(caps["XCX"], stack_box.right - cx["bottom"].width(), stack_box.top + 1000)
+    # CX's top plate keeps TM1.b's 1.64 um from the strap to CIN, which ends level with the stack's top.
+    cx = placed(caps["XCX"], stack_box.right - cx["bottom"].width(), stack_box.top + 1800)
     cin = placed(caps["XCIN"], 0, 0)
     cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - cin["bottom"].width()
     cin = placed(caps["XCIN"], cin_left, stack_box.center().y - cin["bottom"].height() // 2)
