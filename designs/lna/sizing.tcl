@@ -4,9 +4,9 @@ set m1_finger_width_um 5.0
 set m1_fingers 96
 
 # OFF-CHIP INDUCTORS
-set lg_nh 7.5
-set ls_nh 1.2
-set ld_nh 8.0
+set lg_nh 5.1
+set ls_nh 0.8
+set ld_nh 12.0
 
 # SIGNAL CAPACITORS
 set cin_width_um 65
@@ -43,7 +43,7 @@ set start_sense_length_um 0.5
 # MIRROR M2 AND TRIM SEGMENTS
 set m2_length_um 0.13
 set m2_finger_width_um 1.0
-set m2_fingers 14
+set m2_fingers 20
 set trim_unit_fingers 2
 set switch_width_um 2.0
 set switch_length_um 0.13
