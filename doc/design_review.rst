@@ -22,16 +22,19 @@ Findings of the first review
      - The recipe ignores M1's own Cgd, so its Lg of 12 to 15 nH leaves S11 near
        -2 dB where about 6 nH was needed.
      - high
-     - Ls is taken from one bondwire first, and Lg is set from the real Zin of
-       the schematic in the board model, centred at 1.99 GHz. The recipe's
-       values are not used.
+     - Ls is taken from one short bondwire (0.8 nH), and Lg is set from the
+       real Zin of the extracted core in the board model. The recipe's values
+       are not used. In the extracted run Zin at 1.99 GHz reads 38.8 + j0.2
+       ohm at tt.
      - sparam bench at three corners (now). The three Zin predictions against
        simulation and the Blackman test come with the sizing tool (later).
    * - R2
      - A match centred at 2.1 GHz with Q = 1.7 reads S11 = -6.7 dB at 1.8 GHz.
      - high
      - The match is centred at 1.99 GHz. The input Q is lowered by a wider M1
-       and a large input DC block, so that both band edges stay below -10 dB.
+       (480 um) and a 6.3 pF input DC block. Lg, Ld and Ls were chosen on the
+       extracted core for the largest worst margin of S11 and S21 over the
+       three corners, which came to 1.4 dB and 0.3 dB.
      - sparam bench at three corners (now). The size step's band check with
        cases just inside and past -12 dB comes with the sizing tool (later).
    * - R3
@@ -104,17 +107,21 @@ simulation for each case on the schematic in the board model.
      - A start-up bench ramps the board supply from 0 V in 10 ns and in 20 us
        with every node discharged, and releases the reference from its
        zero-current state at the corner's supply. With the start-up device
-       deleted, the ramps still started in simulation but the release stayed
-       at zero current, so the release is the case that tells.
-     - startup goals at three corners (now). ss at -40 C and 1.08 V was run
-       once by hand and started.
+       deleted from the schematic, the ramps still started but the release
+       stayed at a ratio of 2e-5, so the release is the case that tells
+       (``signoff sim signoff/lna.toml startup --corner tt --schematic``).
+     - own rows startup_fast, startup_slow and startup_zero at three corners
+       (now). ss at -40 C and 1.08 V started in one schematic run with
+       ``--corner ss_hot --at temp=-40 --at vdd=1.08``.
    * - S2
      - The supply current rises about 16% from 27 C to 85 C at a fixed code, so
        a part trimmed just under 7.0 mA can read above 8 mA hot.
      - medium
-     - The search ceiling is 6.75 mA, which is 8 mA divided by the simulated
-       85 C to 27 C ratio at ss (1.16), less 2.5%.
-     - op bench at ss_hot (now).
+     - The search ceiling is 6.75 mA, which is 8 mA divided by the 85 C to
+       27 C ratio at a fixed code at ss, less 2.5%. The ratio was 1.16 in the
+       schematic op runs at ss_hot and 7.34 / 6.37 = 1.15 in the extracted
+       run of ``signoff run signoff/lna.toml``.
+     - supply_current at ss_hot (now).
 
 Findings of our own runs
 ------------------------
@@ -130,11 +137,14 @@ Findings of our own runs
      - covered by
    * - R9
      - Without a cascode the stage has a negative input conductance of about
-       w^2 gm (Cgd Ld - Cgs Ls). With Ld of 8 nH and Ls of 1.2 nH the input
-       resistance is negative from about 0.2 to 1.5 GHz and mu_min is near -0.9.
-       A load inductor below about Ls Cgs / Cgd, some 1.5 nH, removes it but
-       leaves S21 far below 10 dB.
+       w^2 gm (Cgd Ld - Cgs Ls) below the output resonance. In schematic runs
+       with an ideal bias the conductance at the gate turned positive only
+       for Ld below about 1.5 nH at Ls = 1 nH, and such a load leaves S21 far
+       below 10 dB. In the extracted run of ``signoff run signoff/lna.toml``
+       |S11| exceeds 1 from about 0.1 to 3 GHz and mu_min reads -0.97 to
+       -0.96 at the three corners.
      - high
      - None yet. The first cut keeps S11 and S21 and lists the stability goal
-       as unmet.
-     - mu_min goal (now, failing).
+       as open. A cascode or a lossy drain network are the candidates, and
+       the plan rules out the first.
+     - stability goal (now, failing, listed in signoff/pending).
