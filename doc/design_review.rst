@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ``lna_core`` was reviewed once before any design work. This table
+The first review of the plan of ``lna_core`` came before any design work. This table
 keeps each finding, what the design does about it and what shows the fix. A
 test or run marked *later* does not exist yet and stands as a row in
 signoff/pending.

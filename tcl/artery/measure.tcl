@@ -209,16 +209,7 @@ proc ::artery::measure::mu {s11 s21 s12 s22} {
 # generated test inputs use one to say where they come from.
 proc ::artery::measure::read_sparam {path} {
     variable sparam_columns
-    if {![file isfile $path]} {
-        fail "$path: no such S-parameter file"
-    }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "$path: cannot read: $message"
-    }
+    set text [::artery::read_text $path "S-parameter file" {ARTERY MEASURE}]
 
     # HEADER
     set lines [split $text \n]
@@ -373,16 +364,7 @@ proc ::artery::measure::sparam {path} {
 
 # TRIM SEARCH LOG
 proc ::artery::measure::read_trim {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such log"
-    }
-    if {[catch {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "$path: cannot read: $message"
-    }
+    set text [::artery::read_text $path log {ARTERY MEASURE}]
     set log [dict create steps {}]
     set line_number 0
     foreach line [split $text \n] {

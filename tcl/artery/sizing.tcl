@@ -41,16 +41,7 @@ proc ::artery::sizing::keys {} {
 # Python reader and this one accept exactly the same text.
 proc ::artery::sizing::read {path} {
     variable keys
-    if {![file isfile $path]} {
-        fail $path "no such sizing file"
-    }
-    if {[catch {
-        set channel [open $path r]
-        set text [::read $channel]
-        close $channel
-    } message]} {
-        fail $path "cannot read: $message"
-    }
+    set text [::artery::read_text $path "sizing file" {ARTERY SIZING}]
 
     # PARSE
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
