@@ -13,7 +13,7 @@ all: netlist layout signoff
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(SIZING) bin/artery-match tcl/artery/sizing.tcl tcl/artery/netlist.tcl
+$(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl)
 	$(TCLSH) bin/artery-match netlist --sizing $(SIZING)
 
 layout: $(GDS)
