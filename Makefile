@@ -6,8 +6,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := designs/lna/sizing.tcl
 NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
+PICTURE := doc/lna_core.png
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all netlist layout picture signoff test clean
 
 all: netlist layout signoff
 
@@ -22,6 +23,12 @@ $(GDS): $(SIZING) layout/lna_core.py layout/sizing_reader.py
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)
+
+picture: $(PICTURE)
+
+$(PICTURE): $(GDS) layout/picture.py
+	$(KLAYOUT) -zz -rd gds=$(GDS) -rd output=$(PICTURE) -r layout/picture.py
+	test -s $(PICTURE)
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

@@ -140,19 +140,24 @@ def micron_text(value):
 
 # DEVICE BLOCKS
 # A block is a cell with its pins. Each pin is a net, a Metal1 box and the
-# channels that may wire it, "up", "down" or both.
+# channels that may wire it, "up", "down" or both. A block's rails are Metal1
+# boxes of a supply that a stack of cuts joins to the rail above the row.
 
 class Block:
-    def __init__(self, name, cell, pins):
+    def __init__(self, name, cell, pins, rails=(), top_comb=None):
         self.name, self.cell, self.pins = name, cell, pins
+        self.rails, self.top_comb = list(rails), top_comb
 
     @property
     def box(self):
         return self.cell.bbox()
 
 
-def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom_net, gate_net):
-    """A transistor whose even strips join a comb above it and odd ones a comb below; its gate pad lies low on the left."""
+def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom_net, gate_net, top="pin"):
+    """A transistor whose even strips join a comb above it and odd ones a comb below; its gate pad lies low on the left.
+
+    The top comb is a pin of the channels ("pin"), a supply comb that a stack ties
+    to a rail ("rail"), or a wire that the caller joins itself ("local")."""
     device = pcell(layout, kind, {"w": micron_text(finger_width * fingers), "l": micron_text(length), "ng": str(fingers)})
     drawing = Drawing(layout, f"{name}_wired")
     drawing.place(device, pya.Trans())
@@ -163,8 +168,11 @@ def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom
         raise LayoutError(f"{name}: the {kind} PCell drew {len(strips)} strips and {len(poly)} gates for {fingers} fingers")
 
     # COMBS
+    # A comb that carries a supply or nr is twice the height, for two rows of cuts.
     top_strips, bottom_strips = strips[0::2], strips[1::2]
-    top_comb = pya.Box(top_strips[0].left, active.top + 300, max(top_strips[-1].right, top_strips[0].left + 1200), active.top + 700)
+    top_height = 400 if top == "pin" else WIDE_COMB
+    top_length = 1200 if top == "pin" else WIDE_COMB_LENGTH
+    top_comb = pya.Box(top_strips[0].left, active.top + 300, max(top_strips[-1].right, top_strips[0].left + top_length), active.top + 300 + top_height)
     bottom_comb = pya.Box(bottom_strips[0].left, active.bottom - 850, max(bottom_strips[-1].right, bottom_strips[0].left + 1200), active.bottom - 450)
     for strip in top_strips:
         drawing.box("Metal1", strip.left, strip.top - 10, strip.right, top_comb.top)
@@ -181,19 +189,26 @@ def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom
     gate_pad = pya.Box(contact.left - 670, contact.top + 50 - 400, contact.right + 70, contact.top + 50)
     drawing.box("Metal1", gate_pad.left, gate_pad.bottom, gate_pad.right, gate_pad.top)
 
-    pins = [(top_net, top_comb, ("up",))]
+    pins = [(top_net, top_comb, ("up",))] if top == "pin" else []
+    rails = [(top_net, top_comb)] if top == "rail" else []
+    pins.append((bottom_net, bottom_comb, ("down",)))
     if gate_net == bottom_net:
-        # A diode: the gate pad joins the bottom comb in Metal1.
+        # A diode: the gate pad joins the end of the bottom comb in Metal1, past
+        # the last strip, where no drain current flows. The gate pad is a pin of
+        # its own net, so the mirror gates take the diode's own gate voltage.
         drawing.box("Metal1", gate_pad.left, bottom_comb.bottom, bottom_comb.left + 10, bottom_comb.top)
-        joined = pya.Box(gate_pad.left, bottom_comb.bottom, bottom_comb.right, bottom_comb.top)
-        pins.append((bottom_net, joined, ("down",)))
+        pins.append((sense(bottom_net), gate_pad, ("down",)))
     else:
-        pins.append((bottom_net, bottom_comb, ("down",)))
         pins.append((gate_net, gate_pad, ("down",)))
-    return Block(name, drawing.cell, pins)
+    return Block(name, drawing.cell, pins, rails, top_comb)
 
 
-def resistor_block(layout, name, width, length, left_net, right_net):
+def sense(net):
+    """The net of the mirror gates that a diode on net feeds."""
+    return f"{net}_sense"
+
+
+def resistor_block(layout, name, width, length, left_net, right_net, extension=400):
     """A straight rppd laid along x, its end pads lengthened outwards in Metal1."""
     device = pcell(layout, "rppd", {"w": micron_text(width), "l": micron_text(length), "b": "0"})
     drawing = Drawing(layout, f"{name}_wired")
@@ -201,9 +216,32 @@ def resistor_block(layout, name, width, length, left_net, right_net):
     pads = sorted((shape.bbox() for shape in region_of(drawing.cell, layout, "Metal1").merged().each()), key=lambda box: box.left)
     if len(pads) != 2:
         raise LayoutError(f"{name}: the rppd PCell drew {len(pads)} Metal1 pads, not 2")
-    left = drawing.box("Metal1", pads[0].left - 400, pads[0].bottom, pads[0].right, pads[0].top)
-    right = drawing.box("Metal1", pads[1].left, pads[1].bottom, pads[1].right + 400, pads[1].top)
+    left = drawing.box("Metal1", pads[0].left - extension, pads[0].bottom, pads[0].right, pads[0].top)
+    right = drawing.box("Metal1", pads[1].left, pads[1].bottom, pads[1].right + extension, pads[1].top)
     return Block(name, drawing.cell, [(left_net, left, ("up", "down")), (right_net, right, ("up", "down"))])
+
+
+def reference_block(layout, mirror, resistor):
+    """XMN2 with XRREF beside its source comb, so that nr stays a short wide wire inside the block."""
+    drawing = Drawing(layout, "XMN2_XRREF")
+    drawing.place(mirror.cell, pya.Trans())
+    comb = mirror.top_comb
+    (_, near_pad, _), (far_net, far_pad, _) = resistor.pins
+
+    # The resistor's implant keeps 1 um from the transistor's Activ.
+    implant = region_of(resistor.cell, layout, "pSD").bbox()
+    active = region_of(mirror.cell, layout, "Activ").bbox()
+    move = pya.Trans(active.right + 1000 - implant.left, comb.center().y - near_pad.center().y)
+    drawing.place(resistor.cell, move)
+    near, far = move * near_pad, move * far_pad
+
+    # NR
+    # Metal1 and Metal2 in parallel from the comb to the pad, with their own cut arrays.
+    for metal in ("Metal1", "Metal2"):
+        drawing.box(metal, comb.left, comb.bottom, near.left + 10, comb.top)
+    drawing.cuts("Via1", pya.Box(comb.left, comb.bottom, near.left - 100, comb.top), 190, 290, 50)
+    drawing.stack(near, "Metal1", "Metal2")
+    return Block("XMN2_XRREF", drawing.cell, mirror.pins, [(far_net, far)], comb)
 
 
 def tap_strip(drawing, left, bottom, right, substrate):
@@ -222,6 +260,13 @@ def tap_strip(drawing, left, bottom, right, substrate):
 
 TRACK_WIDTH, TRACK_SPACE = 300, 300
 COLUMN_WIDTH, COLUMN_PITCH = 300, 600
+SUPPLIES = ("vss", "vdd")
+# Drain nets of the reference and the mirror, which carry its branch currents.
+CURRENT_NETS = ("nb", "pb", "nbias")
+WIDE_TRACK = 600
+WIDE_COLUMN = 800  # two cuts side by side
+WIDE_COMB, WIDE_COMB_LENGTH = 800, 1700  # two rows of three cuts at least
+RAIL_MARGIN = 200
 CHANNEL_MARGIN = 600
 ITEM_GAPS = (1200, 2000, 3200, 4800)
 
@@ -236,32 +281,36 @@ def bias_devices(layout, values):
     v = values
     nmos, pmos = [], []
 
-    def n(name, width, length, fingers, top, bottom, gate):
-        nmos.append(mos_block(layout, name, "nmos", width, length, fingers, top, bottom, gate))
+    def block(kind, name, width, length, fingers, top, bottom, gate):
+        role = "rail" if top in SUPPLIES else "local" if top == "nr" else "pin"
+        return mos_block(layout, name, kind, width, length, fingers, top, bottom, gate, role)
 
-    def p(name, width, length, fingers, top, bottom, gate):
-        pmos.append(mos_block(layout, name, "pmos", width, length, fingers, top, bottom, gate))
+    def n(*arguments):
+        nmos.append(block("nmos", *arguments))
+
+    def p(*arguments):
+        pmos.append(block("pmos", *arguments))
 
     # DEVICES
     # The top comb faces away from the channel that the nmos and pmos rows share,
-    # so it takes the source where that is a supply.
+    # so it takes the source where that is a supply. Each mirror gate is on the
+    # sense net of its diode, XMN1, XMP2 or XM2.
     n("XMN1", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n1_fingers"], "vss", "nb", "nb")
-    n("XMN2", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n2_fingers"], "nr", "pb", "nb")
+    mirror = block("nmos", "XMN2", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n2_fingers"], "nr", "pb", sense("nb"))
+    resistor = resistor_block(layout, "XRREF", v["ref_r_width_um"], v["ref_r_length_um"], "nr", "vss", extension=1000)
+    nmos.append(reference_block(layout, mirror, resistor))
     n("XMS1", v["start_inject_width_um"], v["start_inject_length_um"], 1, "nb", "pb", "su")
-    n("XMS3", v["start_sense_width_um"], v["start_sense_length_um"], 1, "vss", "su", "nb")
+    n("XMS3", v["start_sense_width_um"], v["start_sense_length_um"], 1, "vss", "su", sense("nb"))
     n("XM2", v["m2_finger_width_um"], v["m2_length_um"], v["m2_fingers"], "vss", "nbias", "nbias")
     for bit in range(3):
         weight = 1 << bit
-        n(f"XMT{bit}", v["m2_finger_width_um"], v["m2_length_um"], weight * v["trim_unit_fingers"], "vss", f"seg{bit}", "nbias")
+        n(f"XMT{bit}", v["m2_finger_width_um"], v["m2_length_um"], weight * v["trim_unit_fingers"], "vss", f"seg{bit}", sense("nbias"))
         n(f"XSW{bit}", v["switch_width_um"], v["switch_length_um"], weight, "nbias", f"seg{bit}", f"trim[{bit}]")
-    p("XMP1", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "nb", "pb")
+    p("XMP1", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "nb", sense("pb"))
     p("XMP2", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "pb", "pb")
-    p("XMP3", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_out_fingers"], "vdd", "nbias", "pb")
+    p("XMP3", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_out_fingers"], "vdd", "nbias", sense("pb"))
     p("XMS2", v["start_pullup_width_um"], v["start_pullup_length_um"], 1, "vdd", "su", "vss")
-    resistors = [
-        resistor_block(layout, "XRREF", v["ref_r_width_um"], v["ref_r_length_um"], "vss", "nr"),
-        resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", "nbias"),
-    ]
+    resistors = [resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", sense("nbias"))]
     return nmos, pmos, resistors
 
 
@@ -299,11 +348,14 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     # Channel k runs between rows k and k + 1.
     facing = {"up": -1, "down": 0}
     placed_pins = []  # [net, box, row, choices]
+    rails = []  # [net, box, row], each box raised by a stack to its net's rail
     for index, row in enumerate(rows):
         for block, move in row or []:
             for net, box, faces in block.pins:
                 turned = [{"up": "down", "down": "up"}[face] if move.is_mirror() else face for face in faces]
                 placed_pins.append([net, move * box, index, sorted({index + facing[face] for face in turned})])
+            for net, box in block.rails:
+                rails.append([net, move * box, index])
     if not placed_pins:
         raise LayoutError("the bias block has no pins")
 
@@ -319,20 +371,22 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
         fixed.setdefault(net, set()).add(pin[3])
 
     # Substrate ties lie above channel 0 and under the nmos row, so that every
-    # N+ area stays near one (LU.b). The well tie lies below channel 3.
+    # N+ area stays near one (LU.b). The well tie lies below channel 3 and reaches
+    # the vdd rail through a stack, like the supply combs.
     fixed.setdefault("vss", set()).update((0, 2))
-    fixed.setdefault("vdd", set()).add(3)
-    exits = {"vss": (0, ("left", "right")), "vdd": (3, ("left",))}
-    exits["nfilter"] = (min(fixed["nfilter"]), ("left", "right"))
+    exits = {"vss": (0, ("right",)), "nfilter": (min(fixed["nfilter"]), ("left", "right"))}
 
     # TRACKS
-    order = ["vss", "vdd", "nfilter", "nbias", "nb", "pb", "nr", "su"]
+    order = ["vss", "nfilter", "nbias", sense("nbias"), "nb", sense("nb"), "pb", sense("pb"), "su"]
     for net in sorted(fixed, key=lambda name: (order.index(name) if name in order else len(order), name)):
         for index in sorted(fixed[net]):
             channels[index].nets.append(net)
 
     def track_width(net):
-        return 600 if net in ("vss", "vdd") else TRACK_WIDTH
+        return WIDE_TRACK if net in SUPPLIES + CURRENT_NETS else TRACK_WIDTH
+
+    def column_width(net):
+        return WIDE_COLUMN if net in CURRENT_NETS else COLUMN_WIDTH
 
     def channel_height(channel):
         return 2 * CHANNEL_MARGIN + sum(track_width(net) for net in channel.nets) + TRACK_SPACE * max(len(channel.nets) - 1, 0)
@@ -370,8 +424,8 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     for row_index in (1, 2, 3):
         shift = pya.Trans(CHANNEL_MARGIN, offsets[row_index])
         rows[row_index] = [(block, shift * move) for block, move in rows[row_index]]
-    for pin in placed_pins:
-        pin[1] = pya.Trans(CHANNEL_MARGIN, offsets[pin[2]]) * pin[1]
+    for item in placed_pins + rails:
+        item[1] = pya.Trans(CHANNEL_MARGIN, offsets[item[2]]) * item[1]
 
     # DRAW ROWS AND TAPS
     for row in rows[1:4]:
@@ -383,25 +437,31 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     drawing.box("NWell", well.left - 1000, bottom - 600, well.right + 1000, well.top + 600)
     placed_pins.append(["vss", vss_tap, 0, 0])
     placed_pins.append(["vss", tap_strip(drawing, 0, tap_boxes["vss", 2][0], width, True), 2, 2])
-    placed_pins.append(["vdd", vdd_tap, 4, 3])
+    rails.append(["vdd", vdd_tap, 4])
 
     # COLUMNS
-    segments = []  # (x, low, high, net)
+    # Every Metal3 wire is a segment (x, low, high, half width, net). The stacks of
+    # the rails are segments too, so that no column crosses them. Two wires of one
+    # net and width may overlap on the same x, where their cuts coincide.
+    segments = [(box.center().x, box.bottom, box.top, box.width() // 2, net) for net, box, _ in rails]
 
-    def free(x, low, high, net):
-        for other_x, other_low, other_high, other_net in segments:
-            if abs(other_x - x) < COLUMN_PITCH and low < other_high + TRACK_SPACE and other_low < high + TRACK_SPACE:
+    def free(x, low, high, half, net):
+        for other_x, other_low, other_high, other_half, other_net in segments:
+            if abs(other_x - x) < half + other_half + TRACK_SPACE and low < other_high + TRACK_SPACE and other_low < high + TRACK_SPACE:
+                if (net, x, half) == (other_net, other_x, other_half) and low < other_high and other_low < high:
+                    continue
                 return False
         return True
 
     def column(net, low, high, left, right, prefer):
+        half = column_width(net) // 2
         start = up(left)
         candidates = sorted({*range(start, right + 1, 50), min(max(snap(prefer), start), right)}, key=lambda x: (abs(x - prefer), x))
         for x in candidates:
-            if free(x, low, high, net):
-                segments.append((x, low, high, net))
+            if x >= start and free(x, low, high, half, net):
+                segments.append((x, low, high, half, net))
                 return x
-        blocking = [segment for segment in segments if segment[3] != net and abs(segment[0] - prefer) < COLUMN_PITCH + right - left]
+        blocking = [segment for segment in segments if abs(segment[0] - prefer) < COLUMN_PITCH + right - left]
         raise ColumnError(f"bias block: no place for a Metal3 wire of {net} between x {left} and {right} nm, y {low} to {high}; near it {blocking[:4]}")
 
     track_users = {}  # (channel, net): [x]
@@ -412,36 +472,42 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
         track_y = (low_track + high_track) // 2
         centre_y = box.center().y
         low, high = min(centre_y - 250, track_y - 150), max(centre_y + 250, track_y + 150)
-        x = column(net, low, high, box.left + 150, box.right - 150, box.center().x)
+        half = column_width(net) // 2
+        x = column(net, low, high, box.left + half, box.right - half, box.center().x)
         track_users.setdefault((channel_index, net), []).append(x)
         vertical.append((x, min(centre_y, track_y) - 150, max(centre_y, track_y) + 150, net, [track_y], box))
 
     for net in fixed:
         indices = sorted(fixed[net])
         xs = [x for (index, name), found in track_users.items() if name == net for x in found]
+        half = column_width(net) // 2
         for upper, lower in zip(indices, indices[1:]):
             top_y = sum(channels[upper].tracks[net]) // 2
             bottom_y = sum(channels[lower].tracks[net]) // 2
             prefer = sum(xs) // len(xs)
-            x = column(net, bottom_y - 150, top_y + 150, CHANNEL_MARGIN // 2, width - CHANNEL_MARGIN // 2, prefer)
+            x = column(net, bottom_y - 150, top_y + 150, CHANNEL_MARGIN // 2 + half, width - CHANNEL_MARGIN // 2 - half, prefer)
             track_users.setdefault((upper, net), []).append(x)
             track_users.setdefault((lower, net), []).append(x)
             vertical.append((x, bottom_y - 150, top_y + 150, net, [top_y, bottom_y], None))
 
     # DRAW WIRES
+    # A wide column takes two cuts side by side at each end. A column on the upper
+    # tie takes none there, since the tie's stack to the rail gives it Metal3.
     for x, low, high, net, vias, box in vertical:
-        drawing.box("Metal3", x - COLUMN_WIDTH // 2, low, x + COLUMN_WIDTH // 2, high)
+        half = column_width(net) // 2
+        drawing.box("Metal3", x - half, low, x + half, high)
         for via_y in vias:
-            drawing.box("Via2", x - 95, via_y - 95, x + 95, via_y + 95)
-        if box is not None:
+            drawing.cuts("Via2", pya.Box(x - half, via_y - 150, x + half, via_y + 150), 190, 290, 50)
+        if box is not None and box != vss_tap:
             centre_y = box.center().y
-            drawing.box("Via1", x - 95, centre_y - 95, x + 95, centre_y + 95)
-            drawing.box("Metal2", x - 150, centre_y - 250, x + 150, centre_y + 250)
-            drawing.box("Via2", x - 95, centre_y - 95, x + 95, centre_y + 95)
+            pad = drawing.box("Metal2", x - half, centre_y - 250, x + half, centre_y + 250)
+            drawing.cuts("Via1", pya.Box(pad.left, max(pad.bottom, box.bottom), pad.right, min(pad.top, box.top)), 190, 290, 50)
+            drawing.cuts("Via2", pad, 190, 290, 50)
     ends = {}
     for (index, net), xs in track_users.items():
         low_track, high_track = channels[index].tracks[net]
-        left, right = min(xs) - 150, max(xs) + 150
+        half = column_width(net) // 2
+        left, right = min(xs) - half, max(xs) + half
         if right - left < 600:
             left, right = (left + right) // 2 - 300, (left + right) // 2 + 300
         exit_channel, sides = exits.get(net, (None, ()))
@@ -457,6 +523,21 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     missing = [f"{net} on the {side}" for net, (index, sides) in exits.items() for side in sides if (net, side) not in ends]
     if missing:
         raise LayoutError(f"bias block: no track reaches {', '.join(missing)}")
+
+    # RAILS
+    # Each supply comb, XRREF's vss pad, the upper substrate tie and the well tie
+    # rise on cut arrays to a rail of Metal4 and Metal5 that spans the block over
+    # all of them. The rails, not
+    # the Metal2 tracks, carry the bias currents to the decap. The upper substrate
+    # tie is a pin of channel 0 too, so it joins the rails only after the columns.
+    rails.append(["vss", vss_tap, 0])
+    for net in SUPPLIES:
+        boxes = [box for name, box, _ in rails if name == net]
+        for box in boxes:
+            drawing.stack(box, "Metal1", "Metal4")
+        band = pya.Box(0, min(box.bottom for box in boxes) - RAIL_MARGIN, width, max(box.top for box in boxes) + RAIL_MARGIN)
+        drawing.stack(band, "Metal4", "Metal5")
+        ends[net, "rail"] = band
     return drawing.cell, ends, width, bottom
 
 
@@ -687,23 +768,24 @@ def build(values, output):
     top.box("Metal4", min(riser_x, stack_x) - RISER // 2, gap_low - RISER // 2, max(riser_x, stack_x) + RISER // 2, gap_low + RISER // 2)
     top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, centre.y + 250)
 
-    # vdd and vss to the decap
-    mim = decap["mim"]
-    targets = {"vss": mim.bottom + mim.height() // 3, "vdd": mim.bottom + 2 * mim.height() // 3}
-    for net, offset, top_metal in (("vdd", 3500, "TopMetal1"), ("vss", 5500, "Metal5")):
-        point, width = at((net, "left"))
-        x, target = point.x - offset, targets[net]
-        top.box("Metal2", x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
-        top.tower(x, point.y, "Metal2", "Metal3")
-        top.box("Metal3", x - RISER // 2, min(point.y, target) - 300, x + RISER // 2, max(point.y, target) + 300)
-        top.tower(x, target, "Metal3", top_metal)
-        half = 850 if top_metal == "TopMetal1" else 1000
-        plate = decap["top"] if top_metal == "TopMetal1" else decap["bottom"]
-        top.box(top_metal, plate.right - 500, target - half, x + half, target + half)
-        if net == "vdd":
-            top.label("TopMetal1", "vdd", (plate.right + x) // 2, target)
-        else:
-            top.label("Metal5", "vss", (plate.right + x) // 2, target)
+    # vss and vdd to the decap
+    # The vss rail runs on Metal5 into the decap's bottom plate. The vdd rail runs
+    # on Metal5 to a TopVia1 array in the gap and on TopMetal1 into the top plate.
+    # The ports lie on these wires beside the decap.
+    plate = decap["bottom"]
+    rail = bias_move * ends["vss", "rail"]
+    top.box("Metal5", plate.right - 500, rail.bottom, rail.left + 10, rail.top)
+    top.label("Metal5", "vss", plate.right + 1000, rail.center().y)
+
+    rail = bias_move * ends["vdd", "rail"]
+    upper = decap["top"]
+    via_left, via_right = plate.right + 1000, rail.left - 1000
+    low = max(rail.bottom, upper.bottom)
+    high = max(rail.top, low + 2000)  # TopMetal1 at least 1.64 um wide (TM1.a)
+    top.box("Metal5", via_left, rail.bottom, rail.left + 10, rail.top)
+    top.box("TopMetal1", upper.right - 500, low, via_right, high)
+    top.cuts("TopVia1", pya.Box(via_left, low, via_right, min(rail.top, high)), 420, 420, 420)
+    top.label("TopMetal1", "vdd", (upper.right + via_left) // 2, (low + high) // 2)
 
     # nfilter and vss to CFILTER
     mim = cfilter["mim"]
