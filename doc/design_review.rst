@@ -24,8 +24,8 @@ Findings of the first review
      - high
      - Ls is taken from one short bondwire (0.8 nH), and Lg is set from the
        real Zin of the extracted core in the board model. The recipe's values
-       are not used. In the extracted run Zin at 1.99 GHz reads 38.8 + j0.2
-       ohm at tt.
+       are not used. In the extracted run of ``signoff run signoff/lna.toml``
+       Zin at 1.99 GHz reads 39.0 + j1.0 ohm at tt.
      - sparam bench at three corners (now). The three Zin predictions against
        simulation and the Blackman test come with the sizing tool (later).
    * - R2
@@ -34,7 +34,8 @@ Findings of the first review
      - The match is centred at 1.99 GHz. The input Q is lowered by a wider M1
        (480 um) and a 6.3 pF input DC block. Lg, Ld and Ls were chosen on the
        extracted core for the largest worst margin of S11 and S21 over the
-       three corners, which came to 1.4 dB and 0.3 dB.
+       three corners. The extracted run gives S11 of -11.8 dB at ff_cold and
+       S21 of 10.4 dB at ss_hot as the worst.
      - sparam bench at three corners (now). The size step's band check with
        cases just inside and past -12 dB comes with the sizing tool (later).
    * - R3
@@ -119,8 +120,8 @@ simulation for each case on the schematic in the board model.
      - medium
      - The search ceiling is 6.75 mA, which is 8 mA divided by the 85 C to
        27 C ratio at a fixed code at ss, less 2.5%. The ratio was 1.16 in the
-       schematic op runs at ss_hot and 7.34 / 6.37 = 1.15 in the extracted
-       run of ``signoff run signoff/lna.toml``.
+       schematic op runs at ss_hot and 7.38 / 6.37 = 1.16 in the extracted
+       run of ``signoff run signoff/lna.toml``, where ss_hot reads 7.38 mA.
      - supply_current at ss_hot (now).
 
 Findings of our own runs

@@ -43,7 +43,7 @@ set start_sense_length_um 0.5
 # MIRROR M2 AND TRIM SEGMENTS
 set m2_length_um 0.13
 set m2_finger_width_um 1.0
-set m2_fingers 20
+set m2_fingers 15
 set trim_unit_fingers 2
 set switch_width_um 2.0
 set switch_length_um 0.13

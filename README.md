@@ -48,14 +48,14 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 ## First-cut results
 
-These are the worst figures over tt, ss_hot and ff_cold of one `signoff run signoff/lna.toml` on the extracted core with RC parasitics, as written to build/signoff/lna/spec/table.md. signoff/pending lists what is still open.
+These are the worst figures over tt, ss_hot and ff_cold of one `signoff run signoff/lna.toml` on the extracted core with RC parasitics, as written to build/signoff/lna/spec/table.md. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
 
 | row | limit | worst | where |
 | --- | --- | --- | --- |
-| s11 | at most -10 dB | -11.40 dB | ff_cold, 1.8 GHz |
-| s21 | at least 10 dB | 10.31 dB | ss_hot, 2.2 GHz |
-| supply_current | at most 8 mA | 7.34 mA | ss_hot at 1.2 V |
-| supply_current_mismatch | at most 8 mA | 6.73 mA | tt, 30 samples |
+| s11 | at most -10 dB | -11.78 dB | ff_cold |
+| s21 | at least 10 dB | 10.41 dB | ss_hot |
+| supply_current | at most 8 mA | 7.38 mA | ss_hot at 1.2 V |
+| supply_current_mismatch | at most 8 mA | 6.74 mA | tt, 30 samples |
 | stability (goal) | mu at least 1 | -0.97 | ff_cold, below 3 GHz |
 | startup_fast, startup_slow, startup_zero | 0.98 to 1.02 | 0.9998 | ss_hot |
 
