@@ -142,8 +142,8 @@ Findings of our own runs
        with an ideal bias the conductance at the gate turned positive only
        for Ld below about 1.5 nH at Ls = 1 nH, and such a load leaves S21 far
        below 10 dB. In the extracted run of ``signoff run signoff/lna.toml``
-       |S11| exceeds 1 from about 0.1 to 3 GHz and mu_min reads -0.97 to
-       -0.96 at the three corners.
+       |S11| exceeds 1 from 0.1 to 0.7 GHz at tt, mu stays below 1 over most
+       of the sweep, and mu_min reads -0.97 to -0.96 at the three corners.
      - high
      - None yet. The first cut keeps S11 and S21 and lists the stability goal
        as open. A cascode or a lossy drain network are the candidates, and

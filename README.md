@@ -56,7 +56,7 @@ These are the worst figures over tt, ss_hot and ff_cold of one `signoff run sign
 | s21 | at least 10 dB | 10.41 dB | ss_hot |
 | supply_current | at most 8 mA | 7.38 mA | ss_hot at 1.2 V |
 | supply_current_mismatch | at most 8 mA | 6.74 mA | tt, 30 samples |
-| stability (goal) | mu at least 1 | -0.97 | ff_cold, below 3 GHz |
+| stability (goal) | mu at least 1 | -0.97 | ff_cold |
 | startup_fast, startup_slow, startup_zero | 0.98 to 1.02 | 0.9998 | ss_hot |
 
 The stability goal is not met. Without a cascode the stage has a negative input resistance below its output resonance, and doc/design_review.rst (R9) gives the analysis. The noise, twotone and supply benches are not written yet.
