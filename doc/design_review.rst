@@ -108,9 +108,10 @@ simulation for each case on the schematic in the board model.
      - A start-up bench ramps the board supply from 0 V in 10 ns and in 20 us
        with every node discharged, and releases the reference from its
        zero-current state at the corner's supply. With the start-up device
-       deleted from the schematic, the ramps still started but the release
-       stayed at a ratio of 2e-5, so the release is the case that tells
-       (``signoff sim signoff/lna.toml startup --corner tt --schematic``).
+       deleted, the ramps still started but the release stayed at a ratio of
+       2e-5 on the schematic (``signoff sim signoff/lna.toml startup --corner
+       tt --schematic``) and 1.4e-5 on the extracted tt netlist of the last
+       ``signoff run``, so the release is the case that tells.
      - own rows startup_fast, startup_slow and startup_zero at three corners
        (now). ss at -40 C and 1.08 V started in one schematic run with
        ``--corner ss_hot --at temp=-40 --at vdd=1.08``.
