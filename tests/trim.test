@@ -2,8 +2,9 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set trim_cases [file join $::cases trim]
 
-proc check {log args} {
-    ::artery::measure::trim [file join $::trim_cases $log] {*}$args
+# The case logs come from a deck whose ceiling is 7.0 mA.
+proc check {log {ceiling 7.0}} {
+    ::artery::measure::trim [file join $::trim_cases $log] $ceiling
 }
 
 # Writes the good log with some text replaced, and returns its path.
@@ -22,7 +23,7 @@ test trim-good {a good search passes} {
 } {trim_steps 8 trim_search_ok 1}
 
 test trim-good-main {a good search prints two figures and exits 0} {
-    set result [artery measure trim [file join $trim_cases good.txt]]
+    set result [artery measure trim [file join $trim_cases good.txt] --ceiling 7.0]
     list [dict get $result status] [dict get $result stdout] [dict get $result stderr]
 } [list 0 "trim_steps = 8\ntrim_search_ok = 1\n" {}]
 
@@ -32,7 +33,7 @@ test trim-ceiling-spellings {the ceiling matches as a number, not as text} {
 
 test trim-other-lines {lines that do not begin with "search step:" are not steps} {
     set path [variant other_lines {"trim_code = 3" "trim_code = 3\nnote: search step: code 9 temp 85 vdd 0 idd_ma 1\n search step: code 3 temp 85 vdd 1.2 idd_ma 1\nsearch_ceiling is not a result line\ntrim_codes = 9"}]
-    ::artery::measure::trim $path
+    ::artery::measure::trim $path 7.0
 } {trim_steps 8 trim_search_ok 1}
 
 # R6 AND THE NOMINAL POINT
@@ -41,7 +42,7 @@ test trim-hot {steps at 85 C fail, naming code, temp and vdd} -body {
 } -returnCodes error -result "[file join $trim_cases hot_85c.txt]: 8 of 8 search steps did not run at 27 C and 1.2 V, the first is code 0 at 85 C and 1.2 V (line 10)"
 
 test trim-hot-main {steps at 85 C give an error line and exit 1} {
-    set result [artery measure trim [file join $trim_cases hot_85c.txt]]
+    set result [artery measure trim [file join $trim_cases hot_85c.txt] --ceiling 7.0]
     list [dict get $result status] [string match "error: *code 0 at 85 C and 1.2 V*\n" [dict get $result stdout]]
 } {1 1}
 
@@ -50,11 +51,11 @@ test trim-vdd {steps at 1.08 V fail, naming code, temp and vdd} -body {
 } -returnCodes error -result "[file join $trim_cases vdd_1v08.txt]: 8 of 8 search steps did not run at 27 C and 1.2 V, the first is code 0 at 27 C and 1.08 V (line 10)"
 
 test trim-temp-edge {a step 0.02 C away from 27 C fails} -body {
-    ::artery::measure::trim [variant temp_edge {"code 6 temp 27 " "code 6 temp 27.02 "}]
+    ::artery::measure::trim [variant temp_edge {"code 6 temp 27 " "code 6 temp 27.02 "}] 7.0
 } -returnCodes error -match glob -result {*: 1 of 8 search steps did not run at 27 C and 1.2 V, the first is code 6 at 27.02 C and 1.2 V (line 16)}
 
 test trim-vdd-edge {a step 2 uV away from 1.2 V fails} -body {
-    ::artery::measure::trim [variant vdd_edge {"code 6 temp 27 vdd 1.2 " "code 6 temp 27 vdd 1.200002 "}]
+    ::artery::measure::trim [variant vdd_edge {"code 6 temp 27 vdd 1.2 " "code 6 temp 27 vdd 1.200002 "}] 7.0
 } -returnCodes error -match glob -result {*: 1 of 8 search steps did not run at 27 C and 1.2 V, the first is code 6 at 27 C and 1.200002 V (line 16)}
 
 # TARGET AND CHOICE
@@ -63,7 +64,7 @@ test trim-above-ceiling {no code under the ceiling says the target cannot be met
 } -returnCodes error -result "[file join $trim_cases above_ceiling.txt]: no trim code meets the 7.0 mA target at 27 C and 1.2 V: the least current, 7.43 mA, is at code 7"
 
 test trim-above-ceiling-main {no code under the ceiling gives an error line and exit 1} {
-    set result [artery measure trim [file join $trim_cases above_ceiling.txt]]
+    set result [artery measure trim [file join $trim_cases above_ceiling.txt] --ceiling 7.0]
     list [dict get $result status] [dict get $result stdout]
 } [list 1 "error: [file join $trim_cases above_ceiling.txt]: no trim code meets the 7.0 mA target at 27 C and 1.2 V: the least current, 7.43 mA, is at code 7\n"]
 
@@ -72,7 +73,7 @@ test trim-wrong-code {a trim_code that is not the largest current under the ceil
 } -returnCodes error -result "[file join $trim_cases wrong_code.txt]: trim_code is 4 at 6.69 mA, but code 3 at 6.912 mA is the largest current at or under the 7.0 mA ceiling"
 
 test trim-code-over-ceiling {a trim_code above the ceiling fails} -body {
-    ::artery::measure::trim [variant over_ceiling {"trim_code = 3" "trim_code = 2"}]
+    ::artery::measure::trim [variant over_ceiling {"trim_code = 3" "trim_code = 2"}] 7.0
 } -returnCodes error -match glob -result {*: trim_code is 2 at 7.145 mA, but code 3 at 6.912 mA is the largest current at or under the 7.0 mA ceiling}
 
 test trim-ceiling-mismatch {a ceiling other than the deck's fails} -body {
@@ -114,11 +115,11 @@ test trim-negative-current {a negative current fails} -body {
 } -returnCodes error -result "[file join $trim_cases negative_current.txt]: code 0 draws -7.65 mA, a supply current must be positive"
 
 test trim-code-out-of-range {code 8 is not a trim code} -body {
-    ::artery::measure::trim [variant code_8 {"code 7 temp" "code 8 temp"}]
+    ::artery::measure::trim [variant code_8 {"code 7 temp" "code 8 temp"}] 7.0
 } -returnCodes error -match glob -result {*: line 17: code 8 is not a trim code 0 to 7}
 
 test trim-code-not-whole {code 2.5 is not a trim code} -body {
-    ::artery::measure::trim [variant code_half {"code 2.000000e+00 temp" "code 2.5 temp"}]
+    ::artery::measure::trim [variant code_half {"code 2.000000e+00 temp" "code 2.5 temp"}] 7.0
 } -returnCodes error -match glob -result {*: line 12: code 2.5 is not a trim code 0 to 7}
 
 test trim-no-steps {a log without steps fails} -body {
@@ -139,11 +140,11 @@ test trim-missing-ceiling {a log without search_ceiling_ma fails} -body {
 } -returnCodes error -result "[file join $trim_cases missing_ceiling.txt]: no 'search_ceiling_ma = NUMBER' line after the search"
 
 test trim-trim-code-twice {trim_code printed twice fails} -body {
-    ::artery::measure::trim [variant twice {"trim_code = 3" "trim_code = 3\ntrim_code = 4"}]
+    ::artery::measure::trim [variant twice {"trim_code = 3" "trim_code = 3\ntrim_code = 4"}] 7.0
 } -returnCodes error -match glob -result {*: line 20: trim_code is printed a second time}
 
 test trim-trim-code-no-equals {a trim_code line without '=' fails} -body {
-    ::artery::measure::trim [variant no_equals {"trim_code = 3" "trim_code 3"}]
+    ::artery::measure::trim [variant no_equals {"trim_code = 3" "trim_code 3"}] 7.0
 } -returnCodes error -match glob -result {*: line 19: garbled line 'trim_code 3', expected 'trim_code = NUMBER'}
 
 # PRODUCTION SEARCH DECK
@@ -208,10 +209,15 @@ test trim-deck-reset-hot {the search deck without option temp = 27 fails at 85 C
     ::artery::measure::trim [run_search $hot] [deck_ceiling $search]
 } -returnCodes error -match glob -result {*run.txt: 8 of 8 search steps did not run at 27 C and 1.2 V, the first is code 0 at 85 C and 1.2 V (line *)}
 
+test trim-no-ceiling {the check needs the ceiling} {
+    set result [artery measure trim [file join $trim_cases good.txt]]
+    list [dict get $result status] [string match "error: usage:*--ceiling MA*" [dict get $result stdout]]
+} {1 1}
+
 # LOG FILE
 test trim-missing-log {a missing log fails, naming it} {
     set path [file join $trim_cases nosuch.txt]
-    set result [artery measure trim $path]
+    set result [artery measure trim $path --ceiling 7.0]
     list [dict get $result status] [dict get $result stdout]
 } [list 1 "error: [file join $trim_cases nosuch.txt]: no such log\n"]
 

@@ -18,7 +18,6 @@ namespace eval ::artery::measure {
     variable temp_tolerance_c 0.01
     variable nominal_vdd_v 1.2
     variable vdd_tolerance_v 1e-6
-    variable default_ceiling_ma 7.0
 }
 
 proc ::artery::measure::fail {message} {
@@ -318,10 +317,8 @@ proc ::artery::measure::sparam {path} {
         set s11_db {}
         set s21_db {}
         foreach frequency $frequencies s11 [dict get $table S_1_1] s21 [dict get $table S_2_1] {
-            if {[in_band $frequency $band_low_hz $band_high_hz]} {
-                lappend s11_db [list $frequency [decibel $s11 "S11 at [gigahertz $frequency]"]]
-                lappend s21_db [list $frequency [decibel $s21 "S21 at [gigahertz $frequency]"]]
-            }
+            lappend s11_db [list $frequency [decibel $s11 "S11 at [gigahertz $frequency]"]]
+            lappend s21_db [list $frequency [decibel $s21 "S21 at [gigahertz $frequency]"]]
         }
         lassign [worst_in_band $s11_db $band_low_hz $band_high_hz max] s11_max s11_max_frequency
         lassign [worst_in_band $s21_db $band_low_hz $band_high_hz min] s21_min s21_min_frequency
@@ -399,16 +396,12 @@ proc ::artery::measure::read_trim {path} {
     return $log
 }
 
-proc ::artery::measure::trim {path {ceiling_text {}}} {
+proc ::artery::measure::trim {path ceiling_text} {
     variable trim_codes
     variable nominal_temp_c
     variable temp_tolerance_c
     variable nominal_vdd_v
     variable vdd_tolerance_v
-    variable default_ceiling_ma
-    if {$ceiling_text eq ""} {
-        set ceiling_text [format %.1f $default_ceiling_ma]
-    }
     set ceiling [number $ceiling_text "--ceiling"]
     if {$ceiling <= 0} {
         fail "--ceiling $ceiling_text is not a positive current"
@@ -503,7 +496,7 @@ proc ::artery::measure::trim {path {ceiling_text {}}} {
 
 # COMMAND
 proc ::artery::measure::run {arguments} {
-    set usage "usage: artery-match measure sparam FILE | artery-match measure trim LOG \[--ceiling MA\]"
+    set usage "usage: artery-match measure sparam FILE | artery-match measure trim LOG --ceiling MA"
     set arguments [lassign $arguments kind]
     switch -- $kind {
         sparam {
@@ -523,6 +516,9 @@ proc ::artery::measure::run {arguments} {
                     fail $usage
                 }
                 set ceiling $value
+            }
+            if {$ceiling eq ""} {
+                fail $usage
             }
             return [trim $path $ceiling]
         }
