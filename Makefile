@@ -19,7 +19,7 @@ $(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl)
 
 layout: $(GDS)
 
-$(GDS): $(SIZING) layout/lna_core.py layout/sizing_reader.py
+$(GDS): $(SIZING) layout/lna_core.py layout/sizing_reader.py tcl/artery/sizing.tcl
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)

@@ -1,29 +1,23 @@
+import os
 import re
 
 # KEYS OF THE LNA SIZING
-# The same names, kinds and order as tcl/artery/sizing.tcl, which defines them.
-KEYS = [
-    ("m1_length_um", "length"), ("m1_finger_width_um", "length"), ("m1_fingers", "count"),
-    ("lg_nh", "inductance"), ("ls_nh", "inductance"), ("ld_nh", "inductance"),
-    ("cin_width_um", "length"), ("cin_length_um", "length"),
-    ("cx_width_um", "length"), ("cx_length_um", "length"),
-    ("cout_width_um", "length"), ("cout_length_um", "length"),
-    ("cdecap_width_um", "length"), ("cdecap_length_um", "length"),
-    ("ref_n_length_um", "length"), ("ref_n_finger_width_um", "length"),
-    ("ref_n1_fingers", "count"), ("ref_n2_fingers", "count"),
-    ("ref_p_length_um", "length"), ("ref_p_finger_width_um", "length"),
-    ("ref_p_fingers", "count"), ("ref_out_fingers", "count"),
-    ("ref_r_width_um", "length"), ("ref_r_length_um", "length"),
-    ("start_inject_width_um", "length"), ("start_inject_length_um", "length"),
-    ("start_pullup_width_um", "length"), ("start_pullup_length_um", "length"),
-    ("start_sense_width_um", "length"), ("start_sense_length_um", "length"),
-    ("m2_length_um", "length"), ("m2_finger_width_um", "length"), ("m2_fingers", "count"),
-    ("trim_unit_fingers", "count"),
-    ("switch_width_um", "length"), ("switch_length_um", "length"),
-    ("rfilter_width_um", "length"), ("rfilter_length_um", "length"),
-    ("cfilter_width_um", "length"), ("cfilter_length_um", "length"),
-    ("rfeed_width_um", "length"), ("rfeed_length_um", "length"),
-]
+# The names, kinds and order are taken from the keys variable of
+# tcl/artery/sizing.tcl, so that the list stands in one place only.
+TCL_READER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tcl", "artery", "sizing.tcl")
+
+
+def keys_of(path):
+    """[(name, kind)] from the 'variable keys {...}' block of the Tcl reader."""
+    with open(path, "r", encoding="utf-8") as channel:
+        match = re.search(r"variable keys \{([^}]*)\}", channel.read())
+    words = [word for line in (match[1] if match else "").split("\n") for word in line.split("#")[0].split()]
+    if not words or len(words) % 2 or any(kind not in ("length", "count", "inductance") for kind in words[1::2]):
+        raise RuntimeError(f"{path}: no readable 'variable keys' list")
+    return list(zip(words[0::2], words[1::2]))
+
+
+KEYS = keys_of(TCL_READER)
 
 M1_FINGER_LIMIT_UM = 5.0
 
