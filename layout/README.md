@@ -61,7 +61,7 @@ doc/lna_core.png is drawn by layout/picture.py from build/gds/lna_core.gds
 
 ## DC accuracy
 
-We ran `layout/dc_check.py` on the current sizing (m1_fingers 96, m2_fingers 20), before and after the bias wiring above. The bias current is the supply current less M1's.
+We ran `layout/dc_check.py` on the sizing of commit 80494fa (m1_fingers 96, m2_fingers 20), before and after the bias wiring above. The bias current is the supply current less M1's.
 
 | quantity | schematic | extracted before | extracted after |
 | --- | --- | --- | --- |
@@ -78,7 +78,7 @@ Before, the vss ends of XMN1, XRREF and XM2 sat 15 to 16 mV above the vss port, 
 
 The remaining 1.9% in M1 comes from M1's own source wiring. In a run of the same deck with only the resistors of src set to 1 mOhm, the supply current came within 0.1% of the schematic. Of the 6 ohm between XMN2's source and XRREF, 5.1 ohm are the contacts in the kit's rppd pad, which the extraction lists as wiring.
 
-On the sizing of tests/faults/half_width.patch the supply current lies 1.4% under the schematic, against 19.6% over it before.
+On the sizing of tests/faults/half_width.patch the supply current lies 1.4% under the schematic, against 19.6% over it before. On the later sizing with m2_fingers 15, the same check gave 8.515 mA extracted against 8.702 mA in the schematic (-2.1%), all trim bits low.
 
 ## Limits
 
