@@ -139,10 +139,12 @@ Findings of our own runs
      - covered by
    * - R9
      - Without a cascode the stage has a negative input conductance of about
-       w^2 gm (Cgd Ld - Cgs Ls) below the output resonance. In schematic runs
-       with an ideal bias the conductance at the gate turned positive only
-       for Ld below about 1.5 nH at Ls = 1 nH, and such a load leaves S21 far
-       below 10 dB. In the extracted run of ``signoff run signoff/lna.toml``
+       w^2 gm (Cgd Ld - Cgs Ls) below the output resonance. The deck
+       studies/gate_admittance.sp, a 320 um M1 with an ideal bias and
+       Ls = 1 nH, reads a negative gate conductance from 0.2 to 2 GHz at
+       Ld = 8 nH, a slightly negative one above 0.8 GHz at 2 nH and a positive
+       one at 0.3 nH. Schematic sparam runs with Ld of 1.5 to 2 nH left S21
+       far below 10 dB. In the extracted run of ``signoff run signoff/lna.toml``
        |S11| exceeds 1 from 0.1 to 0.7 GHz at tt, mu stays below 1 over most
        of the sweep, and mu_min reads -0.97 to -0.96 at the three corners.
      - high
