@@ -6,8 +6,7 @@
 * supply moves by alterparam and the temperature is given after every reset.
 .control
 * Vectors live in the plot of one analysis, so every value that must outlive
-* a reset is kept as a shell variable.
-set search_ceiling_ma = 6.75
+* a reset is kept as a shell variable. The ceiling comes from sizing.sp.
 op
 let value = v(vdd_board)
 set corner_vdd = "$&value"

@@ -12,7 +12,7 @@ def keys_of(path):
     with open(path, "r", encoding="utf-8") as channel:
         match = re.search(r"variable keys \{([^}]*)\}", channel.read())
     words = [word for line in (match[1] if match else "").split("\n") for word in line.split("#")[0].split()]
-    if not words or len(words) % 2 or any(kind not in ("length", "count", "inductance") for kind in words[1::2]):
+    if not words or len(words) % 2 or any(kind not in ("length", "count", "inductance", "current") for kind in words[1::2]):
         raise RuntimeError(f"{path}: no readable 'variable keys' list")
     return list(zip(words[0::2], words[1::2]))
 

@@ -3,14 +3,23 @@ namespace eval ::artery::sizing {
 
     # KEYS OF THE LNA SIZING
     # Each key is "name kind", kind being length (um, positive), count
-    # (whole, at least 1) or inductance (nH, positive).
+    # (whole, at least 1), inductance (nH, positive) or current (mA, positive).
     variable keys {
         m1_length_um length m1_finger_width_um length m1_fingers count
+        m3_length_um length m3_finger_width_um length m3_fingers count
         lg_nh inductance ls_nh inductance ld_nh inductance
         cin_width_um length cin_length_um length
         cx_width_um length cx_length_um length
         cout_width_um length cout_length_um length
         cdecap_width_um length cdecap_length_um length
+        rdecap_width_um length rdecap_length_um length
+        rsnubber_width_um length rsnubber_length_um length
+        csnubber_width_um length csnubber_length_um length
+        rcascode_width_um length rcascode_length_um length
+        ccascode_width_um length ccascode_length_um length
+        replica_p_length_um length replica_p_finger_width_um length replica_p_fingers count
+        replica_n_length_um length replica_n_finger_width_um length replica_n_fingers count
+        replica_r_width_um length replica_r_length_um length
         ref_n_length_um length ref_n_finger_width_um length
         ref_n1_fingers count ref_n2_fingers count
         ref_p_length_um length ref_p_finger_width_um length
@@ -25,6 +34,7 @@ namespace eval ::artery::sizing {
         rfilter_width_um length rfilter_length_um length
         cfilter_width_um length cfilter_length_um length
         rfeed_width_um length rfeed_length_um length
+        search_ceiling_ma current
     }
 }
 
