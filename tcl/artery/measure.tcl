@@ -396,16 +396,16 @@ proc ::artery::measure::read_trim {path} {
     return $log
 }
 
-proc ::artery::measure::trim {path ceiling_text} {
+# The ceiling is read from the sizing, where it is stated once, and the
+# log's own search_ceiling_ma must agree with it.
+proc ::artery::measure::trim {path sizing_path} {
     variable trim_codes
     variable nominal_temp_c
     variable temp_tolerance_c
     variable nominal_vdd_v
     variable vdd_tolerance_v
-    set ceiling [number $ceiling_text "--ceiling"]
-    if {$ceiling <= 0} {
-        fail "--ceiling $ceiling_text is not a positive current"
-    }
+    set sizing [::artery::sizing::read $sizing_path]
+    set ceiling [dict get $sizing search_ceiling_ma]
     set log [read_trim $path]
 
     # ONE STEP PER CODE
@@ -463,7 +463,7 @@ proc ::artery::measure::trim {path ceiling_text} {
     }
     set deck_ceiling [dict get $log search_ceiling_ma]
     if {abs($deck_ceiling - $ceiling) > 1e-9 * max(1.0, abs($ceiling))} {
-        fail "$path: the deck searched against a [plain $deck_ceiling] mA ceiling, the check expects $ceiling_text mA"
+        fail "$path: the deck searched against a [plain $deck_ceiling] mA ceiling, but $sizing_path gives [plain $ceiling] mA"
     }
     set trim_code [dict get $log trim_code]
     if {$trim_code != round($trim_code) || $trim_code < 0 || $trim_code > 7} {
@@ -484,19 +484,19 @@ proc ::artery::measure::trim {path ceiling_text} {
         }
     }
     if {$best eq ""} {
-        fail "$path: no trim code meets the $ceiling_text mA target at [plain $nominal_temp_c] C and [plain $nominal_vdd_v] V: the least current, [plain [dict get $by_code $least idd]] mA, is at code $least"
+        fail "$path: no trim code meets the [plain $ceiling] mA target at [plain $nominal_temp_c] C and [plain $nominal_vdd_v] V: the least current, [plain [dict get $by_code $least idd]] mA, is at code $least"
     }
     set best_idd [dict get $by_code $best idd]
     set chosen_idd [dict get $by_code $trim_code idd]
     if {$chosen_idd > $ceiling || $chosen_idd != $best_idd} {
-        fail "$path: trim_code is $trim_code at [plain $chosen_idd] mA, but code $best at [plain $best_idd] mA is the largest current at or under the $ceiling_text mA ceiling"
+        fail "$path: trim_code is $trim_code at [plain $chosen_idd] mA, but code $best at [plain $best_idd] mA is the largest current at or under the [plain $ceiling] mA ceiling"
     }
     return [list trim_steps [llength $steps] trim_search_ok 1]
 }
 
 # COMMAND
 proc ::artery::measure::run {arguments} {
-    set usage "usage: artery-match measure sparam FILE | artery-match measure trim LOG --ceiling MA"
+    set usage "usage: artery-match measure sparam FILE | artery-match measure trim LOG --sizing FILE"
     set arguments [lassign $arguments kind]
     switch -- $kind {
         sparam {
@@ -510,17 +510,14 @@ proc ::artery::measure::run {arguments} {
             if {$path eq "" || [string match --* $path]} {
                 fail $usage
             }
-            set ceiling {}
-            foreach {flag value} $arguments {
-                if {$flag ne "--ceiling" || $value eq ""} {
-                    fail $usage
-                }
-                set ceiling $value
-            }
-            if {$ceiling eq ""} {
+            if {[llength $arguments] != 2} {
                 fail $usage
             }
-            return [trim $path $ceiling]
+            lassign $arguments flag sizing
+            if {$flag ne "--sizing" || $sizing eq ""} {
+                fail $usage
+            }
+            return [trim $path $sizing]
         }
         default {
             fail $usage
