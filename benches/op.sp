@@ -17,5 +17,41 @@ echo "idd_ma = $&idd_ma"
 echo "m1_ma = $&m1_ma"
 echo "op_temp = $&op_temp"
 echo "op_vdd = $&op_vdd"
+
+* DRAIN-SOURCE VOLTAGES
+* From labelled nets only, because devices are renumbered after extraction
+* (review T4). d1 is labelled in the top cell of the layout.
+let vds_m1_v = v(xcore.d1) - v(src)
+let vds_m3_v = v(ld) - v(xcore.d1)
+echo "vds_m1_v = $&vds_m1_v"
+echo "vds_m3_v = $&vds_m3_v"
+
+* SUPPLY CURRENT AGAINST VDD
+* At the searched code, which stays set through these resets, and at the
+* corner's temperature (review T1). Each reset brings signoff's .temp back,
+* so the temperature is given again after it, as in the trim search.
+alterparam vdd = 1.08
+reset
+option temp = $corner_temp
+op
+let value = -1000 * i(vsupply)
+set idd_low_ma = "$&value"
+let supply_temp = v(temper_sense)
+let supply_vdd = v(vdd_board)
+echo "supply step: temp $&supply_temp vdd $&supply_vdd idd_ma $idd_low_ma"
+
+alterparam vdd = 1.2
+reset
+option temp = $corner_temp
+op
+let idd_high_ma = -1000 * i(vsupply)
+let supply_temp = v(temper_sense)
+let supply_vdd = v(vdd_board)
+echo "supply step: temp $&supply_temp vdd $&supply_vdd idd_ma $&idd_high_ma"
+
+let idd_supply_ratio = idd_high_ma / $idd_low_ma
+echo "idd_1v08_ma = $idd_low_ma"
+echo "idd_1v2_ma = $&idd_high_ma"
+echo "idd_supply_ratio = $&idd_supply_ratio"
 .endc
 .end
