@@ -59,8 +59,8 @@ test sizing-missing-key {a missing key fails, naming file and key} -body {
 } -returnCodes error -match glob -result "*missing.tcl: missing key ld_nh"
 
 test sizing-unknown-key {an unknown key fails, naming file and key} -body {
-    ::artery::sizing::read [sizing_appended unknown "set m3_fingers 4"]
-} -returnCodes error -match glob -result "*unknown.tcl: line *: unknown key m3_fingers"
+    ::artery::sizing::read [sizing_appended unknown "set m4_fingers 4"]
+} -returnCodes error -match glob -result "*unknown.tcl: line *: unknown key m4_fingers"
 
 test sizing-duplicate-key {a key set twice fails, naming file and key} -body {
     ::artery::sizing::read [sizing_appended duplicate "set m1_fingers 32"]
