@@ -221,7 +221,7 @@ test read-empty {an empty file is an error} -body {
 set good_figures {
     s11_max_db -22.200429 s11_max_freq_ghz 2.2 s21_min_db 11.514621 s21_min_freq_ghz 1.8
     zin_1g99_re_ohm 55.661018 zin_1g99_im_ohm -2.233848 zin_2g1_re_ohm 56.902958 zin_2g1_im_ohm -2.286694
-    mu_min 2.222222 mu_min_freq_ghz 10.0 band_points 81
+    mu_searched_min 2.222222 mu_searched_min_freq_ghz 10.0 band_points 81
 }
 
 proc compare_figures {printed expected} {
@@ -300,7 +300,7 @@ test ngspice-passive {the reader takes a file written by ngspice itself} -setup 
     list [dict get $ngspice status] [dict get $result status] \
         [near [dict get $figures zin_1g99_re_ohm] 59.988678 1e-4] [near [dict get $figures zin_1g99_im_ohm] -39.999998 1e-4] \
         [near [dict get $figures zin_2g1_re_ohm] 57.838676 1e-4] [near [dict get $figures zin_2g1_im_ohm] -39.941566 1e-4] \
-        [expr {[dict get $figures mu_min] >= 1.0}] [dict get $figures band_points]
+        [expr {[dict get $figures mu_searched_min] >= 1.0}] [dict get $figures band_points]
 } -cleanup {
     cd $here
 } -result {0 0 1 1 1 1 1 81}

@@ -330,7 +330,8 @@ proc ::artery::measure::sparam {path} {
             lappend impedances $name [zin [interpolate $s11_points $frequency]]
         }
 
-        # STABILITY OVER THE WHOLE SWEEP
+        # STABILITY AT THE SEARCHED CODE
+        # mu_min is the least over all eight codes, from measure stability.
         set mu_min {}
         foreach frequency $frequencies s11 [dict get $table S_1_1] s21 [dict get $table S_2_1] s12 [dict get $table S_1_2] s22 [dict get $table S_2_2] {
             set value [mu $s11 $s21 $s12 $s22]
@@ -350,8 +351,8 @@ proc ::artery::measure::sparam {path} {
             lappend figures {*}[figure ${name}_re_ohm [lindex $impedance 0]]
             lappend figures {*}[figure ${name}_im_ohm [lindex $impedance 1]]
         }
-        lappend figures {*}[figure mu_min $mu_min]
-        lappend figures {*}[figure mu_min_freq_ghz [expr {$mu_min_frequency / 1e9}]]
+        lappend figures {*}[figure mu_searched_min $mu_min]
+        lappend figures {*}[figure mu_searched_min_freq_ghz [expr {$mu_min_frequency / 1e9}]]
         lappend figures {*}[figure band_points $band_points %d]
     } on error {message} {
         fail "$path: $message"
@@ -496,7 +497,7 @@ proc ::artery::measure::trim {path ceiling_text} {
 
 # COMMAND
 proc ::artery::measure::run {arguments} {
-    set usage "usage: artery-match measure sparam FILE | artery-match measure trim LOG --ceiling MA"
+    set usage "usage: artery-match measure sparam FILE | artery-match measure stability FOLDER|FILE... | artery-match measure trim LOG --ceiling MA"
     set arguments [lassign $arguments kind]
     switch -- $kind {
         sparam {
@@ -504,6 +505,12 @@ proc ::artery::measure::run {arguments} {
                 fail $usage
             }
             return [sparam [lindex $arguments 0]]
+        }
+        stability {
+            if {[llength $arguments] == 0} {
+                fail $usage
+            }
+            return [stability $arguments]
         }
         trim {
             set arguments [lassign $arguments path]
