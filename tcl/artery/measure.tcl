@@ -497,7 +497,7 @@ proc ::artery::measure::trim {path ceiling_text} {
 
 # COMMAND
 proc ::artery::measure::run {arguments} {
-    set usage "usage: artery-match measure sparam FILE | artery-match measure stability FOLDER|FILE... | artery-match measure trim LOG --ceiling MA"
+    set usage "usage: artery-match measure sparam FILE | artery-match measure stability FOLDER|FILE... | artery-match measure ringdown FOLDER | artery-match measure trim LOG --ceiling MA"
     set arguments [lassign $arguments kind]
     switch -- $kind {
         sparam {
@@ -511,6 +511,12 @@ proc ::artery::measure::run {arguments} {
                 fail $usage
             }
             return [stability $arguments]
+        }
+        ringdown {
+            if {[llength $arguments] != 1} {
+                fail $usage
+            }
+            return [ringdown [lindex $arguments 0]]
         }
         trim {
             set arguments [lassign $arguments path]
