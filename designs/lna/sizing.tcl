@@ -10,16 +10,16 @@ set m3_fingers 48
 
 # OFF-CHIP INDUCTORS
 set lg_nh 8.5
-set ls_nh 0.8
-set ld_nh 6.0
+set ls_nh 1.0
+set ld_nh 7.4
 
 # SIGNAL CAPACITORS
 set cin_width_um 65
 set cin_length_um 65
 set cx_width_um 4
 set cx_length_um 4
-set cout_width_um 31.6
-set cout_length_um 31.6
+set cout_width_um 24.6
+set cout_length_um 24.6
 
 # DAMPED SUPPLY DECAP
 set cdecap_width_um 50
@@ -47,7 +47,7 @@ set replica_n_length_um 0.13
 set replica_n_finger_width_um 1.0
 set replica_n_fingers 1
 set replica_r_width_um 0.5
-set replica_r_length_um 13.0
+set replica_r_length_um 8.0
 
 # CONSTANT-GM REFERENCE
 set ref_n_length_um 1.0
@@ -72,7 +72,7 @@ set start_sense_length_um 0.5
 # MIRROR M2 AND TRIM SEGMENTS
 set m2_length_um 0.13
 set m2_finger_width_um 1.0
-set m2_fingers 16
+set m2_fingers 14
 set trim_unit_fingers 2
 set switch_width_um 2.0
 set switch_length_um 0.13
@@ -87,4 +87,4 @@ set rfeed_length_um 20.0
 
 # PRODUCTION TRIM SEARCH
 # Largest supply current at 27 C and 1.2 V that the search may pick.
-set search_ceiling_ma 5.6
+set search_ceiling_ma 5.1
