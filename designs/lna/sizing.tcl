@@ -9,17 +9,17 @@ set m3_finger_width_um 5.0
 set m3_fingers 48
 
 # OFF-CHIP INDUCTORS
-set lg_nh 8.5
-set ls_nh 1.0
-set ld_nh 7.4
+set lg_nh 7.7
+set ls_nh 0.9
+set ld_nh 5.8
 
 # SIGNAL CAPACITORS
 set cin_width_um 65
 set cin_length_um 65
 set cx_width_um 4
 set cx_length_um 4
-set cout_width_um 24.6
-set cout_length_um 24.6
+set cout_width_um 27.6
+set cout_length_um 27.6
 
 # DAMPED SUPPLY DECAP
 set cdecap_width_um 50
@@ -36,8 +36,8 @@ set csnubber_length_um 10
 # CASCODE GATE
 set rcascode_width_um 0.5
 set rcascode_length_um 20.0
-set ccascode_width_um 40
-set ccascode_length_um 40
+set ccascode_width_um 25
+set ccascode_length_um 25
 
 # CASCODE GATE REPLICA
 set replica_p_length_um 1.0
