@@ -6,7 +6,7 @@ import subprocess
 import sys
 import tempfile
 
-NODES = ("nb", "pb", "nbias", "nr", "g1")
+NODES = ("nb", "pb", "nbias", "nr", "g1", "replica", "vb3", "d1")
 KIT = "ihp-sg13g2"
 
 DECK = """* dc check of lna_core

@@ -153,11 +153,12 @@ class Block:
         return self.cell.bbox()
 
 
-def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom_net, gate_net, top="pin"):
+def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom_net, gate_net, top="pin", kelvin=True):
     """A transistor whose even strips join a comb above it and odd ones a comb below; its gate pad lies low on the left.
 
     The top comb is a pin of the channels ("pin"), a supply comb that a stack ties
-    to a rail ("rail"), or a wire that the caller joins itself ("local")."""
+    to a rail ("rail"), or a wire that the caller joins itself ("local"). A diode
+    without kelvin has no sense pin, for a gate that no mirror shares."""
     device = pcell(layout, kind, {"w": micron_text(finger_width * fingers), "l": micron_text(length), "ng": str(fingers)})
     drawing = Drawing(layout, f"{name}_wired")
     drawing.place(device, pya.Trans())
@@ -197,7 +198,8 @@ def mos_block(layout, name, kind, finger_width, length, fingers, top_net, bottom
         # the last strip, where no drain current flows. The gate pad is a pin of
         # its own net, so the mirror gates take the diode's own gate voltage.
         drawing.box("Metal1", gate_pad.left, bottom_comb.bottom, bottom_comb.left + 10, bottom_comb.top)
-        pins.append((sense(bottom_net), gate_pad, ("down",)))
+        if kelvin:
+            pins.append((sense(bottom_net), gate_pad, ("down",)))
     else:
         pins.append((gate_net, gate_pad, ("down",)))
     return Block(name, drawing.cell, pins, rails, top_comb)
@@ -221,9 +223,11 @@ def resistor_block(layout, name, width, length, left_net, right_net, extension=4
     return Block(name, drawing.cell, [(left_net, left, ("up", "down")), (right_net, right, ("up", "down"))])
 
 
-def reference_block(layout, mirror, resistor):
-    """XMN2 with XRREF beside its source comb, so that nr stays a short wide wire inside the block."""
-    drawing = Drawing(layout, "XMN2_XRREF")
+def degenerated_block(layout, mirror, resistor):
+    """A transistor with its source resistor beside its source comb, so that the
+    source net stays a short wide wire inside the block (XMN2 with XRREF, XM3R with XRREPLICA)."""
+    name = f"{mirror.name}_{resistor.name}"
+    drawing = Drawing(layout, name)
     drawing.place(mirror.cell, pya.Trans())
     comb = mirror.top_comb
     (_, near_pad, _), (far_net, far_pad, _) = resistor.pins
@@ -235,13 +239,13 @@ def reference_block(layout, mirror, resistor):
     drawing.place(resistor.cell, move)
     near, far = move * near_pad, move * far_pad
 
-    # NR
+    # SOURCE
     # Metal1 and Metal2 in parallel from the comb to the pad, with their own cut arrays.
     for metal in ("Metal1", "Metal2"):
         drawing.box(metal, comb.left, comb.bottom, near.left + 10, comb.top)
     drawing.cuts("Via1", pya.Box(comb.left, comb.bottom, near.left - 100, comb.top), 190, 290, 50)
     drawing.stack(near, "Metal1", "Metal2")
-    return Block("XMN2_XRREF", drawing.cell, mirror.pins, [(far_net, far)], comb)
+    return Block(name, drawing.cell, mirror.pins, [(far_net, far)], comb)
 
 
 def tap_strip(drawing, left, bottom, right, substrate):
@@ -262,7 +266,7 @@ TRACK_WIDTH, TRACK_SPACE = 300, 300
 COLUMN_WIDTH, COLUMN_PITCH = 300, 600
 SUPPLIES = ("vss", "vdd")
 # Drain nets of the reference and the mirror, which carry its branch currents.
-CURRENT_NETS = ("nb", "pb", "nbias")
+CURRENT_NETS = ("nb", "pb", "nbias", "replica")
 WIDE_TRACK = 600
 WIDE_COLUMN = 800  # two cuts side by side
 WIDE_COMB, WIDE_COMB_LENGTH = 800, 1700  # two rows of three cuts at least
@@ -281,9 +285,9 @@ def bias_devices(layout, values):
     v = values
     nmos, pmos = [], []
 
-    def block(kind, name, width, length, fingers, top, bottom, gate):
-        role = "rail" if top in SUPPLIES else "local" if top == "nr" else "pin"
-        return mos_block(layout, name, kind, width, length, fingers, top, bottom, gate, role)
+    def block(kind, name, width, length, fingers, top, bottom, gate, kelvin=True):
+        role = "rail" if top in SUPPLIES else "local" if top in ("nr", "nreplica") else "pin"
+        return mos_block(layout, name, kind, width, length, fingers, top, bottom, gate, role, kelvin)
 
     def n(*arguments):
         nmos.append(block("nmos", *arguments))
@@ -298,7 +302,7 @@ def bias_devices(layout, values):
     n("XMN1", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n1_fingers"], "vss", "nb", "nb")
     mirror = block("nmos", "XMN2", v["ref_n_finger_width_um"], v["ref_n_length_um"], v["ref_n2_fingers"], "nr", "pb", sense("nb"))
     resistor = resistor_block(layout, "XRREF", v["ref_r_width_um"], v["ref_r_length_um"], "nr", "vss", extension=1000)
-    nmos.append(reference_block(layout, mirror, resistor))
+    nmos.append(degenerated_block(layout, mirror, resistor))
     n("XMS1", v["start_inject_width_um"], v["start_inject_length_um"], 1, "nb", "pb", "su")
     n("XMS3", v["start_sense_width_um"], v["start_sense_length_um"], 1, "vss", "su", sense("nb"))
     n("XM2", v["m2_finger_width_um"], v["m2_length_um"], v["m2_fingers"], "vss", "nbias", "nbias")
@@ -306,10 +310,15 @@ def bias_devices(layout, values):
         weight = 1 << bit
         n(f"XMT{bit}", v["m2_finger_width_um"], v["m2_length_um"], weight * v["trim_unit_fingers"], "vss", f"seg{bit}", sense("nbias"))
         n(f"XSW{bit}", v["switch_width_um"], v["switch_length_um"], weight, "nbias", f"seg{bit}", f"trim[{bit}]")
+    replica = block("nmos", "XM3R", v["replica_n_finger_width_um"], v["replica_n_length_um"], v["replica_n_fingers"],
+                    "nreplica", "replica", "replica", kelvin=False)
+    resistor = resistor_block(layout, "XRREPLICA", v["replica_r_width_um"], v["replica_r_length_um"], "nreplica", "vss", extension=1000)
+    nmos.append(degenerated_block(layout, replica, resistor))
     p("XMP1", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "nb", sense("pb"))
     p("XMP2", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_p_fingers"], "vdd", "pb", "pb")
     p("XMP3", v["ref_p_finger_width_um"], v["ref_p_length_um"], v["ref_out_fingers"], "vdd", "nbias", sense("pb"))
     p("XMS2", v["start_pullup_width_um"], v["start_pullup_length_um"], 1, "vdd", "su", "vss")
+    p("XMP4", v["replica_p_finger_width_um"], v["replica_p_length_um"], v["replica_p_fingers"], "vdd", "replica", sense("pb"))
     resistors = [resistor_block(layout, "XRFILTER", v["rfilter_width_um"], v["rfilter_length_um"], "nfilter", sense("nbias"))]
     return nmos, pmos, resistors
 
@@ -374,10 +383,10 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     # N+ area stays near one (LU.b). The well tie lies below channel 3 and reaches
     # the vdd rail through a stack, like the supply combs.
     fixed.setdefault("vss", set()).update((0, 2))
-    exits = {"vss": (0, ("right",)), "nfilter": (min(fixed["nfilter"]), ("left", "right"))}
+    exits = {"vss": (0, ("right",)), "nfilter": (min(fixed["nfilter"]), ("left", "right")), "replica": (min(fixed["replica"]), ("right",))}
 
     # TRACKS
-    order = ["vss", "nfilter", "nbias", sense("nbias"), "nb", sense("nb"), "pb", sense("pb"), "su"]
+    order = ["vss", "nfilter", "nbias", sense("nbias"), "nb", sense("nb"), "pb", sense("pb"), "su", "replica"]
     for net in sorted(fixed, key=lambda name: (order.index(name) if name in order else len(order), name)):
         for index in sorted(fixed[net]):
             channels[index].nets.append(net)
@@ -541,10 +550,11 @@ def bias_wiring(drawing, nmos, pmos, resistors, gap):
     return drawing.cell, ends, width, bottom
 
 
-# RF DEVICE
-# M1 in instances of up to 16 fingers side by side. Drains rise on Metal2 and
-# Metal3 to a bus above, sources fall on Metal3 across the gate bar to a bus
-# below, and the gate bar (poly, Metal1 and Metal2) runs under the fingers.
+# RF DEVICES
+# M1 and M3 in instances of up to 16 fingers side by side. Drains rise on Metal2
+# and Metal3 to a bus above, sources fall on Metal3 across the gate bar to a bus
+# below, and the gate bar (poly, Metal1 and Metal2) runs under the fingers. M3
+# stands on M1, so that M1's drain bus is M3's source bus, d1.
 
 RF_FINGERS_PER_INSTANCE = 16
 RF_INSTANCE_GAP = 800
@@ -553,10 +563,11 @@ RING_WIDTH = 400
 RING_CLEARANCE = 1000
 
 
-def rf_device(layout, fingers, finger_width, length):
+def rf_row(layout, name, fingers, finger_width, length):
+    """The instances, strips and gate bar of one RF device, with its buses left to the caller."""
     count = math.ceil(fingers / RF_FINGERS_PER_INSTANCE)
     shares = [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
-    drawing = Drawing(layout, "m1")
+    drawing = Drawing(layout, name)
     strips, poly = [], []
     x = 0
     for share in shares:
@@ -565,8 +576,8 @@ def rf_device(layout, fingers, finger_width, length):
         found = sorted((shape.bbox().moved(x, 0) for shape in region_of(device, layout, "Metal1").merged().each()), key=lambda box: box.left)
         gates = [shape.bbox().moved(x, 0) for shape in region_of(device, layout, "GatPoly").merged().each()]
         if len(found) != share + 1 or len(gates) != share:
-            raise LayoutError(f"M1: the nmos PCell drew {len(found)} strips and {len(gates)} gates for {share} fingers")
-        strips += [(box, "src" if position % 2 == 0 else "ld") for position, box in enumerate(found)]
+            raise LayoutError(f"{name}: the nmos PCell drew {len(found)} strips and {len(gates)} gates for {share} fingers")
+        strips += [(box, "source" if position % 2 == 0 else "drain") for position, box in enumerate(found)]
         poly += gates
         x = region_of(device, layout, "Activ").bbox().right + x + RF_INSTANCE_GAP
     active_top = nm(finger_width)
@@ -585,7 +596,7 @@ def rf_device(layout, fingers, finger_width, length):
     for box, net in strips:
         centre = box.center().x
         strip = pya.Box(centre - 125, 0, centre + 125, active_top)
-        if net == "ld":
+        if net == "drain":
             low = split + 120 if split else 0
             zone = pya.Box(strip.left, low, strip.right, active_top)
             drawing.box("Metal2", strip.left, low, strip.right, drain_top)
@@ -601,17 +612,6 @@ def rf_device(layout, fingers, finger_width, length):
         drawing.cuts("Via2", zone, 190, 290, 30, 50)
     left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
 
-    # BUSES
-    drain = pya.Box(left, drain_bottom, right, drain_top)
-    for metal in ("Metal4", "Metal5"):
-        drawing.box(metal, drain.left, drain.bottom, drain.right, drain.top)
-    drawing.box("Metal2", drain.left, drain.bottom, drain.right, drain.top)
-    drawing.box("Metal3", drain.left, drain.bottom, drain.right, drain.top)
-    for cut in ("Via2", "Via3", "Via4"):
-        drawing.cuts(cut, drain, 190, 290, 50)
-    source = pya.Box(left, source_bottom, right, source_top)
-    drawing.stack(source, "Metal3", "Metal5")
-
     # GATE BAR
     poly_bar = pya.Box(min(box.left for box in poly), gate_bottom - 20, max(box.right for box in poly), -180)
     drawing.box("GatPoly", poly_bar.left, poly_bar.bottom, poly_bar.right, poly_bar.top)
@@ -619,10 +619,33 @@ def rf_device(layout, fingers, finger_width, length):
     drawing.box("Metal1", poly_bar.left, gate_bottom, poly_bar.right, gate_top)
     gate_metal2 = drawing.box("Metal2", poly_bar.left, gate_bottom, poly_bar.right, -300)
     drawing.cuts("Via1", gate_metal2, 190, 290, 50)
+    return {
+        "cell": drawing.cell, "left": left, "right": right, "gate_bar": gate_metal2,
+        "drain": pya.Box(left, drain_bottom, right, drain_top), "source": pya.Box(left, source_bottom, right, source_top),
+    }
+
+
+def cascode_pair(layout, values):
+    """M1 with M3 centred on it, the buses src, d1 and ld, and a substrate ring round both."""
+    v = values
+    m1 = rf_row(layout, "m1", v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
+    m3 = rf_row(layout, "m3", v["m3_fingers"], v["m3_finger_width_um"], v["m3_length_um"])
+    drawing = Drawing(layout, "cascode")
+    drawing.place(m1["cell"], pya.Trans())
+    lift = pya.Trans(snap((m1["left"] + m1["right"] - m3["left"] - m3["right"]) / 2), m1["drain"].bottom - m3["source"].bottom)
+    drawing.place(m3["cell"], lift)
+
+    # BUSES
+    # d1 is one bus of Metal2 to Metal5 under both rows of strips, drawn once so
+    # that the cut arrays of M1's drain and M3's source do not overlap.
+    m3_source, m3_drain = lift * m3["source"], lift * m3["drain"]
+    d1 = pya.Box(min(m1["left"], m3_source.left), m1["drain"].bottom, max(m1["right"], m3_source.right), m1["drain"].top)
+    for box in (d1, m3_drain):
+        drawing.stack(box, "Metal2", "Metal5")
+    drawing.stack(m1["source"], "Metal3", "Metal5")
 
     # SUBSTRATE RING
-    inner = pya.Box(min(poly_bar.left, left) - RING_CLEARANCE, source_bottom - RING_CLEARANCE,
-                    max(poly_bar.right, right) + RING_CLEARANCE, drain_top + RING_CLEARANCE)
+    inner = drawing.cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
     ring = [pya.Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.bottom),
             pya.Box(inner.left - RING_WIDTH, inner.top, inner.right + RING_WIDTH, inner.top + RING_WIDTH),
             pya.Box(inner.left - RING_WIDTH, inner.bottom, inner.left, inner.top),
@@ -635,10 +658,9 @@ def rf_device(layout, fingers, finger_width, length):
         drawing.cuts("Cont", side.enlarged(-120, 0), CONTACT, CONTACT_SPACE, 0, 120)
     for side in ring[2:]:
         drawing.cuts("Cont", side.enlarged(0, -300), CONTACT, CONTACT_SPACE, 120, 0)
-    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     return {
-        "cell": drawing.cell, "drain": drain, "source": source, "ring": outer, "ring_bottom": ring[0],
-        "gate_bar": pya.Box(poly_bar.left, gate_bottom, poly_bar.right, -300), "inner": inner,
+        "cell": drawing.cell, "d1": d1, "ld": m3_drain, "source": m1["source"], "ring": inner.enlarged(RING_WIDTH, RING_WIDTH),
+        "ring_bottom": ring[0], "gate_bar": m1["gate_bar"], "cascode_gate_bar": lift * m3["gate_bar"], "inner": inner,
     }
 
 
@@ -658,12 +680,222 @@ def placed(cap, x, y):
     return dict(cap, move=move, mim=move * cap["mim"], bottom=move * cap["bottom"], top=move * cap["top"])
 
 
-# ASSEMBLY
+def put(drawing, layout, values, name, key, x, y):
+    """XC<name> from the sizing keys <key>_width_um and <key>_length_um, drawn with its plate's lower left corner at (x, y)."""
+    cap = placed(capacitor(layout, name, values[f"{key}_width_um"], values[f"{key}_length_um"]), x, y)
+    drawing.place(cap["cell"], cap["move"])
+    return cap
+
+
+def size_of(layout, values, key):
+    """Width and height of the Metal5 plate of a capacitor of the sizing key."""
+    plate = capacitor(layout, "size", values[f"{key}_width_um"], values[f"{key}_length_um"])["bottom"]
+    return plate.width(), plate.height()
+
+
+def upright(layout, name, width, length, top_net, bottom_net, x, top):
+    """An rppd along y, its pad centres at x, its upper pad's top at top. Returns the block, its move and both pads."""
+    block = resistor_block(layout, name, width, length, top_net, bottom_net)
+    turn = pya.Trans(pya.Trans.R270, 0, 0)
+    upper, lower = (turn * box for _, box, _ in block.pins)
+    move = pya.Trans(x - upper.center().x, top - upper.top) * turn
+    upper, lower = (move * box for _, box, _ in block.pins)
+    return block, move, upper, lower
+
+
+def l_strap(drawing, metal, point, plate, half):
+    """A wire of width 2 half from point, first along y until it lies inside plate, then along x into it."""
+    y = min(max(point.y, plate.bottom + half), plate.top - half)
+    drawing.box(metal, point.x - half, min(point.y, y) - half, point.x + half, max(point.y, y) + half)
+    if point.x < plate.left:
+        drawing.box(metal, point.x - half, y - half, plate.left + 500, y + half)
+    else:
+        drawing.box(metal, plate.right - 500, y - half, point.x + half, y + half)
+
+
+# SIGNAL ROW
+# From the left, CIN, the g1 stack with CX above it and XRFEED below it, M3 on M1
+# in their substrate ring, and a column of COUT, the snubber and CCASCODE with
+# XRCASCODE beside it.
 
 SIDE_GAP = 8000
 RISER = 600
 STACK = 3000
+LANE = 4000  # between the ring and the capacitor column, for the vb3 tower
+CAP_GAP = 2000
 
+
+def input_side(layout, row, pair, values):
+    """CIN, CX, the g1 stack and XRFEED left of the ring. Returns XRFEED's nfilter pad and CIN."""
+    v, ring, gate_bar = values, pair["ring"], pair["gate_bar"]
+    stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
+    # CX's top plate keeps TM1.b's 1.64 um from the strap to CIN, which ends level with the stack's top.
+    width, height = size_of(layout, v, "cx")
+    cx = put(row, layout, v, "XCX", "cx", stack_box.right - width, stack_box.top + 1800)
+    width, height = size_of(layout, v, "cin")
+    cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - width
+    cin = put(row, layout, v, "XCIN", "cin", cin_left, stack_box.center().y - height // 2)
+    # XRFEED hangs under the g1 stack, so that g1 takes no wire to the bias rows.
+    feed, move, feed_top, feed_bottom = upright(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter",
+                                                stack_box.center().x, stack_box.bottom - 1200)
+    row.place(feed.cell, move)
+
+    # G1
+    row.stack(stack_box, "Metal2", "TopMetal1")
+    row.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
+    right = min(stack_box.right, cx["top"].right)
+    left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
+    row.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
+    strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
+    row.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
+    stack_x, centre = stack_box.center().x, feed_top.center()
+    row.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
+    row.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
+
+    # D1
+    plate, d1 = cx["bottom"], pair["d1"]
+    low = min(max(d1.bottom, plate.bottom), plate.top - 2000)
+    row.box("Metal5", plate.right - 2000, min(low, d1.bottom), plate.right, max(low + 2000, d1.top))
+    row.box("Metal5", plate.right - 500, d1.bottom, d1.left + 500, d1.top)
+
+    # nfilter pad down to Metal4, where the riser from the bias rows ends
+    centre = feed_bottom.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal4")
+    return {"nfilter": centre, "cin": cin}
+
+
+def output_side(layout, row, pair, values):
+    """COUT on ld, the snubber under it, CCASCODE with XRCASCODE, and vb3 from M3's gate. Returns the places that the floorplan wires."""
+    v, ring, ld, gate = values, pair["ring"], pair["ld"], pair["cascode_gate_bar"]
+    x = ring.right + LANE
+    cout = put(row, layout, v, "XCOUT", "cout", x, ld.bottom)
+    width, height = size_of(layout, v, "csnubber")
+    snubber = put(row, layout, v, "XCSNUBBER", "csnubber", x, cout["bottom"].bottom - CAP_GAP - height)
+    width, height = size_of(layout, v, "ccascode")
+    cascode = put(row, layout, v, "XCCASCODE", "ccascode", x, snubber["bottom"].bottom - CAP_GAP - height)
+
+    # LD
+    row.box("Metal5", ld.right - 500, ld.bottom, cout["bottom"].left + 500, ld.top)
+
+    # SNUBBER
+    # XRSNUBBER stands right of CSNUBBER, its ld pad under COUT's plate.
+    resistor_x = snubber["bottom"].right + 2000
+    if resistor_x + 1500 > cout["bottom"].right:
+        raise LayoutError(f"XCOUT's plate ({cout['bottom'].width()} nm) is too narrow to reach XRSNUBBER beside XCSNUBBER")
+    block, move, upper, lower = upright(layout, "XRSNUBBER", v["rsnubber_width_um"], v["rsnubber_length_um"], "ld", "snubber",
+                                        resistor_x, cout["bottom"].bottom - 300)
+    row.place(block.cell, move)
+    centre = upper.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal5")
+    row.box("Metal5", centre.x - 350, centre.y, centre.x + 350, cout["bottom"].bottom + 500)
+    centre = lower.center()
+    row.tower(centre.x, centre.y, "Metal1", "TopMetal1")
+    l_strap(row, "TopMetal1", centre, snubber["top"], 850)
+    # The bottom plates of CSNUBBER and CCASCODE are both vss and join in Metal5.
+    row.box("Metal5", x, cascode["bottom"].top - 10, x + snubber["bottom"].width(), snubber["bottom"].bottom + 10)
+
+    # VB3
+    lane_x = ring.right + 1250
+    y = gate.center().y
+    row.box("Metal2", gate.right - 500, gate.bottom, lane_x + 150, gate.top)
+    row.tower(lane_x, y, "Metal2", "TopMetal1")
+    l_strap(row, "TopMetal1", pya.Point(lane_x, y), cascode["top"], 850)
+    block, move, upper, lower = upright(layout, "XRCASCODE", v["rcascode_width_um"], v["rcascode_length_um"], "vb3", "replica",
+                                        cascode["bottom"].right + 2000, cascode["top"].top - 500)
+    row.place(block.cell, move)
+    centre = upper.center()
+    row.tower(centre.x, centre.y, "Metal1", "TopMetal1")
+    l_strap(row, "TopMetal1", centre, cascode["top"], 850)
+    centre = lower.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal4")
+    return {"replica": centre, "cascode_plate": cascode["bottom"], "cout": cout}
+
+
+def signal_row(layout, values):
+    row = Drawing(layout, "signal")
+    pair = cascode_pair(layout, values)
+    row.place(pair["cell"], pya.Trans())
+    places = input_side(layout, row, pair, values)
+    places.update(output_side(layout, row, pair, values))
+    places.update(pair)
+    places["cell"] = row.cell
+    return places
+
+
+# SUPPLY ROW
+# From the left, the decap with XRDECAP, the bias rows and CFILTER.
+
+DECAP_GAP = 1500
+RIGHT_GAP = 7500  # three risers, nfilter, vss and replica, before CFILTER
+
+
+def supply_row(layout, values):
+    v = values
+    row = Drawing(layout, "supply")
+    bias, ends, bias_width, bias_bottom = bias_block(layout, v)
+    decap = put(row, layout, v, "XCDECAP", "cdecap", 0, 0)
+    resistor = resistor_block(layout, "XRDECAP", v["rdecap_width_um"], v["rdecap_length_um"], "decap", "vdd", extension=2000)
+    bias_left = decap["bottom"].right + 2 * DECAP_GAP + resistor.box.width()
+    bias_move = pya.Trans(bias_left, -bias_bottom)
+    row.place(bias, bias_move)
+    bias_right = bias_left + bias_width
+    cfilter = put(row, layout, v, "XCFILTER", "cfilter", bias_right + RIGHT_GAP, 0)
+    places = {"cell": row.cell, "ends": {key: bias_move * (pya.Point(value[0], value[1]) if isinstance(value, tuple) else value)
+                                         for key, value in ends.items()},
+              "widths": {key: value[2] for key, value in ends.items() if isinstance(value, tuple)}}
+
+    # VSS TO THE DECAP
+    # The vss rail runs on Metal5 into the decap's bottom plate.
+    plate, rail = decap["bottom"], places["ends"]["vss", "rail"]
+    row.box("Metal5", plate.right - 500, rail.bottom, rail.left + 10, rail.top)
+    places["vss"] = pya.Point(plate.right + 1000, rail.center().y)
+
+    # VDD THROUGH XRDECAP
+    # XRDECAP lies in the gap under the vss wire and the nfilter exit. Its vdd pad
+    # rises to Metal5 and meets the vdd rail, its decap pad rises to TopMetal1 and
+    # meets the decap's top plate.
+    nfilter = places["ends"]["nfilter", "left"]
+    top = min(rail.bottom, nfilter.y - 1000) - 1500
+    (_, near, _), (_, far, _) = resistor.pins
+    move = pya.Trans(plate.right + DECAP_GAP - resistor.box.left, top - resistor.box.top)
+    row.place(resistor.cell, move)
+    near, far = move * near, move * far
+    upper = decap["top"]
+    if min(near.top, upper.top) - max(near.bottom, upper.bottom) < 2000:
+        raise LayoutError("XRDECAP's pad lies beside too little of XCDECAP's top plate; the bias rows are too low for it")
+    row.stack(near, "Metal1", "TopMetal1")
+    row.box("TopMetal1", upper.right - 500, max(near.bottom, upper.bottom), near.left + 10, min(near.top, upper.top))
+    row.stack(far, "Metal1", "Metal5")
+    rail = places["ends"]["vdd", "rail"]
+    row.box("Metal5", far.left, min(far.bottom, rail.bottom), far.right, max(far.top, rail.top))
+    row.box("Metal5", far.right - 10, rail.bottom, rail.left + 10, rail.top)
+    places["vdd"] = pya.Point((far.right + rail.left) // 2, rail.center().y)
+
+    # nfilter and vss to CFILTER
+    mim = cfilter["mim"]
+    targets = {"vss": mim.bottom + mim.height() // 3, "nfilter": mim.bottom + 2 * mim.height() // 3}
+    for net, offset, top_metal in (("nfilter", 1500, "TopMetal1"), ("vss", 3500, "Metal5")):
+        point, width = places["ends"][net, "right"], places["widths"][net, "right"]
+        x, target = point.x + offset, targets[net]
+        row.box("Metal2", point.x - 10, point.y - width // 2, x + 300, point.y + width // 2)
+        row.tower(x, point.y, "Metal2", "Metal3")
+        row.box("Metal3", x - RISER // 2, min(point.y, target) - 300, x + RISER // 2, max(point.y, target) + 300)
+        row.tower(x, target, "Metal3", top_metal)
+        half = 850 if top_metal == "TopMetal1" else 1000
+        plate = cfilter["top"] if top_metal == "TopMetal1" else cfilter["bottom"]
+        row.box(top_metal, x - half, target - half, plate.left + 500, target + half)
+    places["vss_riser"] = pya.Point(places["ends"]["vss", "right"].x + 3500, max(places["ends"]["vss", "right"].y, targets["vss"]))
+
+    # replica out to its riser
+    point, width = places["ends"]["replica", "right"], places["widths"]["replica", "right"]
+    x = point.x + 5500
+    row.box("Metal2", point.x - 10, point.y - width // 2, x + 300, point.y + width // 2)
+    row.tower(x, point.y, "Metal2", "Metal3")
+    places["replica"] = pya.Point(x, point.y)
+    return places
+
+
+# FLOORPLAN
 
 def build(values, output):
     layout = pya.Layout()
@@ -672,160 +904,77 @@ def build(values, output):
     if pya.Library.library_by_name(PCELL_LIBRARY) is None:
         raise LayoutError(f"the kit's PCell library {PCELL_LIBRARY} is not loaded; run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
     top = Drawing(layout, "lna_core")
-    v = values
 
-    # BLOCKS
-    device = rf_device(layout, v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
-    caps = {name: capacitor(layout, name, v[f"{key}_width_um"], v[f"{key}_length_um"])
-            for name, key in (("XCIN", "cin"), ("XCX", "cx"), ("XCOUT", "cout"), ("XCDECAP", "cdecap"), ("XCFILTER", "cfilter"))}
-    bias, ends, bias_width, bias_bottom = bias_block(layout, v)
+    # ROWS
+    # The supply row's cell box sets its top; the signal row stands above the gap.
+    supply = supply_row(layout, values)
+    signal = signal_row(layout, values)
+    top.place(supply["cell"], pya.Trans())
+    gap_low = supply["cell"].bbox().top + 2000
+    gap_mid, gap_high = gap_low + 1500, gap_low + 3000
+    signal_box = signal["cell"].bbox()
+    shift = pya.Trans(-signal_box.left, gap_high + 2500 - signal_box.bottom)
+    top.place(signal["cell"], shift)
+    wire_rows(top, supply, signal, shift, (gap_low, gap_mid, gap_high))
 
-    # TOP ROW, in the RF device's coordinates
-    ring = device["ring"]
-    gate_bar = device["gate_bar"]
-    stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
-    cx = placed(caps["XCX"], 0, 0)
-    # CX's top plate keeps TM1.b's 1.64 um from the strap to CIN, which ends level with the stack's top.
-    cx = placed(caps["XCX"], stack_box.right - cx["bottom"].width(), stack_box.top + 1800)
-    cin = placed(caps["XCIN"], 0, 0)
-    cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - cin["bottom"].width()
-    cin = placed(caps["XCIN"], cin_left, stack_box.center().y - cin["bottom"].height() // 2)
-    drain = device["drain"]
-    cout = placed(caps["XCOUT"], 0, 0)
-    cout = placed(caps["XCOUT"], ring.right + 2000, drain.center().y - cout["bottom"].height() // 2)
-    # XRFEED hangs under the g1 stack, so that g1 takes no wire to the bias rows.
-    feed = resistor_block(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter")
-    turn = pya.Trans(pya.Trans.R270, 0, 0)
-    feed_top, feed_bottom = (turn * box for _, box, _ in feed.pins)
-    feed_move = pya.Trans(stack_box.center().x - (turn * feed.box).center().x, stack_box.bottom - 1200 - feed_top.top) * turn
-    feed_top, feed_bottom = (feed_move * box for _, box, _ in feed.pins)
-    top_row = [ring, stack_box, cx["bottom"], cin["bottom"], cout["bottom"], feed_move * feed.box]
+    # PORTS
+    cin, cout = signal["cin"], signal["cout"]
+    top.label("Metal5", "rf_in", *point_of(shift, cin["bottom"].left + 300, cin["bottom"].center().y))
+    top.label("TopMetal1", "rf_out", *point_of(shift, cout["top"].center().x, cout["top"].center().y))
+    for net, key in (("ld", "ld"), ("src", "source"), ("d1", "d1")):
+        top.label("Metal5", net, *point_of(shift, signal[key].center().x, signal[key].center().y))
+    top.label("Metal5", "vss", supply["vss"].x, supply["vss"].y)
+    top.label("Metal5", "vdd", supply["vdd"].x, supply["vdd"].y)
+    for bit in range(3):
+        point = supply["ends"][f"trim[{bit}]", "track"]
+        top.label("Metal2", f"trim[{bit}]", point.x + 150, point.y)
+    write(layout, output)
+    return top.cell.dbbox()
 
-    # BOTTOM ROW, with the decap's plate at the origin
-    decap = placed(caps["XCDECAP"], 0, 0)
-    bias_left = decap["bottom"].right + SIDE_GAP
-    bias_move = pya.Trans(bias_left, -bias_bottom)
-    bias_right = bias_left + bias_width
-    cfilter = placed(caps["XCFILTER"], bias_right + SIDE_GAP - 2000, 0)
-    bottom_top = max(decap["bottom"].top, bias_move.disp.y, cfilter["bottom"].top)
-    gap_low = bottom_top + 2000
-    gap_high = gap_low + 2500
-    top_bottom = min(box.bottom for box in top_row)
-    top_left = min(box.left for box in top_row)
-    shift = pya.Trans(-top_left, gap_high + 2500 - top_bottom)
 
-    def moved(cap):
-        return dict(cap, move=shift * cap["move"], mim=shift * cap["mim"], bottom=shift * cap["bottom"], top=shift * cap["top"])
+def point_of(transformation, x, y):
+    point = transformation * pya.Point(x, y)
+    return point.x, point.y
 
-    cin, cx, cout = moved(cin), moved(cx), moved(cout)
-    stack_box = shift * stack_box
-    ring_bottom = shift * device["ring_bottom"]
-    drain, source, gate_bar = shift * drain, shift * device["source"], shift * gate_bar
-    top.place(device["cell"], shift)
-    for cap in (cin, cx, cout, decap, cfilter):
-        top.place(cap["cell"], cap["move"])
-    top.place(bias, bias_move)
-    top.place(feed.cell, shift * feed_move)
-    feed_top, feed_bottom = shift * feed_top, shift * feed_bottom
 
-    # G1
-    top.stack(stack_box, "Metal2", "TopMetal1")
-    top.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
-    right = min(stack_box.right, cx["top"].right)
-    left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
-    top.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
-    strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
-    top.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
-
-    # LD
-    plate = cx["bottom"]
-    band = (drain.bottom, drain.top)
-    low = min(max(band[0], plate.bottom), plate.top - 2000)
-    top.box("Metal5", plate.right - 2000, min(low, band[0]), plate.right, max(low + 2000, band[1]))
-    top.box("Metal5", plate.right - 500, band[0], drain.left + 500, band[1])
-    top.box("Metal5", drain.right - 500, band[0], cout["bottom"].left + 500, band[1])
-
-    # BIAS WIRES
-    def at(key):
-        x, y, width = ends[key]
-        return bias_move * pya.Point(x, y), width
-
-    # XRFEED to the g1 stack
-    stack_x = stack_box.center().x
-    centre = feed_top.center()
-    top.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
-    top.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
+def wire_rows(top, supply, signal, shift, levels):
+    """nfilter to XRFEED, replica to XRCASCODE, and vss to M1's ring and CCASCODE, across the gap between the rows."""
+    gap_low, gap_mid, gap_high = levels
 
     # nfilter up to XRFEED
-    point, width = at(("nfilter", "left"))
+    point, width = supply["ends"]["nfilter", "left"], supply["widths"]["nfilter", "left"]
     riser_x = point.x - 1500
+    target = shift * signal["nfilter"]
     top.box("Metal2", riser_x - 300, point.y - width // 2, point.x + 10, point.y + width // 2)
     top.box("Metal3", riser_x - RISER // 2, point.y - 300, riser_x + RISER // 2, gap_low + 300)
     top.tower(riser_x, point.y, "Metal2", "Metal3")
     top.tower(riser_x, gap_low, "Metal3", "Metal4")
-    centre = feed_bottom.center()
-    top.tower(centre.x, centre.y, "Metal1", "Metal4")
-    top.box("Metal4", min(riser_x, stack_x) - RISER // 2, gap_low - RISER // 2, max(riser_x, stack_x) + RISER // 2, gap_low + RISER // 2)
-    top.box("Metal4", stack_x - RISER // 2, gap_low - RISER // 2, stack_x + RISER // 2, centre.y + 250)
+    top.box("Metal4", min(riser_x, target.x) - RISER // 2, gap_low - RISER // 2, max(riser_x, target.x) + RISER // 2, gap_low + RISER // 2)
+    top.box("Metal4", target.x - RISER // 2, gap_low - RISER // 2, target.x + RISER // 2, target.y + 250)
 
-    # vss and vdd to the decap
-    # The vss rail runs on Metal5 into the decap's bottom plate. The vdd rail runs
-    # on Metal5 to a TopVia1 array in the gap and on TopMetal1 into the top plate.
-    # The ports lie on these wires beside the decap.
-    plate = decap["bottom"]
-    rail = bias_move * ends["vss", "rail"]
-    top.box("Metal5", plate.right - 500, rail.bottom, rail.left + 10, rail.top)
-    top.label("Metal5", "vss", plate.right + 1000, rail.center().y)
+    # replica up to XRCASCODE
+    point, target = supply["replica"], shift * signal["replica"]
+    top.box("Metal3", point.x - RISER // 2, point.y - 300, point.x + RISER // 2, gap_mid + 300)
+    top.tower(point.x, gap_mid, "Metal3", "Metal4")
+    top.box("Metal4", min(point.x, target.x) - RISER // 2, gap_mid - RISER // 2, max(point.x, target.x) + RISER // 2, gap_mid + RISER // 2)
+    top.box("Metal4", target.x - RISER // 2, gap_mid - RISER // 2, target.x + RISER // 2, target.y + 250)
 
-    rail = bias_move * ends["vdd", "rail"]
-    upper = decap["top"]
-    via_left, via_right = plate.right + 1000, rail.left - 1000
-    low = max(rail.bottom, upper.bottom)
-    high = max(rail.top, low + 2000)  # TopMetal1 at least 1.64 um wide (TM1.a)
-    top.box("Metal5", via_left, rail.bottom, rail.left + 10, rail.top)
-    top.box("TopMetal1", upper.right - 500, low, via_right, high)
-    top.cuts("TopVia1", pya.Box(via_left, low, via_right, min(rail.top, high)), 420, 420, 420)
-    top.label("TopMetal1", "vdd", (upper.right + via_left) // 2, (low + high) // 2)
-
-    # nfilter and vss to CFILTER
-    mim = cfilter["mim"]
-    targets = {"vss": mim.bottom + mim.height() // 3, "nfilter": mim.bottom + 2 * mim.height() // 3}
-    for net, offset, top_metal in (("nfilter", 1500, "TopMetal1"), ("vss", 3500, "Metal5")):
-        point, width = at((net, "right"))
-        x, target = point.x + offset, targets[net]
-        high = max(point.y, target) + 300
-        if net == "vss":
-            high = gap_high + 300
-        top.box("Metal2", point.x - 10, point.y - width // 2, x + 300, point.y + width // 2)
-        top.tower(x, point.y, "Metal2", "Metal3")
-        top.box("Metal3", x - RISER // 2, min(point.y, target) - 300, x + RISER // 2, high)
-        top.tower(x, target, "Metal3", top_metal)
-        half = 850 if top_metal == "TopMetal1" else 1000
-        plate = cfilter["top"] if top_metal == "TopMetal1" else cfilter["bottom"]
-        top.box(top_metal, x - half, target - half, plate.left + 500, target + half)
-
-    # vss to M1's substrate ring
-    point, _ = at(("vss", "right"))
-    vss_x = point.x + 3500
-    ring_x = ring_bottom.left + 3000
-    top.tower(vss_x, gap_high, "Metal3", "Metal5")
-    top.box("Metal5", min(ring_x, vss_x) - 500, gap_high - 500, max(ring_x, vss_x) + 500, gap_high + 500)
+    # vss to M1's substrate ring and CCASCODE's plate
+    point = supply["vss_riser"]
+    ring_bottom, plate = shift * signal["ring_bottom"], shift * signal["cascode_plate"]
+    ring_x, plate_x = ring_bottom.left + 3000, plate.center().x
+    top.box("Metal3", point.x - RISER // 2, point.y - 300, point.x + RISER // 2, gap_high + 300)
+    top.tower(point.x, gap_high, "Metal3", "Metal5")
+    low, high = min(ring_x, point.x, plate_x), max(ring_x, point.x, plate_x)
+    top.box("Metal5", low - 500, gap_high - 500, high + 500, gap_high + 500)
     top.tower(ring_x, gap_high, "Metal4", "Metal5")
     top.box("Metal4", ring_x - RISER // 2, gap_high - RISER // 2, ring_x + RISER // 2, ring_bottom.top)
     top.stack(pya.Box(ring_x - 1000, ring_bottom.bottom, ring_x + 1000, ring_bottom.top), "Metal1", "Metal4")
+    top.box("Metal5", plate_x - 1000, gap_high - 500, plate_x + 1000, plate.bottom + 500)
 
-    # PORTS
-    top.label("Metal5", "rf_in", cin["bottom"].left + 300, cin["bottom"].center().y)
-    top.label("TopMetal1", "rf_out", cout["top"].center().x, cout["top"].center().y)
-    top.label("Metal5", "ld", drain.center().x, drain.center().y)
-    top.label("Metal5", "src", source.center().x, source.center().y)
-    for bit in range(3):
-        x, y, _ = ends[f"trim[{bit}]", "track"]
-        point = bias_move * pya.Point(x + 150, y)
-        top.label("Metal2", f"trim[{bit}]", point.x, point.y)
 
-    # WRITE
-    # The GDS goes to a temporary file beside the target and is renamed when complete.
+def write(layout, output):
+    """The GDS to a temporary file beside the target, renamed when complete."""
     folder = os.path.dirname(os.path.abspath(output))
     os.makedirs(folder, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=".lna_core.", suffix=".gds", dir=folder)
@@ -836,11 +985,11 @@ def build(values, output):
     except BaseException:
         os.unlink(temporary)
         raise
-    return top.cell.dbbox()
 
 
 FINGER_KEYS = ("m1_finger_width_um", "ref_n_finger_width_um", "ref_p_finger_width_um", "start_inject_width_um",
-               "start_pullup_width_um", "start_sense_width_um", "m2_finger_width_um", "switch_width_um")
+               "start_pullup_width_um", "start_sense_width_um", "m2_finger_width_um", "switch_width_um",
+               "m3_finger_width_um", "replica_p_finger_width_um", "replica_n_finger_width_um")
 
 
 def check_drawable(path, values):
