@@ -19,9 +19,11 @@ $(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl)
 
 layout: $(GDS)
 
-$(GDS): $(SIZING) layout/lna_core.py layout/sizing_reader.py tcl/artery/sizing.tcl
+LAYOUT_SOURCES := $(addprefix layout/,lna_core.py drawing.py blocks.py rf.py bias.py channels.py capacitors.py sizing_reader.py)
+
+$(GDS): $(SIZING) cells/lna_core.spice $(LAYOUT_SOURCES) tcl/artery/sizing.tcl
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd output=$(GDS) -r layout/lna_core.py
+	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd netlist=cells/lna_core.spice -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)
 
 picture: $(PICTURE)

@@ -1,0 +1,152 @@
+import pya
+
+from blocks import resistor_block, upright
+from drawing import DRAWN, PAD, LayoutError, l_strap, micron_text, pcell, region_of
+
+STACK = 3000
+LANE = 4000  # between the ring and the capacitor column, for the vb3 tower
+CAP_GAP = 2000
+DECAP_GAP = 1500
+
+
+# CAPACITORS
+
+def capacitor(layout, width, length):
+    cell = pcell(layout, "cmim", {"w": micron_text(width), "l": micron_text(length)})
+    mim = region_of(cell, layout, "MIM").bbox()
+    plate = region_of(cell, layout, "Metal5").bbox()
+    top = region_of(cell, layout, "TopMetal1").bbox()
+    return {"cell": cell, "mim": mim, "bottom": plate, "top": top}
+
+
+def placed(cap, x, y):
+    """The capacitor's boxes with its Metal5 plate's lower left corner at (x, y)."""
+    move = pya.Trans(x - cap["bottom"].left, y - cap["bottom"].bottom)
+    return dict(cap, move=move, mim=move * cap["mim"], bottom=move * cap["bottom"], top=move * cap["top"])
+
+
+def put(drawing, layout, values, name, key, x, y):
+    """Capacitor name of the sizing keys KEY_width_um and KEY_length_um, its plate's lower left corner at (x, y)."""
+    cap = placed(capacitor(layout, values[f"{key}_width_um"], values[f"{key}_length_um"]), x, y)
+    drawing.place(cap["cell"], cap["move"])
+    DRAWN.add(name)
+    return cap
+
+
+def size_of(layout, values, key):
+    """Width and height of the Metal5 plate of a capacitor of the sizing key."""
+    plate = capacitor(layout, values[f"{key}_width_um"], values[f"{key}_length_um"])["bottom"]
+    return plate.width(), plate.height()
+
+
+# SIGNAL PATH
+# Left of the ring, CIN, the g1 stack with CX above it and XRFEED below it. Right
+# of the ring, a column of COUT, the snubber and CCASCODE with XRCASCODE beside it.
+
+def input_side(layout, row, pair, values):
+    """CIN, CX, the g1 stack and XRFEED left of the ring. Returns XRFEED's nfilter pad and CIN."""
+    v, ring, gate_bar = values, pair["ring"], pair["gate_bar"]
+    stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
+    # CX's top plate keeps TM1.b's 1.64 um from the strap to CIN, which ends level with the stack's top.
+    width, height = size_of(layout, v, "cx")
+    cx = put(row, layout, v, "XCX", "cx", stack_box.right - width, stack_box.top + 1800)
+    width, height = size_of(layout, v, "cin")
+    cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - width
+    cin = put(row, layout, v, "XCIN", "cin", cin_left, stack_box.center().y - height // 2)
+    # XRFEED hangs under the g1 stack, so that g1 takes no wire to the bias rows.
+    feed, move, feed_top, feed_bottom = upright(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter",
+                                                stack_box.center().x, stack_box.bottom - 1200)
+    row.place(feed.cell, move)
+
+    # G1
+    row.stack(stack_box, "Metal2", "TopMetal1")
+    row.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
+    right = min(stack_box.right, cx["top"].right)
+    left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
+    row.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
+    strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
+    row.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
+    stack_x, centre = stack_box.center().x, feed_top.center()
+    row.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
+    row.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
+
+    # D1
+    plate, d1 = cx["bottom"], pair["d1"]
+    low = min(max(d1.bottom, plate.bottom), plate.top - 2000)
+    row.box("Metal5", plate.right - 2000, min(low, d1.bottom), plate.right, max(low + 2000, d1.top))
+    row.box("Metal5", plate.right - 500, d1.bottom, d1.left + 500, d1.top)
+
+    # nfilter pad down to Metal4, where the riser from the bias rows ends
+    centre = feed_bottom.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal4")
+    return {"nfilter": centre, "cin": cin}
+
+
+def output_side(layout, row, pair, values):
+    """COUT on ld, the snubber under it, CCASCODE with XRCASCODE, and vb3 from M3's gate. Returns the places that the floorplan wires."""
+    v, ring, ld, gate = values, pair["ring"], pair["ld"], pair["cascode_gate_bar"]
+    x = ring.right + LANE
+    cout = put(row, layout, v, "XCOUT", "cout", x, ld.bottom)
+    width, height = size_of(layout, v, "csnubber")
+    snubber = put(row, layout, v, "XCSNUBBER", "csnubber", x, cout["bottom"].bottom - CAP_GAP - height)
+    width, height = size_of(layout, v, "ccascode")
+    cascode = put(row, layout, v, "XCCASCODE", "ccascode", x, snubber["bottom"].bottom - CAP_GAP - height)
+
+    # LD
+    row.box("Metal5", ld.right - 500, ld.bottom, cout["bottom"].left + 500, ld.top)
+
+    # SNUBBER
+    # XRSNUBBER stands right of CSNUBBER, its ld pad under COUT's plate.
+    resistor_x = snubber["bottom"].right + 2000
+    if resistor_x + 1500 > cout["bottom"].right:
+        need = (resistor_x + 1500 - x) / 1000
+        raise LayoutError(f"XCOUT's plate is {cout['bottom'].width() / 1000:.1f} um wide, and XRSNUBBER beside XCSNUBBER "
+                          f"needs {need:.1f} um of it; a COUT this small needs another place for the snubber")
+    block, move, upper, lower = upright(layout, "XRSNUBBER", v["rsnubber_width_um"], v["rsnubber_length_um"], "ld", "snubber",
+                                        resistor_x, cout["bottom"].bottom - 300)
+    row.place(block.cell, move)
+    centre = upper.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal5")
+    row.box("Metal5", centre.x - 350, centre.y, centre.x + 350, cout["bottom"].bottom + 500)
+    centre = lower.center()
+    row.tower(centre.x, centre.y, "Metal1", "TopMetal1")
+    l_strap(row, "TopMetal1", centre, snubber["top"], 850)
+    # The bottom plates of CSNUBBER and CCASCODE are both vss and join in Metal5.
+    row.box("Metal5", x, cascode["bottom"].top - 10, x + snubber["bottom"].width(), snubber["bottom"].bottom + 10)
+
+    # VB3
+    lane_x = ring.right + 1250
+    y = gate.center().y
+    row.box("Metal2", gate.right - 500, gate.bottom, lane_x + 150, gate.top)
+    row.tower(lane_x, y, "Metal2", "TopMetal1")
+    l_strap(row, "TopMetal1", pya.Point(lane_x, y), cascode["top"], 850)
+    block, move, upper, lower = upright(layout, "XRCASCODE", v["rcascode_width_um"], v["rcascode_length_um"], "vb3", "replica",
+                                        cascode["bottom"].right + 2000, cascode["top"].top - 500)
+    row.place(block.cell, move)
+    centre = upper.center()
+    row.tower(centre.x, centre.y, "Metal1", "TopMetal1")
+    l_strap(row, "TopMetal1", centre, cascode["top"], 850)
+    centre = lower.center()
+    row.tower(centre.x, centre.y, "Metal1", "Metal4")
+    return {"replica": centre, "cascode_plate": cascode["bottom"], "cout": cout}
+
+
+# DAMPED DECAP
+
+def damped_decap(layout, row, values, resistor, top):
+    """XCDECAP at the origin with XRDECAP, a resistor_block, right of it and its top at top.
+    Returns the decap's bottom plate and XRDECAP's vdd pad, on Metal5."""
+    decap = put(row, layout, values, "XCDECAP", "cdecap", 0, 0)
+    (_, near, _), (_, far, _) = resistor.pins
+    move = pya.Trans(decap["bottom"].right + DECAP_GAP - resistor.box.left, top - resistor.box.top)
+    row.place(resistor.cell, move)
+    near, far = move * near, move * far
+
+    # The decap pad rises to TopMetal1 and meets the decap's top plate.
+    upper = decap["top"]
+    if min(near.top, upper.top) - max(near.bottom, upper.bottom) < 2000:
+        raise LayoutError("XRDECAP's pad lies beside too little of XCDECAP's top plate; the bias rows are too low for it")
+    row.stack(near, "Metal1", "TopMetal1")
+    row.box("TopMetal1", upper.right - 500, max(near.bottom, upper.bottom), near.left + 10, min(near.top, upper.top))
+    row.stack(far, "Metal1", "Metal5")
+    return decap["bottom"], far

@@ -1,0 +1,125 @@
+import math
+
+import pya
+
+from drawing import CONTACT, CONTACT_SPACE, DRAWN, Drawing, LayoutError, micron_text, nm, pcell, region_of, snap
+
+
+# RF DEVICES
+# M1 and M3 in instances of up to 16 fingers side by side. Drains rise on Metal2
+# and Metal3 to a bus above, sources fall on Metal3 across the gate bar to a bus
+# below, and the gate bar (poly, Metal1 and Metal2) runs under the fingers. M3
+# stands on M1, so that M1's drain bus is M3's source bus, d1.
+
+RF_FINGERS_PER_INSTANCE = 16
+RF_INSTANCE_GAP = 800
+RF_BUS = 3000
+RING_WIDTH = 400
+RING_CLEARANCE = 1000
+
+
+def rf_row(layout, name, fingers, finger_width, length):
+    """The instances, strips and gate bar of one RF device, with its buses left to the caller."""
+    count = math.ceil(fingers / RF_FINGERS_PER_INSTANCE)
+    shares = [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
+    drawing = Drawing(layout, name)
+    strips, poly = [], []
+    x = 0
+    for share in shares:
+        device = pcell(layout, "nmos", {"w": micron_text(finger_width * share), "l": micron_text(length), "ng": str(share)})
+        drawing.place(device, pya.Trans(x, 0))
+        found = sorted((shape.bbox().moved(x, 0) for shape in region_of(device, layout, "Metal1").merged().each()), key=lambda box: box.left)
+        gates = [shape.bbox().moved(x, 0) for shape in region_of(device, layout, "GatPoly").merged().each()]
+        if len(found) != share + 1 or len(gates) != share:
+            raise LayoutError(f"{name}: the nmos PCell drew {len(found)} strips and {len(gates)} gates for {share} fingers")
+        strips += [(box, "source" if position % 2 == 0 else "drain") for position, box in enumerate(found)]
+        poly += gates
+        x = region_of(device, layout, "Activ").bbox().right + x + RF_INSTANCE_GAP
+    active_top = nm(finger_width)
+    stub_top = max(active_top, 600)  # a source stub of Metal2 keeps 0.144 um2 (M2.d) on short fingers
+
+    # STRIPS
+    drain_bottom = stub_top + 500
+    drain_top = drain_bottom + RF_BUS
+    gate_top, gate_bottom = -260, -1160
+    source_top = gate_bottom - 500
+    source_bottom = source_top - RF_BUS
+    # On fingers of 2 um or more the drain strips take Metal2 and Metal3 only above
+    # the middle of the finger and the source strips only below it, which keeps
+    # these layers from adding drain-source capacitance along the whole finger.
+    split = active_top // 2 if active_top >= 2000 else None
+    for box, net in strips:
+        centre = box.center().x
+        strip = pya.Box(centre - 125, 0, centre + 125, active_top)
+        if net == "drain":
+            low = split + 120 if split else 0
+            zone = pya.Box(strip.left, low, strip.right, active_top)
+            drawing.box("Metal2", strip.left, low, strip.right, drain_top)
+            drawing.box("Metal3", strip.left, low, strip.right, drain_top)
+        else:
+            high = split - 120 if split else active_top
+            zone = pya.Box(strip.left, 0, strip.right, high)
+            drawing.box("Metal2", strip.left, 0, strip.right, high if split else stub_top)
+            drawing.box("Metal3", strip.left, source_bottom, strip.right, high)
+        # A strip on a finger under 0.36 um runs on above the fingers to keep 0.09 um2 (M1.d).
+        drawing.box("Metal1", zone.left, zone.bottom, zone.right, max(zone.top, zone.bottom + 400))
+        drawing.cuts("Via1", zone, 190, 290, 30, 50)
+        drawing.cuts("Via2", zone, 190, 290, 30, 50)
+    left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
+
+    # GATE BAR
+    poly_bar = pya.Box(min(box.left for box in poly), gate_bottom - 20, max(box.right for box in poly), -180)
+    drawing.box("GatPoly", poly_bar.left, poly_bar.bottom, poly_bar.right, poly_bar.top)
+    drawing.cuts("Cont", pya.Box(poly_bar.left + 70, gate_bottom + 50, poly_bar.right - 70, gate_top - 50), CONTACT, CONTACT_SPACE, 0)
+    drawing.box("Metal1", poly_bar.left, gate_bottom, poly_bar.right, gate_top)
+    gate_metal2 = drawing.box("Metal2", poly_bar.left, gate_bottom, poly_bar.right, -300)
+    drawing.cuts("Via1", gate_metal2, 190, 290, 50)
+    return {
+        "cell": drawing.cell, "left": left, "right": right, "gate_bar": gate_metal2,
+        "drain": pya.Box(left, drain_bottom, right, drain_top), "source": pya.Box(left, source_bottom, right, source_top),
+    }
+
+
+def cascode_pair(layout, values):
+    """M1 with M3 centred on it, the buses src, d1 and ld, and a substrate ring round both."""
+    v = values
+    m1 = rf_row(layout, "m1", v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
+    m3 = rf_row(layout, "m3", v["m3_fingers"], v["m3_finger_width_um"], v["m3_length_um"])
+    DRAWN.update(("XM1", "XM3"))
+    drawing = Drawing(layout, "cascode")
+    drawing.place(m1["cell"], pya.Trans())
+    lift = pya.Trans(snap((m1["left"] + m1["right"] - m3["left"] - m3["right"]) / 2), m1["drain"].bottom - m3["source"].bottom)
+    drawing.place(m3["cell"], lift)
+
+    # BUSES
+    # d1 is one bus of Metal2 to Metal5 under both rows of strips, drawn once so
+    # that the cut arrays of M1's drain and M3's source do not overlap.
+    m3_source, m3_drain = lift * m3["source"], lift * m3["drain"]
+    d1 = pya.Box(min(m1["left"], m3_source.left), m1["drain"].bottom, max(m1["right"], m3_source.right), m1["drain"].top)
+    for box in (d1, m3_drain):
+        drawing.stack(box, "Metal2", "Metal5")
+    drawing.stack(m1["source"], "Metal3", "Metal5")
+
+    ring, ring_bottom = substrate_ring(drawing)
+    return {
+        "cell": drawing.cell, "d1": d1, "ld": m3_drain, "source": m1["source"], "ring": ring,
+        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "cascode_gate_bar": lift * m3["gate_bar"],
+    }
+
+
+def substrate_ring(drawing):
+    """A substrate tie round everything drawn so far. Returns its outer box and its bottom side."""
+    inner = drawing.cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    sides = [pya.Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.bottom),
+             pya.Box(inner.left - RING_WIDTH, inner.top, inner.right + RING_WIDTH, inner.top + RING_WIDTH),
+             pya.Box(inner.left - RING_WIDTH, inner.bottom, inner.left, inner.top),
+             pya.Box(inner.right, inner.bottom, inner.right + RING_WIDTH, inner.top)]
+    for side in sides:
+        drawing.box("Activ", side.left, side.bottom, side.right, side.top)
+        drawing.box("pSD", side.left - 30, side.bottom - 30, side.right + 30, side.top + 30)
+        drawing.box("Metal1", side.left, side.bottom, side.right, side.top)
+    for side in sides[:2]:
+        drawing.cuts("Cont", side.enlarged(-120, 0), CONTACT, CONTACT_SPACE, 0, 120)
+    for side in sides[2:]:
+        drawing.cuts("Cont", side.enlarged(0, -300), CONTACT, CONTACT_SPACE, 120, 0)
+    return inner.enlarged(RING_WIDTH, RING_WIDTH), sides[0]
