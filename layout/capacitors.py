@@ -1,6 +1,6 @@
 import pya
 
-from blocks import resistor_block, upright
+from blocks import upright
 from drawing import DRAWN, PAD, LayoutError, l_strap, micron_text, pcell, region_of
 
 STACK = 3000
@@ -26,7 +26,7 @@ def placed(cap, x, y):
 
 
 def put(drawing, layout, values, name, key, x, y):
-    """Capacitor name of the sizing keys KEY_width_um and KEY_length_um, its plate's lower left corner at (x, y)."""
+    """Capacitor NAME of the sizing keys KEY_width_um and KEY_length_um, with its plate's lower left corner at (x, y)."""
     cap = placed(capacitor(layout, values[f"{key}_width_um"], values[f"{key}_length_um"]), x, y)
     drawing.place(cap["cell"], cap["move"])
     DRAWN.add(name)
