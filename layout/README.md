@@ -74,7 +74,7 @@ We check the layout with signoff:
     signoff run signoff/lna.toml --only drc,lvs,pex
     signoff extract signoff/lna.toml lna_core
 
-On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 574.8 fF and 4580 resistors of wiring. signoff took 6 s for DRC, 2 s for LVS and 7 s for extraction.
+On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 574.8 fF and 4580 resistors of wiring. In two runs signoff took 6 to 10 s for DRC, 2 to 3 s for LVS and 7 to 10 s for extraction.
 
 `python3 layout/dc_check.py` then simulates the operating point of `cells/lna_core.spice` and of `build/extracted/lna_core.spice` at tt and 1.2 V, and prints both side by side. The deck drives vdd with an ideal 1.2 V, holds vss and the trim pins at 0 V, loads rf_in and rf_out with 50 ohm, feeds ld from vdd through 1 ohm and grounds src through 0.24 ohm. Node voltages are those of the piece of each net that the extracted netlist names.
 
