@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 import pya
@@ -183,10 +182,6 @@ def check_drawable(path, values):
             raise LayoutError(f"{path}: {name} = {number(value)} is a finger under 0.3 um that is no multiple of 10 nm")
 
 
-# The netlist writes the RF devices finger by finger, as XM1_F1, XM1_F2 and so on.
-FINGER = re.compile(r"_F[0-9]+$")
-
-
 def instances_of(path):
     """Instance names of the subcircuit lna_core in the netlist at path."""
     try:
@@ -202,7 +197,7 @@ def instances_of(path):
         elif words[:1] == [".ends"]:
             inside = False
         elif inside and words and words[0].startswith("x"):
-            names.add(FINGER.sub("", line.split()[0]))
+            names.add(line.split()[0])
     if not names:
         raise LayoutError(f"{path}: no instances in a subcircuit lna_core")
     return names

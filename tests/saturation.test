@@ -27,11 +27,9 @@ proc netlist {name text} {
 }
 
 # DEVICES IN THE NETLIST
-test saturation-schematic-devices {the schematic gives every finger of M1 and M3 by their nets} {
-    set devices [::saturation::devices $schematic]
-    list [llength [dict get $devices m1]] [llength [dict get $devices m3]] [lindex [dict get $devices m1] 0] [lindex [dict get $devices m3] end]
-} [list [dict get [::artery::sizing::read [file join $::root designs lna sizing.tcl]] m1_fingers] \
-    [dict get [::artery::sizing::read [file join $::root designs lna sizing.tcl]] m3_fingers] xm1_f1 xm3_f[dict get [::artery::sizing::read [file join $::root designs lna sizing.tcl]] m3_fingers]]
+test saturation-schematic-devices {the schematic gives M1 and M3 by their nets} {
+    ::saturation::devices $schematic
+} {m1 xm1 m3 xm3}
 
 test saturation-extracted-devices {fingers on net pieces count in either orientation, other devices do not} {
     ::saturation::devices [file join $saturation_cases extracted.spice]
@@ -158,8 +156,7 @@ proc bench {header netlist} {
 test saturation-bench-schematic {the bench runs on the schematic at tt, its margins add up and its VDS agrees with the nets} {
     set result [bench [header [scratch]] $schematic]
     set figures [figures [dict get $result stdout]]
-    set checks [list [dict get $result status] [dict get $figures trim_search_ok] \
-        [expr {[dict get $figures m1_devices] == [dict get [::artery::sizing::read [file join $::root designs lna sizing.tcl]] m1_fingers]}]]
+    set checks [list [dict get $result status] [dict get $figures trim_search_ok] [dict get $figures m1_devices]]
     foreach group {m1 m3} {
         set vds [dict get $figures ${group}_device_vds_v]
         lappend checks [near [expr {$vds - [dict get $figures ${group}_vdsat_v]}] [dict get $figures ${group}_margin_v] 1e-5]

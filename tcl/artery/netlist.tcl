@@ -28,19 +28,6 @@ proc ::artery::netlist::mos {name drain gate source bulk model finger_width leng
     return "$name $drain $gate $source $bulk $model w=${width}u l=[number $length]u ng=$fingers"
 }
 
-# The extracted netlist keeps one device per finger, and the kit's model
-# gives a single device of many fingers about 20% less gate capacitance, which
-# moved the input resonance by 25 ohm of reactance at 2 GHz. The RF devices are
-# therefore written finger by finger, as repeated instances, so that the
-# schematic and the extracted core agree.
-proc ::artery::netlist::fingers {name drain gate source bulk model finger_width length fingers} {
-    set lines {}
-    for {set finger 1} {$finger <= $fingers} {incr finger} {
-        lappend lines [mos ${name}_F$finger $drain $gate $source $bulk $model $finger_width $length 1]
-    }
-    return [join $lines \n]
-}
-
 proc ::artery::netlist::cmim {name top bottom width length} {
     return "$name $top $bottom cap_cmim w=[number $width]u l=[number $length]u"
 }
@@ -56,8 +43,8 @@ proc ::artery::netlist::core {sizing source} {
     lappend lines ".subckt lna_core rf_in rf_out ld src vdd vss trim\[2\] trim\[1\] trim\[0\]"
 
     lappend lines "* INPUT DEVICE, CASCODE AND SIGNAL CAPACITORS"
-    lappend lines [fingers XM1 d1 g1 src vss sg13_lv_nmos $m1_finger_width_um $m1_length_um $m1_fingers]
-    lappend lines [fingers XM3 ld vb3 d1 vss sg13_lv_nmos $m3_finger_width_um $m3_length_um $m3_fingers]
+    lappend lines [mos XM1 d1 g1 src vss sg13_lv_nmos $m1_finger_width_um $m1_length_um $m1_fingers]
+    lappend lines [mos XM3 ld vb3 d1 vss sg13_lv_nmos $m3_finger_width_um $m3_length_um $m3_fingers]
     lappend lines [cmim XCIN g1 rf_in $cin_width_um $cin_length_um]
     lappend lines [cmim XCX g1 d1 $cx_width_um $cx_length_um]
     lappend lines [cmim XCOUT rf_out ld $cout_width_um $cout_length_um]
