@@ -59,7 +59,11 @@ set ref_p_finger_width_um 4.0
 set ref_p_fingers 16
 set ref_out_fingers 32
 set ref_r_width_um 1.0
-set ref_r_length_um 8.0
+set ref_r_length_um 2.6
+# Silicided poly rises about 3100 ppm/K against 170 ppm/K for rppd, and the
+# mix sets how fast the constant-gm current rises with temperature.
+set ref_rsil_width_um 0.5
+set ref_rsil_length_um 100.0
 
 # START-UP
 set start_inject_width_um 1.0

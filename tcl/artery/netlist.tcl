@@ -36,6 +36,10 @@ proc ::artery::netlist::rppd {name one two width length} {
     return "$name $one $two vss rppd w=[number $width]u l=[number $length]u b=0"
 }
 
+proc ::artery::netlist::rsil {name one two width length} {
+    return "$name $one $two vss rsil w=[number $width]u l=[number $length]u b=0"
+}
+
 proc ::artery::netlist::core {sizing source} {
     dict with sizing {}
     set lines {}
@@ -67,7 +71,8 @@ proc ::artery::netlist::core {sizing source} {
     lappend lines "* CONSTANT-GM REFERENCE"
     lappend lines [mos XMN1 nb nb vss vss sg13_lv_nmos $ref_n_finger_width_um $ref_n_length_um $ref_n1_fingers]
     lappend lines [mos XMN2 pb nb nr vss sg13_lv_nmos $ref_n_finger_width_um $ref_n_length_um $ref_n2_fingers]
-    lappend lines [rppd XRREF nr vss $ref_r_width_um $ref_r_length_um]
+    lappend lines [rppd XRREF nr nrsil $ref_r_width_um $ref_r_length_um]
+    lappend lines [rsil XRSIL nrsil vss $ref_rsil_width_um $ref_rsil_length_um]
     lappend lines [mos XMP1 nb pb vdd vdd sg13_lv_pmos $ref_p_finger_width_um $ref_p_length_um $ref_p_fingers]
     lappend lines [mos XMP2 pb pb vdd vdd sg13_lv_pmos $ref_p_finger_width_um $ref_p_length_um $ref_p_fingers]
     lappend lines [mos XMP3 nbias pb vdd vdd sg13_lv_pmos $ref_p_finger_width_um $ref_p_length_um $ref_out_fingers]

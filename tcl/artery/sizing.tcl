@@ -25,6 +25,7 @@ namespace eval ::artery::sizing {
         ref_p_length_um length ref_p_finger_width_um length
         ref_p_fingers count ref_out_fingers count
         ref_r_width_um length ref_r_length_um length
+        ref_rsil_width_um length ref_rsil_length_um length
         start_inject_width_um length start_inject_length_um length
         start_pullup_width_um length start_pullup_length_um length
         start_sense_width_um length start_sense_length_um length
