@@ -2,9 +2,12 @@ import pya
 
 from blocks import upright
 from drawing import DRAWN, PAD, LayoutError, l_strap, micron_text, pcell, region_of
+from rf import RING_BAND
 
 STACK = 3000
-LANE = 4000  # between the ring and the capacitor column, for the vb3 tower
+LANE = 5500  # between the ring and the capacitor column, for vb3 on TopMetal1
+VB3_STRAP = 2500
+TM1_SPACE = 1700  # TM1.b is 1.64 um
 CAP_GAP = 2000
 DECAP_GAP = 1500
 
@@ -84,7 +87,7 @@ def input_side(layout, row, pair, values):
 
 def output_side(layout, row, pair, values):
     """COUT on ld, the snubber under it, CCASCODE with XRCASCODE, and vb3 from M3's gate. Returns the places that the floorplan wires."""
-    v, ring, ld, gate = values, pair["ring"], pair["ld"], pair["cascode_gate_bar"]
+    v, ring, ld = values, pair["ring"], pair["ld"]
     x = ring.right + LANE
     cout = put(row, layout, v, "XCOUT", "cout", x, ld.bottom)
     width, height = size_of(layout, v, "csnubber")
@@ -115,11 +118,26 @@ def output_side(layout, row, pair, values):
     row.box("Metal5", x, cascode["bottom"].top - 10, x + snubber["bottom"].width(), snubber["bottom"].bottom + 10)
 
     # VB3
-    lane_x = ring.right + 1250
-    y = gate.center().y
-    row.box("Metal2", gate.right - 500, gate.bottom, lane_x + 150, gate.top)
-    row.tower(lane_x, y, "Metal2", "TopMetal1")
-    l_strap(row, "TopMetal1", pya.Point(lane_x, y), cascode["top"], 850)
+    # TopMetal1 from M3's gate stack over the ring's right side, down the lane
+    # beside the snubber, and into CCASCODE's top plate.
+    stack, top = pair["vb3"], cascode["top"]
+    strap_right = min(top.left, snubber["top"].left, cout["top"].left) - TM1_SPACE
+    strap_left = strap_right - VB3_STRAP
+    if strap_left < ring.right + TM1_SPACE:
+        raise LayoutError(f"the lane right of the ring is {(x - ring.right) / 1000:.1f} um, too narrow for vb3 beside the ring's TopMetal1")
+    entry_top = min(top.top, stack.top)
+    entry_bottom = max(top.bottom, entry_top - VB3_STRAP)
+    row.box("TopMetal1", stack.left, stack.bottom, strap_right, stack.top)
+    row.box("TopMetal1", strap_left, entry_bottom, strap_right, stack.top)
+    row.box("TopMetal1", strap_left, entry_bottom, top.left + 500, entry_top)
+
+    # VSS
+    # CCASCODE's plate reaches the ring's Metal5 under the lane. The floorplan's
+    # TopMetal1 covers the lane below the vb3 strap.
+    plate = cascode["bottom"]
+    tab = row.box("Metal5", ring.right - RING_BAND // 2, plate.bottom, plate.left + 500, plate.top)
+    lane = pya.Box(ring.right - 500, plate.bottom, strap_right, min(pair["ring_bottom"].top, entry_bottom - TM1_SPACE))
+
     block, move, upper, lower = upright(layout, "XRCASCODE", v["rcascode_width_um"], v["rcascode_length_um"], "vb3", "replica",
                                         cascode["bottom"].right + 2000, cascode["top"].top - 500)
     row.place(block.cell, move)
@@ -128,7 +146,7 @@ def output_side(layout, row, pair, values):
     l_strap(row, "TopMetal1", centre, cascode["top"], 850)
     centre = lower.center()
     row.tower(centre.x, centre.y, "Metal1", "Metal4")
-    return {"replica": centre, "cascode_plate": cascode["bottom"], "cout": cout}
+    return {"replica": centre, "cascode_tab": tab, "vss_lane": lane, "cout": cout}
 
 
 # DAMPED DECAP

@@ -15,6 +15,7 @@ from rf import cascode_pair  # noqa: E402
 from sizing_reader import SizingError, number  # noqa: E402
 
 RISER = 600
+COLUMN, COLUMN_GAP = 25000, 2000
 RIGHT_GAP = 7500  # three risers, nfilter, vss and replica, before CFILTER
 
 
@@ -60,6 +61,7 @@ def supply_row(layout, values):
     row.box("Metal5", pad.left, min(pad.bottom, vdd_rail.bottom), pad.right, max(pad.top, vdd_rail.top))
     row.box("Metal5", pad.right - 10, vdd_rail.bottom, vdd_rail.left + 10, vdd_rail.top)
     places["vss"] = pya.Point(plate.right + 1000, vss_rail.center().y)
+    places["vss_wire"] = plate.right + 1100  # TM1.b from the decap's top plate
     places["vdd"] = pya.Point((pad.right + vdd_rail.left) // 2, vdd_rail.center().y)
 
     cfilter = put(row, layout, v, "XCFILTER", "cfilter", bias_left + bias_width + RIGHT_GAP, 0)
@@ -87,8 +89,7 @@ def right_side(row, places, cfilter):
     x = point.x + 5500
     row.box("Metal2", point.x - 10, point.y - width // 2, x + 300, point.y + width // 2)
     row.tower(x, point.y, "Metal2", "Metal3")
-    vss = ends["vss", "right"]
-    return {"vss_riser": pya.Point(vss.x + 3500, max(vss.y, targets["vss"])), "replica": pya.Point(x, point.y)}
+    return {"replica": pya.Point(x, point.y)}
 
 
 # FLOORPLAN
@@ -106,7 +107,8 @@ def build(values, netlist, output):
     signal_box = signal["cell"].bbox()
     shift = pya.Trans(-signal_box.left, gap_high + 2500 - signal_box.bottom)
     top.place(signal["cell"], shift)
-    wire_rows(top, supply, signal, shift, (gap_low, gap_mid, gap_high))
+    wire_rows(top, supply, signal, shift, (gap_low, gap_mid))
+    vss_plane(top, supply, signal, shift)
 
     # PORTS
     cin, cout = signal["cin"], signal["cout"]
@@ -130,8 +132,8 @@ def point_of(transformation, x, y):
 
 
 def wire_rows(top, supply, signal, shift, levels):
-    """nfilter to XRFEED, replica to XRCASCODE, and vss to M1's ring and CCASCODE, across the gap between the rows."""
-    gap_low, gap_mid, gap_high = levels
+    """nfilter to XRFEED and replica to XRCASCODE, across the gap between the rows."""
+    gap_low, gap_mid = levels
 
     # nfilter up to XRFEED
     point, width = supply["ends"]["nfilter", "left"], supply["widths"]["nfilter", "left"]
@@ -151,19 +153,33 @@ def wire_rows(top, supply, signal, shift, levels):
     top.box("Metal4", min(point.x, target.x) - RISER // 2, gap_mid - RISER // 2, max(point.x, target.x) + RISER // 2, gap_mid + RISER // 2)
     top.box("Metal4", target.x - RISER // 2, gap_mid - RISER // 2, target.x + RISER // 2, target.y + 250)
 
-    # vss to M1's substrate ring and CCASCODE's plate
-    point = supply["vss_riser"]
-    ring_bottom, plate = shift * signal["ring_bottom"], shift * signal["cascode_plate"]
-    ring_x, plate_x = ring_bottom.left + 3000, plate.center().x
-    top.box("Metal3", point.x - RISER // 2, point.y - 300, point.x + RISER // 2, gap_high + 300)
-    top.tower(point.x, gap_high, "Metal3", "Metal5")
-    low, high = min(ring_x, point.x, plate_x), max(ring_x, point.x, plate_x)
-    top.box("Metal5", low - 500, gap_high - 500, high + 500, gap_high + 500)
-    top.tower(ring_x, gap_high, "Metal4", "Metal5")
-    top.box("Metal4", ring_x - RISER // 2, gap_high - RISER // 2, ring_x + RISER // 2, ring_bottom.top)
-    top.stack(pya.Box(ring_x - 1000, ring_bottom.bottom, ring_x + 1000, ring_bottom.top), "Metal1", "Metal4")
-    top.box("Metal5", plate_x - 1000, gap_high - 500, plate_x + 1000, plate.bottom + 500)
 
+
+def vss_plane(top, supply, signal, shift):
+    """TopMetal1 from M1's ring and CCASCODE's plate down to the vss rail, and along the rail to the port."""
+    rail = supply["ends"]["vss", "rail"]
+    ring, ring_bottom = shift * signal["ring"], shift * signal["ring_bottom"]
+    lane, tab = shift * signal["vss_lane"], shift * signal["cascode_tab"]
+    # The rail's TopMetal1 keeps TM1.b from XRDECAP's strap, 1.5 um under the rail.
+    bottom = rail.bottom + 300
+    top.stack(ring_bottom, "Metal5", "TopMetal1")
+    along = pya.Box(supply["vss_wire"], bottom, min(ring.right, rail.right), rail.top)
+    top.stack(along, "Metal5", "TopMetal1")
+
+    # Columns of TopMetal1 under the ring, each narrower than the 30 um that
+    # needs a slit (Slt.c.TM1).
+    count = -(-ring.width() // (COLUMN + COLUMN_GAP))
+    width = (ring.width() - (count - 1) * COLUMN_GAP) // count
+    pieces = []
+    for index in range(count):
+        left = ring.left + index * (width + COLUMN_GAP)
+        pieces.append(top.box("TopMetal1", left, bottom, left + width, ring_bottom.top))
+    if lane.top - bottom >= 2000:
+        pieces.append(top.box("TopMetal1", lane.left, bottom, lane.right, lane.top))
+    for piece in pieces:
+        joint = piece & tab
+        if not joint.empty() and joint.width() >= 2000 and joint.height() >= 2000:
+            top.stack(joint, "Metal5", "TopMetal1")
 
 FINGER_KEYS = ("m1_finger_width_um", "ref_n_finger_width_um", "ref_p_finger_width_um", "start_inject_width_um",
                "start_pullup_width_um", "start_sense_width_um", "m2_finger_width_um", "switch_width_um",

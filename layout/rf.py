@@ -2,7 +2,7 @@ import math
 
 import pya
 
-from drawing import CONTACT, CONTACT_SPACE, DRAWN, Drawing, LayoutError, micron_text, nm, pcell, region_of, snap
+from drawing import CONTACT, CONTACT_SPACE, CUTS, DRAWN, METALS, Drawing, LayoutError, micron_text, nm, pcell, region_of, snap
 
 
 # RF DEVICES
@@ -14,8 +14,12 @@ from drawing import CONTACT, CONTACT_SPACE, DRAWN, Drawing, LayoutError, micron_
 RF_FINGERS_PER_INSTANCE = 16
 RF_INSTANCE_GAP = 800
 RF_BUS = 3000
-RING_WIDTH = 400
+RING_WIDTH = 800  # two rows of contacts
+RING_BAND = 2500  # metal of the ring, from the tie's inner edge outwards
 RING_CLEARANCE = 1000
+VB3_STACK = 4000
+# Wires that cross the ring's sides, as metal and half the space kept round them.
+CROSSING_SPACE = 500
 
 
 def rf_row(layout, name, fingers, finger_width, length):
@@ -81,7 +85,7 @@ def rf_row(layout, name, fingers, finger_width, length):
 
 
 def cascode_pair(layout, values):
-    """M1 with M3 centred on it, the buses src, d1 and ld, and a substrate ring round both."""
+    """M1 with M3 centred on it, the buses src, d1 and ld, M3's gate stack, and a substrate ring round all of them."""
     v = values
     m1 = rf_row(layout, "m1", v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
     m3 = rf_row(layout, "m3", v["m3_fingers"], v["m3_finger_width_um"], v["m3_length_um"])
@@ -100,16 +104,40 @@ def cascode_pair(layout, values):
         drawing.stack(box, "Metal2", "Metal5")
     drawing.stack(m1["source"], "Metal3", "Metal5")
 
-    ring, ring_bottom = substrate_ring(drawing)
+    # VB3 STACK
+    # M3's gate bar ends in a stack of full cut arrays to TopMetal1, right of M3
+    # between d1 and ld, so that vb3 leaves the ring on TopMetal1. A single cut of
+    # Via2 to Via4 is 9 ohm in the extraction.
+    gate = lift * m3["gate_bar"]
+    right = lift.disp.x + m3["right"]
+    vb3 = pya.Box(right + 600, d1.top + 600, right + 600 + VB3_STACK, m3_drain.bottom - 600)
+    drawing.stack(vb3, "Metal1", "TopMetal1")
+    for metal in ("Metal1", "Metal2"):
+        drawing.box(metal, gate.right - 500, gate.bottom, vb3.left + 500, gate.top)
+
+    # RING
+    m1_gate = m1["gate_bar"]
+    crossings = {
+        "left": {"Metal2": [(m1_gate.bottom, m1_gate.top)], "Metal5": [(d1.bottom, d1.top)]},
+        "right": {"Metal5": [(m3_drain.bottom, m3_drain.top)]},
+    }
+    ring, ring_bottom = substrate_ring(drawing, crossings)
     return {
         "cell": drawing.cell, "d1": d1, "ld": m3_drain, "source": m1["source"], "ring": ring,
-        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "cascode_gate_bar": lift * m3["gate_bar"],
+        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "vb3": vb3,
     }
 
 
-def substrate_ring(drawing):
-    """A substrate tie round everything drawn so far. Returns its outer box and its bottom side."""
+def substrate_ring(drawing, crossings):
+    """A substrate tie round everything drawn so far, under a band of Metal1 to Metal5.
+
+    crossings maps the side "left" or "right" to the metals of wires that cross
+    it, each with the y ranges where that metal is left out of the band. Returns
+    the band's outer box and its bottom side."""
     inner = drawing.cell.bbox().enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    outer = inner.enlarged(RING_BAND, RING_BAND)
+
+    # TIE
     sides = [pya.Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.bottom),
              pya.Box(inner.left - RING_WIDTH, inner.top, inner.right + RING_WIDTH, inner.top + RING_WIDTH),
              pya.Box(inner.left - RING_WIDTH, inner.bottom, inner.left, inner.top),
@@ -117,9 +145,38 @@ def substrate_ring(drawing):
     for side in sides:
         drawing.box("Activ", side.left, side.bottom, side.right, side.top)
         drawing.box("pSD", side.left - 30, side.bottom - 30, side.right + 30, side.top + 30)
-        drawing.box("Metal1", side.left, side.bottom, side.right, side.top)
     for side in sides[:2]:
-        drawing.cuts("Cont", side.enlarged(-120, 0), CONTACT, CONTACT_SPACE, 0, 120)
+        drawing.cuts("Cont", side.enlarged(-120, -120), CONTACT, CONTACT_SPACE, 0)
     for side in sides[2:]:
-        drawing.cuts("Cont", side.enlarged(0, -300), CONTACT, CONTACT_SPACE, 120, 0)
-    return inner.enlarged(RING_WIDTH, RING_WIDTH), sides[0]
+        drawing.cuts("Cont", side.enlarged(-120, -300), CONTACT, CONTACT_SPACE, 0)
+
+    # BAND
+    # The top and bottom take every metal. The left and right sides leave out a
+    # metal where a wire of it crosses, and keep the others with their cuts.
+    bottom = pya.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+    drawing.stack(bottom, "Metal1", "Metal5")
+    drawing.stack(pya.Box(outer.left, inner.top, outer.right, outer.top), "Metal1", "Metal5")
+    metals = METALS[:5]
+    for name, side in (("left", pya.Box(outer.left, inner.bottom, inner.left, inner.top)),
+                       ("right", pya.Box(inner.right, inner.bottom, outer.right, inner.top))):
+        gaps = {metal: [(low - CROSSING_SPACE, high + CROSSING_SPACE) for low, high in ranges] for metal, ranges in crossings.get(name, {}).items()}
+        for metal in metals:
+            for piece in pieces(side, gaps.get(metal, [])):
+                drawing.box(metal, piece.left, piece.bottom, piece.right, piece.top)
+        for lower, upper in zip(metals, metals[1:]):
+            cut, size, space, margin = CUTS[lower]
+            for piece in pieces(side, gaps.get(lower, []) + gaps.get(upper, [])):
+                drawing.cuts(cut, piece, size, space, margin)
+    return outer, bottom
+
+
+def pieces(side, gaps):
+    """Parts of side outside the y ranges gaps, each at least 1 um high."""
+    parts, low = [], side.bottom
+    for gap_low, gap_high in sorted(gaps):
+        if gap_low > low:
+            parts.append(pya.Box(side.left, low, side.right, min(gap_low, side.top)))
+        low = max(low, gap_high)
+    if low < side.top:
+        parts.append(pya.Box(side.left, low, side.right, side.top))
+    return [part for part in parts if part.height() >= 1000]
