@@ -1,0 +1,4 @@
+.subckt network a b
+Rw0 a a__n1 10
+Rw1 a__n1
+.ends network
