@@ -63,7 +63,7 @@ def input_side(layout, row, pair, values):
 
     # G1
     row.stack(stack_box, "Metal2", "TopMetal1")
-    row.box("Metal2", stack_box.right - 500, gate_bar.bottom, gate_bar.left + 500, gate_bar.top)
+    row.box("TopMetal1", stack_box.right - 500, stack_box.bottom, pair["g1"].right, stack_box.top)
     right = min(stack_box.right, cx["top"].right)
     left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
     row.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)

@@ -14,10 +14,10 @@ from drawing import CONTACT, CONTACT_SPACE, CUTS, DRAWN, METALS, Drawing, Layout
 RF_FINGERS_PER_INSTANCE = 16
 RF_INSTANCE_GAP = 800
 RF_BUS = 3000
-RING_WIDTH = 800  # two rows of contacts
+RING_WIDTH = 1600  # four rows of contacts
 RING_BAND = 2500  # metal of the ring, from the tie's inner edge outwards
 RING_CLEARANCE = 1000
-VB3_STACK = 4000
+GATE_STACK = 4000
 # Wires that cross the ring's sides, as metal and half the space kept round them.
 CROSSING_SPACE = 500
 
@@ -104,27 +104,30 @@ def cascode_pair(layout, values):
         drawing.stack(box, "Metal2", "Metal5")
     drawing.stack(m1["source"], "Metal3", "Metal5")
 
-    # VB3 STACK
-    # M3's gate bar ends in a stack of full cut arrays to TopMetal1, right of M3
-    # between d1 and ld, so that vb3 leaves the ring on TopMetal1. A single cut of
-    # Via2 to Via4 is 9 ohm in the extraction.
+    # GATE STACKS
+    # Each gate bar ends in a stack of full cut arrays to TopMetal1 inside the
+    # ring, so that g1 and vb3 leave it on TopMetal1. A single cut of Via2 to Via4
+    # is 9 ohm in the extraction. M1's stands left of M1 under d1, M3's right of
+    # M3 between d1 and ld.
+    gate = m1["gate_bar"]
+    # The TopMetal1 under the ring's bottom side is vss, 1.8 um below g1's (TM1.b).
+    g1 = pya.Box(m1["left"] - 600 - GATE_STACK, m1["source"].bottom + 800, m1["left"] - 600, d1.bottom - 600)
+    drawing.stack(g1, "Metal1", "TopMetal1")
+    for metal in ("Metal1", "Metal2"):
+        drawing.box(metal, g1.right - 500, gate.bottom, gate.left + 500, gate.top)
     gate = lift * m3["gate_bar"]
     right = lift.disp.x + m3["right"]
-    vb3 = pya.Box(right + 600, d1.top + 600, right + 600 + VB3_STACK, m3_drain.bottom - 600)
+    vb3 = pya.Box(right + 600, d1.top + 600, right + 600 + GATE_STACK, m3_drain.bottom - 600)
     drawing.stack(vb3, "Metal1", "TopMetal1")
     for metal in ("Metal1", "Metal2"):
         drawing.box(metal, gate.right - 500, gate.bottom, vb3.left + 500, gate.top)
 
     # RING
-    m1_gate = m1["gate_bar"]
-    crossings = {
-        "left": {"Metal2": [(m1_gate.bottom, m1_gate.top)], "Metal5": [(d1.bottom, d1.top)]},
-        "right": {"Metal5": [(m3_drain.bottom, m3_drain.top)]},
-    }
+    crossings = {"left": {"Metal5": [(d1.bottom, d1.top)]}, "right": {"Metal5": [(m3_drain.bottom, m3_drain.top)]}}
     ring, ring_bottom = substrate_ring(drawing, crossings)
     return {
         "cell": drawing.cell, "d1": d1, "ld": m3_drain, "source": m1["source"], "ring": ring,
-        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "vb3": vb3,
+        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "g1": g1, "vb3": vb3,
     }
 
 
