@@ -13,19 +13,21 @@ The script is split by part of the block.
 | `bias.py` | the devices of the bias rows |
 | `channels.py` | the rows, channels, tracks, columns and rails of the bias block |
 | `capacitors.py` | the capacitors, with the wiring beside the ring and the damped decap |
+| `net_resistance.py` | not a part of the drawing: the DC resistance between nodes of one net of the extracted netlist |
 
 ## Floorplan
 
-The block is 214.9 x 148.5 um on the committed sizing and has two rows. The upper row carries the signal path from left to right: CIN, the g1 via stack with CX above it and XRFEED below it, M3 standing on M1 inside one substrate ring, and a column of COUT, the snubber and CCASCODE with XRCASCODE beside it. The lower row holds the damped decap, the bias rows and CFILTER. Every block is placed from the boxes of the blocks before it, so the floorplan follows the sizes.
+The block is 214.9 x 138.7 um on the committed sizing and has two rows. The upper row carries the signal path from left to right: CIN, the g1 via stack with CX above it and XRFEED below it, M3 standing on M1 inside one substrate ring, and a column of COUT, the snubber and CCASCODE with XRCASCODE beside it. The lower row holds the damped decap, the bias rows and CFILTER. Every block is placed from the boxes of the blocks before it, so the floorplan follows the sizes.
 
 - M1 and M3 are each split into instances of at most 16 fingers, side by side, and M3 is centred on M1. Drain strips rise on Metal2 and Metal3 to a bus above the fingers, and source strips fall on Metal3, across the gate bar, to a bus below them.
 - M1's drain bus is M3's source bus. This bus is d1, 3 um of Metal2 to Metal5 across the width of M1, so d1 never leaves the ring. M1's source bus is src (Metal3 to Metal5) and M3's drain bus is ld (Metal2 to Metal5).
 - On fingers of 2 um or more, drain strips use Metal2 and Metal3 only in the upper half of the finger and source strips only in the lower half. This keeps drain-source wiring capacitance low.
-- Each gate bar (poly, Metal1 and Metal2) runs under its fingers, on the source side. M1's gate leaves on Metal2 to the left, to the g1 stack. M3's gate leaves on Metal2 to the right, into a tower to TopMetal1 in the lane between the ring and the capacitor column, and the TopMetal1 runs down into CCASCODE's top plate.
-- The g1 stack runs from Metal2 to TopMetal1. The top plates of CIN and CX join it on TopMetal1, and XRFEED's g1 end joins it on Metal2. CX's bottom plate joins d1 on Metal5.
+- Each gate bar (poly, Metal1 and Metal2) runs under its fingers, on the source side, and ends in a gate stack of Metal1 to TopMetal1 inside the ring, 4 um wide with full cut arrays. M1's stack stands left of M1, under d1. M3's stands right of M3, between d1 and ld. Both gates leave the ring on TopMetal1, so neither takes a narrow wire or a single cut.
+- M1's gate stack joins the g1 stack outside the ring on TopMetal1. The g1 stack runs from Metal2 to TopMetal1. The top plates of CIN and CX join it on TopMetal1, and XRFEED's g1 end joins it on Metal2. CX's bottom plate joins d1 on Metal5.
+- From M3's gate stack, TopMetal1 crosses the ring's right side, runs down the lane between the ring and the capacitor column, and enters CCASCODE's top plate at its upper left corner. The lane is 5.5 um, so that this strap keeps 1.7 um of TopMetal1 space from the ring's vss TopMetal1 on one side and from the plates of COUT, CSNUBBER and CCASCODE on the other.
 - ld runs on Metal5 from M3's drain bus into COUT's bottom plate. XRSNUBBER stands under the plate, right of CSNUBBER, with its ld pad raised to Metal5 and its other pad raised to CSNUBBER's top plate on TopMetal1.
 - CCASCODE lies under CSNUBBER, and their bottom plates join in Metal5 on vss. XRCASCODE stands right of CCASCODE, its vb3 pad on the top plate and its replica pad on Metal4 from the bias rows.
-- The substrate ring is tied to vss. The source bus touches no tie, so src stays off the substrate.
+- The substrate ring is tied to vss. Its tie is 1.6 um of Activ with four rows of contacts, under a band of Metal1 to Metal5 that is 2.5 um wide. Where d1 and ld leave the ring on Metal5, the band's side leaves Metal5 out and keeps the other metals with their cuts. The source bus touches no tie, so src stays off the substrate.
 
 The bias rows hold, from the top, a substrate tie, XRFILTER, the nmos devices, a second substrate tie, and the pmos devices in an n-well with its own tie to vdd. The pmos row holds XMP1 to XMP3, XMS2 and the replica's XMP4, and is mirrored so that its gates face the nmos row. The nmos row ends with XM3R and XRREPLICA. Between the rows run channels of Metal2 tracks, one for each net in each channel, and every vertical wire is Metal3 with a place of its own. Wires therefore cross only on different layers. When a vertical wire finds no place, the script spreads the devices further apart and wires the rows again.
 
@@ -40,7 +42,15 @@ We lay the bias wiring out for DC accuracy, so that the extracted reference, mir
 
 The vss rail runs on Metal5 into the decap's bottom plate. XRDECAP lies in the gap between the decap and the bias rows, below the vss wire. Its vdd pad rises to Metal5 and meets the vdd rail, and its other pad rises to TopMetal1 and meets the decap's top plate.
 
-Three nets leave the bias rows. nfilter leaves on Metal2 at both sides, replica and vss at the right side. Metal3 risers in the side gaps take nfilter to CFILTER and XRFEED, replica to XRCASCODE, and vss to CFILTER, M1's substrate ring and CCASCODE's bottom plate. These wires carry no DC current.
+Three nets leave the bias rows. nfilter leaves on Metal2 at both sides, replica and vss at the right side. Metal3 risers in the side gaps take nfilter to CFILTER and XRFEED, replica to XRCASCODE, and vss to CFILTER. These wires carry no DC current. The ring and CCASCODE take vss from the TopMetal1 columns instead.
+
+## Returns to vss
+
+The cascode gate cap, the snubber, the ring and the port share one return of TopMetal1.
+
+- Columns of TopMetal1 run from the ring's bottom side down across the gap between the rows to the bias block's vss rail. Each column is at most 25 um wide, since TopMetal1 wider than 30 um needs slits (Slt.c.TM1). TopVia1 arrays join them to the ring's band and to the rail.
+- CCASCODE's bottom plate reaches left in Metal5 under the lane into the ring's band. A TopMetal1 column in the lane, below the vb3 strap, joins this Metal5 as well.
+- TopMetal1 covers the vss rail from the columns to the vss wire and the port, with TopVia1 arrays all along. The decap's bottom plate takes the same wire.
 
 ## Ports
 
@@ -74,7 +84,7 @@ We check the layout with signoff:
     signoff run signoff/lna.toml --only drc,lvs,pex
     signoff extract signoff/lna.toml lna_core
 
-On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 574.8 fF and 4580 resistors of wiring. In two runs signoff took 6 to 10 s for DRC, 2 to 3 s for LVS and 7 to 10 s for extraction.
+On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 599.4 fF and 4663 resistors of wiring. In our runs signoff took 7 to 10 s for DRC, 2 to 3 s for LVS and 8 to 10 s for extraction.
 
 `python3 layout/dc_check.py` then simulates the operating point of `cells/lna_core.spice` and of `build/extracted/lna_core.spice` at tt and 1.2 V, and prints both side by side. The deck drives vdd with an ideal 1.2 V, holds vss and the trim pins at 0 V, loads rf_in and rf_out with 50 ohm, feeds ld from vdd through 1 ohm and grounds src through 0.24 ohm. Node voltages are those of the piece of each net that the extracted netlist names.
 
@@ -84,23 +94,60 @@ doc/lna_core.png is drawn by layout/picture.py from build/gds/lna_core.gds
 
 ## DC accuracy
 
-We ran `layout/dc_check.py` on the committed sizing (m1_fingers 96, m3_fingers 48, m2_fingers 16, all trim bits low). The bias current is the supply current less M1's.
+We ran `layout/dc_check.py` on the committed sizing (m1_fingers 96, m3_fingers 48, m2_fingers 14, all trim bits low). The bias current is the supply current less M1's.
 
 | quantity | schematic | extracted | change |
 | --- | --- | --- | --- |
-| supply current | 5.840 mA | 5.749 mA | -1.56% |
-| M1 current | 5.501 mA | 5.411 mA | -1.64% |
-| bias current | 0.339 mA | 0.338 mA | -0.38% |
+| supply current | 6.040 mA | 5.945 mA | -1.57% |
+| M1 current | 5.700 mA | 5.606 mA | -1.65% |
+| bias current | 0.340 mA | 0.339 mA | -0.24% |
 | v(nb) | 587.5 mV | 589.8 mV | +2.3 mV |
 | v(pb) | 691.4 mV | 691.5 mV | +0.1 mV |
-| v(nbias) | 545.3 mV | 550.5 mV | +5.1 mV |
+| v(nbias) | 555.4 mV | 555.4 mV | +0.0 mV |
 | v(nr) | 158.9 mV | 159.0 mV | +0.1 mV |
-| v(g1) | 545.3 mV | 545.4 mV | +0.1 mV |
-| v(replica) | 940.5 mV | 941.7 mV | +1.1 mV |
-| v(vb3) | 940.5 mV | 941.1 mV | +0.6 mV |
-| v(d1) | 331.4 mV | 332.1 mV | +0.7 mV |
+| v(g1) | 555.4 mV | 555.5 mV | +0.1 mV |
+| v(replica) | 843.9 mV | 845.4 mV | +1.5 mV |
+| v(vb3) | 843.9 mV | 844.9 mV | +1.0 mV |
+| v(d1) | 243.5 mV | 244.5 mV | +1.0 mV |
 
-The gates that set currents, g1, vb3 and nr, stay within 0.6 mV of the schematic. nb and nbias read higher because the extracted netlist names the piece of each net at the pmos drain. The wider reference pmos devices put XMP1 and XMP3 far along the row from XMN1 and XM2, and the branch currents drop a few mV along the tracks. The mirror gates take their diodes' own gate voltage through the sense nets, so this drop only lowers the VSD of the pmos devices. The remaining 1.6% in M1 comes from M1's own source wiring. In a run of the same deck with the 518 resistors of src set to 1 mOhm, M1's current came within 0.02% of the schematic.
+The gates that set currents, g1, vb3 and nr, stay within 1.0 mV of the schematic. nb reads higher because the extracted netlist names the piece of the net at the pmos drain. The wider reference pmos devices put XMP1 and XMP3 far along the row from XMN1 and XM2, and the branch currents drop a few mV along the tracks. The mirror gates take their diodes' own gate voltage through the sense nets, so this drop only lowers the VSD of the pmos devices. The remaining 1.6% in M1 comes from M1's own source wiring. In a run of the same deck on an earlier layout, with the 518 resistors of src set to 1 mOhm, M1's current came within 0.02% of the schematic.
+
+## Wiring resistance
+
+`layout/net_resistance.py` reads the extracted netlist and prints the DC resistance between nodes of one net, through that net's wiring resistors (Rw) only. A node is a name of the extracted netlist, such as `vb3` or `vss__label4xt224`, or an instance and pin, such as `X81:top`. A pin is a number from 1 or a name: top and bottom for cap_cmim, drain, gate, source and bulk for a transistor, plus, minus and bulk for a resistor. The script prints one line for each pair of nodes.
+
+    python3 layout/net_resistance.py build/extracted/lna_core.spice vb3 X81:top
+    vb3 X81:top 1.2961 ohm
+
+X81 is CCASCODE in our last extraction. It stops with exit code 1 and a message on a missing or unreadable file, a garbled resistor line, a netlist without Rw resistors, nodes of two nets, an unknown node, instance or pin, and a node that the net's wiring does not reach. Extraction renumbers the instances, so we look up each capacitor by its size first. In the table, the bulk of M1 and M3 is the 144 bulk nodes of their fingers. The row "joined" shorts those nodes together and gives the return of the ring as a whole, and the row "worst" gives the farthest single node. Both come from the script's functions on a netlist with the nodes merged. The layout before is the one of this file's previous version.
+
+| path | before | after |
+| --- | --- | --- |
+| vb3, M3's gates to CCASCODE's top plate | 31.77 ohm | 1.30 ohm |
+| g1, M1's gates to CIN's top plate | 2.09 ohm | 0.87 ohm |
+| g1, M1's gates to CX's top plate | 2.07 ohm | 0.86 ohm |
+| src, the src label to M1's sources joined | 0.22 ohm | 0.22 ohm |
+| src, the src label to each source node of M1 | 6.04 to 6.30 ohm | 6.04 to 6.30 ohm |
+| vss, port to CCASCODE's bottom plate | 18.81 ohm | 0.38 ohm |
+| vss, port to CSNUBBER's bottom plate | 18.91 ohm | 0.41 ohm |
+| vss, CCASCODE's to CSNUBBER's bottom plate | 0.10 ohm | 0.09 ohm |
+| vss, port to CDECAP's bottom plate | 0.05 ohm | 0.05 ohm |
+| vss, CCASCODE's bottom plate to CDECAP's | 18.86 ohm | 0.43 ohm |
+| vss, port to the bulk of M1 and M3, joined | 0.54 ohm | 0.37 ohm |
+| vss, CCASCODE's bottom plate to the bulk, joined | 18.40 ohm | 0.16 ohm |
+| vss, port to the worst bulk node | 3.68 ohm | 2.85 ohm |
+| vss, CCASCODE's bottom plate to the worst bulk node | 21.55 ohm | 2.64 ohm |
+
+- Each source node of M1 is 6 ohm from the label through its own strip, cuts and contacts. The 54 strips in parallel give 0.22 ohm, so we left src as it was.
+- Each bulk node is 1.8 to 2.8 ohm from the port, most of it through the substrate and the tie's contacts, while all 144 joined are 0.37 ohm from it. Widening the tie from 0.8 to 1.6 um brought the worst node from 3.4 to 2.8 ohm. Less would need ties inside the ring, between the instances of M1 and M3.
+
+We ran `signoff sim signoff/lna.toml sparam --samples 0` on the extracted netlist before and after. The stability factor now reaches its floor of 1.0002 at 0.1 GHz at every trim code. S11 still misses -10 dB at 2.2 GHz, with Re(Zin) at 35 ohm. Part of the earlier real part was the 2 ohm of g1 wiring, so the match now needs a change of sizing rather than of layout.
+
+| corner | layout | mu_min | mu_min_code | s11_max_db | s21_min_db |
+| --- | --- | --- | --- | --- | --- |
+| tt | before | 0.853 | 0 | -7.78 | 10.59 |
+| tt | after | 1.0002 | 1 | -9.14 | 11.20 |
+| ff_cold | after | 1.0002 | 1 | -8.03 | 10.49 |
 
 ## Variants
 
@@ -108,10 +155,13 @@ We built the layout and ran DRC and LVS on these variants of the committed sizin
 
 - m3_fingers 32, 64, and 96 with m1_fingers 48, so that M3 is wider than M1
 - m1_fingers 48, the sizing of tests/faults/half_width.patch, also with extraction
+- m1_fingers 160 with m3_fingers 80
+- finger widths of 2 um for M1 and M3, and of 1 um with m1_fingers 200
 - cout 16 x 16, 25 x 25 and 50 x 50 um
 - m2_fingers 10, 15 and 20
 - ref_p_fingers 24 with ref_out_fingers 48 and ref_n2_fingers 12, and ref_p_fingers 2 with ref_out_fingers 4
 - ccascode 20 x 20 and 70 x 70 um, csnubber 20 x 20 um, cdecap 30 x 30 um with rdecap_width_um 10
+- csnubber 4 x 4 um with ccascode 10 x 10 um, and csnubber 30 x 30 um with cout 40 x 40 um
 - replica_p_fingers 16, replica_n_fingers 2 and rcascode_length_um 40
 
 ## Limits
@@ -120,7 +170,7 @@ We built the layout and ran DRC and LVS on these variants of the committed sizin
 - Each capacitor must stay within 5625 um2 of MIM (MIM.g), for example 75 x 75 um, since we draw each one as a single cmim.
 - Every length must lie on the 5 nm grid, and a finger under 0.3 um must be a multiple of 10 nm. The script refuses other sizes.
 - COUT's plate must reach 3.5 um past CSNUBBER's, where XRSNUBBER meets it, and XRDECAP's pad must lie beside at least 2 um of the decap's top plate. The script stops with a message otherwise.
-- The gate of each RF device is contacted on one side of the fingers only.
+- The gate of each RF device is contacted on one side of the fingers only, and leaves its bar at one end.
 - The block has no pads. Its ports are labels on metal.
 - The channel tracks and columns are sized for the bias currents only. A larger current needs wider drain tracks or more cuts.
 - The pmos row sets the width of the lower row, and the capacitors set the row heights, so the block has empty space between the rows and beside the ring.
