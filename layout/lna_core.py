@@ -154,7 +154,6 @@ def wire_rows(top, supply, signal, shift, levels):
     top.box("Metal4", target.x - RISER // 2, gap_mid - RISER // 2, target.x + RISER // 2, target.y + 250)
 
 
-
 def vss_plane(top, supply, signal, shift):
     """TopMetal1 from M1's ring and CCASCODE's plate down to the vss rail, and along the rail to the port."""
     rail = supply["ends"]["vss", "rail"]
