@@ -9,17 +9,17 @@ set m3_finger_width_um 5.0
 set m3_fingers 48
 
 # OFF-CHIP INDUCTORS
-set lg_nh 7.7
-set ls_nh 0.9
-set ld_nh 5.8
+set lg_nh 7.2
+set ls_nh 1.05
+set ld_nh 6.0
 
 # SIGNAL CAPACITORS
 set cin_width_um 65
 set cin_length_um 65
-set cx_width_um 4
-set cx_length_um 4
-set cout_width_um 27.6
-set cout_length_um 27.6
+set cx_width_um 4.125
+set cx_length_um 4.125
+set cout_width_um 24.1
+set cout_length_um 24.1
 
 # DAMPED SUPPLY DECAP
 set cdecap_width_um 50
@@ -76,7 +76,7 @@ set start_sense_length_um 0.5
 # MIRROR M2 AND TRIM SEGMENTS
 set m2_length_um 0.13
 set m2_finger_width_um 1.0
-set m2_fingers 14
+set m2_fingers 12
 set trim_unit_fingers 2
 set switch_width_um 2.0
 set switch_length_um 0.13
@@ -91,4 +91,4 @@ set rfeed_length_um 20.0
 
 # PRODUCTION TRIM SEARCH
 # Largest supply current at 27 C and 1.2 V that the search may pick.
-set search_ceiling_ma 5.1
+set search_ceiling_ma 5.6
