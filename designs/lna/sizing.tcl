@@ -47,7 +47,7 @@ set replica_n_length_um 0.13
 set replica_n_finger_width_um 1.0
 set replica_n_fingers 1
 set replica_r_width_um 0.5
-set replica_r_length_um 8.0
+set replica_r_length_um 10.0
 
 # CONSTANT-GM REFERENCE
 set ref_n_length_um 1.0
