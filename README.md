@@ -4,19 +4,26 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 
 ## The design
 
-`lna_core` is a single common-source stage without a cascode. The input device M1 has its source on its own pad `src`, bonded to board ground through the degeneration bondwire Ls. A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. The benches set the trim code as production test would, by searching the eight codes at 27 C and 1.2 V.
+`lna_core` is a cascode common-source stage with inductive degeneration. The input device M1 has its source on its own pad `src`, bonded to board ground through the degeneration bondwire Ls. Its drain d1 feeds the source of the cascode M3, whose drain is the pad `ld`, loaded by the off-chip Ld to the package supply, and feeds `rf_out` through the DC block Cout. The gate-drain capacitor Cx goes from M1's gate to d1.
+
+- M3's gate vb3 is held to vss by its own cap_cmim and fed through an rppd from a replica stack (a pmos on the reference's gate line, a diode nmos and an rppd), so that M1's VDS follows the bias and not the supply.
+- An RC snubber from ld to vss and an rppd in series with the supply decap damp the package loops.
+- A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. Its resistor is an rppd in series with a silicided poly rsil, whose larger temperature coefficient makes the current rise about 8% from 27 C to 85 C at a fixed code instead of about 30%.
+- The benches set the trim code as production test would, by searching the eight codes at 27 C and 1.2 V for the largest current under the ceiling of 5.6 mA.
 
 | port | direction | description |
 | --- | --- | --- |
 | rf_in | input | RF input pad, to the gate of M1 through the input DC block |
-| rf_out | output | RF output pad, from the drain of M1 through Cout |
-| ld | inout | drain pad, for the load inductor Ld to the supply |
+| rf_out | output | RF output pad, from the drain of M3 through Cout |
+| ld | inout | drain pad of M3, for the load inductor Ld to the supply |
 | src | inout | source of M1 alone, bonded to board ground through Ls |
-| vdd | supply | 1.2 V for the bias reference, mirror and trim switches |
-| vss | ground | quiet ground for bias, decap and substrate ties |
+| vdd | supply | 1.2 V for the bias reference, mirror, cascode gate and trim switches |
+| vss | ground | quiet ground for bias, decaps, snubber and substrate ties |
 | trim[2:0] | input | bias trim code, CMOS levels, static during RF measurement |
 
-Every size and every off-chip value of the first cut is in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files.
+Every size, every off-chip value and the search ceiling are in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files.
+
+The plan names rppd as the only resistor of the core. We added the rsil because the replica study of the plan left the trim without range at tt and ss_hot, and the plan itself proposes a resistor with another temperature coefficient as the remedy. doc/design_review.rst (C2) gives the runs.
 
 ## Set-up and use
 
@@ -40,11 +47,13 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 | bench | what it runs | figures |
 | --- | --- | --- |
-| op | trim search, then .op at the corner | idd_ma, trim_code, m1_ma |
-| sparam | trim search, then .sp from 0.1 to 10 GHz in 5 MHz steps | s11_max_db, s21_min_db, zin at 1.99 and 2.1 GHz, mu_min |
+| op | trim search, then .op at the corner, then the searched code at 1.08 V and 1.2 V | idd_ma, trim_code, m1_ma, vds_m1_v, vds_m3_v, idd_supply_ratio |
+| sparam | trim search, .sp from 0.1 to 10 GHz in 5 MHz steps at the searched code, then at each of the eight codes | s11_max_db, s21_min_db, zin at 1.99 and 2.1 GHz, mu_min over all codes |
+| ringdown | a 5 mA, 50 ps kick into ld and into vss at the highest-current code | ld_decay_db, vss_decay_db |
 | startup | trim search, two power-up ramps from 0 V and a release from the zero-current state | startup_fast_ratio, startup_slow_ratio, startup_zero_ratio |
+| saturation | trim search, then VDS - VDSsat of M1 and M3 from device probes, least over their devices | m1_margin_v, m3_margin_v |
 
-`signoff sim signoff/lna.toml sparam --corner tt --schematic` runs one bench on the schematic while designing. The sparam figures are computed by `bin/artery-match measure sparam`, and every bench's trim search is checked by `bin/artery-match measure trim`.
+`signoff sim signoff/lna.toml sparam --corner tt --schematic` runs one bench on the schematic while designing. The post steps are `bin/artery-match measure sparam`, `measure stability`, `measure ringdown` and `measure trim`, and benches/saturation.tcl runs the saturation bench. doc/ringdown.md describes the ring-down figure and its numerical floor.
 
 ## First-cut results
 
