@@ -3,17 +3,20 @@ import pya
 from drawing import CONTACT, CONTACT_SPACE, DRAWN, Drawing, LayoutError, micron_text, pcell, region_of
 
 WIDE_COMB, WIDE_COMB_LENGTH = 800, 1700  # two rows of three cuts at least
+SUPPLIES = ("vss", "vdd")
 
 
 # DEVICE BLOCKS
 # A block is a cell with its pins. Each pin is a net, a Metal1 box and the
 # channels that may wire it, "up", "down" or both. A block's rails are Metal1
-# boxes of a supply that a stack of cuts joins to the rail above the row.
+# boxes of a supply that a stack of cuts joins to the rail above the row. A
+# block's straps are Metal1 boxes that a Metal1 strap joins straight across the
+# channel to the box of the same net in the next row.
 
 class Block:
-    def __init__(self, name, cell, pins, rails=(), top_comb=None):
+    def __init__(self, name, cell, pins, rails=(), top_comb=None, straps=()):
         self.name, self.cell, self.pins = name, cell, pins
-        self.rails, self.top_comb = list(rails), top_comb
+        self.rails, self.top_comb, self.straps = list(rails), top_comb, list(straps)
 
     @property
     def box(self):
@@ -78,43 +81,62 @@ def sense(net):
     return f"{net}_sense"
 
 
-def resistor_block(layout, name, width, length, left_net, right_net, extension=400):
-    """A straight rppd laid along x, its end pads lengthened outwards in Metal1."""
-    device = pcell(layout, "rppd", {"w": micron_text(width), "l": micron_text(length), "b": "0"})
+def resistor_block(layout, name, width, length, left_net, right_net, extension=400, kind="rppd", pad_height=0, faces=("up", "down")):
+    """A straight rppd or rsil laid along x, its end pads lengthened outwards in Metal1, and to pad_height if that is taller."""
+    parameters = {"w": micron_text(width), "l": micron_text(length)}
+    if kind == "rppd":
+        parameters["b"] = "0"
+    device = pcell(layout, kind, parameters)
     DRAWN.add(name)
     drawing = Drawing(layout, f"{name}_wired")
     drawing.place(device, pya.Trans(pya.Trans.R90, 0, 0))
     pads = sorted((shape.bbox() for shape in region_of(drawing.cell, layout, "Metal1").merged().each()), key=lambda box: box.left)
     if len(pads) != 2:
-        raise LayoutError(f"{name}: the rppd PCell drew {len(pads)} Metal1 pads, not 2")
-    left = drawing.box("Metal1", pads[0].left - extension, pads[0].bottom, pads[0].right, pads[0].top)
-    right = drawing.box("Metal1", pads[1].left, pads[1].bottom, pads[1].right + extension, pads[1].top)
-    return Block(name, drawing.cell, [(left_net, left, ("up", "down")), (right_net, right, ("up", "down"))])
+        raise LayoutError(f"{name}: the {kind} PCell drew {len(pads)} Metal1 pads, not 2")
+    boxes = []
+    for pad, left, right in ((pads[0], pads[0].left - extension, pads[0].right), (pads[1], pads[1].left, pads[1].right + extension)):
+        middle, half = pad.center().y, max(pad.height(), pad_height) // 2
+        boxes.append(drawing.box("Metal1", left, middle - half, right, middle + half))
+    return Block(name, drawing.cell, [(left_net, boxes[0], faces), (right_net, boxes[1], faces)])
 
 
-def degenerated_block(layout, mirror, resistor):
+def degenerated_block(layout, mirror, resistor, side="right"):
     """A transistor with its source resistor beside its source comb, so that the
-    source net stays a short wide wire inside the block (XMN2 with XRREF, XM3R with XRREPLICA)."""
+    source net stays a short wide wire inside the block (XMN2 with XRREF, XM3R with XRREPLICA).
+
+    The resistor lies on the given side of the transistor, and its pad on that
+    side is the pad away from the comb. That pad is a rail on a supply and a strap otherwise."""
     name = f"{mirror.name}_{resistor.name}"
     drawing = Drawing(layout, name)
     drawing.place(mirror.cell, pya.Trans())
     comb = mirror.top_comb
-    (_, near_pad, _), (far_net, far_pad, _) = resistor.pins
+    (left_net, left_pad, _), (right_net, right_pad, _) = resistor.pins
+    if side == "right":
+        near_pad, far_net, far_pad = left_pad, right_net, right_pad
+    else:
+        near_pad, far_net, far_pad = right_pad, left_net, left_pad
 
     # The resistor's implant keeps 1 um from the transistor's Activ.
     implant = region_of(resistor.cell, layout, "pSD").bbox()
     active = region_of(mirror.cell, layout, "Activ").bbox()
-    move = pya.Trans(active.right + 1000 - implant.left, comb.center().y - near_pad.center().y)
+    x = active.right + 1000 - implant.left if side == "right" else active.left - 1000 - implant.right
+    move = pya.Trans(x, comb.center().y - near_pad.center().y)
     drawing.place(resistor.cell, move)
     near, far = move * near_pad, move * far_pad
 
     # SOURCE
     # Metal1 and Metal2 in parallel from the comb to the pad, with their own cut arrays.
+    if side == "right":
+        wire, cuts = pya.Box(comb.left, comb.bottom, near.left + 10, comb.top), pya.Box(comb.left, comb.bottom, near.left - 100, comb.top)
+    else:
+        wire, cuts = pya.Box(near.right - 10, comb.bottom, comb.right, comb.top), pya.Box(near.right + 100, comb.bottom, comb.right, comb.top)
     for metal in ("Metal1", "Metal2"):
-        drawing.box(metal, comb.left, comb.bottom, near.left + 10, comb.top)
-    drawing.cuts("Via1", pya.Box(comb.left, comb.bottom, near.left - 100, comb.top), 190, 290, 50)
+        drawing.box(metal, wire.left, wire.bottom, wire.right, wire.top)
+    drawing.cuts("Via1", cuts, 190, 290, 50)
     drawing.stack(near, "Metal1", "Metal2")
-    return Block(name, drawing.cell, mirror.pins, [(far_net, far)], comb)
+    if far_net in SUPPLIES:
+        return Block(name, drawing.cell, mirror.pins, [(far_net, far)], comb)
+    return Block(name, drawing.cell, mirror.pins, [], comb, [(far_net, far)])
 
 
 def tap_strip(drawing, left, bottom, right, substrate):

@@ -1,6 +1,6 @@
 import pya
 
-from blocks import sense, tap_strip
+from blocks import SUPPLIES, sense, tap_strip
 from drawing import ColumnError, LayoutError, snap, up
 
 # BIAS ROWS
@@ -10,12 +10,12 @@ from drawing import ColumnError, LayoutError, snap, up
 
 TRACK_WIDTH, TRACK_SPACE = 300, 300
 COLUMN_WIDTH, COLUMN_PITCH = 300, 600
-SUPPLIES = ("vss", "vdd")
 # Drain nets of the reference, the mirror and the replica, which carry branch currents.
 CURRENT_NETS = ("nb", "pb", "nbias", "replica")
 WIDE_TRACK = 600
 WIDE_COLUMN = 800  # two cuts side by side
 RAIL_MARGIN = 200
+STRAP_WIDTH = 800
 CHANNEL_MARGIN = 600
 TRACK_ORDER = ["vss", "nfilter", "nbias", sense("nbias"), "nb", sense("nb"), "pb", sense("pb"), "su", "replica"]
 FACING = {"up": -1, "down": 0}
@@ -63,6 +63,7 @@ class Router:
         self.channels = [Channel() for _ in range(4)]
         self.pins = []  # [net, box, row, channel]
         self.rails = []  # [net, box, row], each box raised by a stack to its net's rail
+        self.straps = []  # [net, box, row], each joined in Metal1 to its net's box in the next row
         self.segments = []  # Metal3 wires and rail stacks, as (x, low, high, half width, net)
         self.users = {}  # (channel, net): [x of each column on its track]
         self.ends = {}
@@ -72,6 +73,7 @@ class Router:
         self.choose_channels()
         self.place_rows()
         self.draw_rows()
+        self.draw_straps()
         vertical = self.pin_columns() + self.channel_columns()
         self.draw_columns(vertical)
         self.draw_tracks()
@@ -88,6 +90,8 @@ class Router:
                     self.pins.append([net, move * box, index, sorted({index + FACING[face] for face in turned})])
                 for net, box in block.rails:
                     self.rails.append([net, move * box, index])
+                for net, box in block.straps:
+                    self.straps.append([net, move * box, index])
         if not self.pins:
             raise LayoutError("the bias block has no pins")
 
@@ -141,7 +145,7 @@ class Router:
         for index in (1, 2, 3):
             shift = pya.Trans(CHANNEL_MARGIN, offsets[index])
             self.rows[index] = [(block, shift * move) for block, move in self.rows[index]]
-        for item in self.pins + self.rails:
+        for item in self.pins + self.rails + self.straps:
             item[1] = pya.Trans(CHANNEL_MARGIN, offsets[item[2]]) * item[1]
 
     def draw_rows(self):
@@ -157,6 +161,25 @@ class Router:
         self.pins.append(["vss", tap_strip(drawing, 0, self.tie_places["lower"], self.width, True), 2, 2])
         self.rails.append(["vdd", well_tie, 4])
         self.segments = [(box.center().x, box.bottom, box.top, box.width() // 2, net) for net, box, _ in self.rails]
+
+    # STRAPS
+    # A strap is Metal1 straight across a channel, where the two boxes of its net
+    # lie one above the other. It keeps a current-carrying net out of the tracks
+    # and their cuts. No channel wire uses Metal1, so the strap crosses them all.
+
+    def draw_straps(self):
+        nets = {}
+        for net, box, row in self.straps:
+            nets.setdefault(net, []).append((row, box))
+        for net, ends in sorted(nets.items()):
+            rows = sorted(row for row, _ in ends)
+            if len(ends) != 2 or rows[1] != rows[0] + 1:
+                raise LayoutError(f"bias block: the strap {net} needs one box in each of two neighbouring rows, not rows {rows}")
+            (_, upper), (_, lower) = sorted(ends, key=lambda end: end[0])
+            left, right = max(upper.left, lower.left), min(upper.right, lower.right)
+            if right - left < STRAP_WIDTH:
+                raise LayoutError(f"bias block: the boxes of the strap {net} overlap by {max(right - left, 0)} nm along x, less than {STRAP_WIDTH} nm")
+            self.drawing.box("Metal1", left, lower.bottom, right, upper.top)
 
     # COLUMNS
     # Every Metal3 wire is a segment. The stacks of the rails are segments too, so
