@@ -45,12 +45,12 @@ echo "ringdown_code = $ringdown_code"
 echo "ringdown_idd_ma = $ringdown_ma"
 
 * KICK INTO LD
-* Each transient starts from the operating point at that code. The 5 ps
-* step limit keeps ten points on the kick's edges.
+* Each transient starts from the operating point at that code. The pulse
+* corners are breakpoints, so the 10 ps step limit only bounds the ring.
 alterparam trim_code = $ringdown_code
 alterparam kick_ld = 5m
 reset
-tran 5p 37n 0 5p
+tran 10p 37n 0 10p
 let kicked = v(ld)
 let kick = i(vkick_ld)
 set wr_singlescale
@@ -61,7 +61,7 @@ wrdata ringdown_ld.txt kicked kick
 alterparam kick_ld = 0
 alterparam kick_vss = 5m
 reset
-tran 5p 37n 0 5p
+tran 10p 37n 0 10p
 let kicked = v(vss_pkg)
 let kick = i(vkick_vss)
 wrdata ringdown_vss.txt kicked kick

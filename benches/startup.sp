@@ -25,14 +25,14 @@ echo "startup_wanted_ma = $wanted_ma"
 
 alterparam supply_ramp = 10n
 reset
-tran 0.2n 2u uic
+tran 2n 2u uic
 meas tran fast_supply_current avg i(vsupply) from=1.9u to=2u
 let ratio = -1000 * fast_supply_current / $wanted_ma
 echo "startup_fast_ratio = $&ratio"
 
 alterparam supply_ramp = 20u
 reset
-tran 5n 40u uic
+tran 50n 40u uic
 meas tran slow_supply_current avg i(vsupply) from=39u to=40u
 let ratio = -1000 * slow_supply_current / $wanted_ma
 echo "startup_slow_ratio = $&ratio"
@@ -40,7 +40,7 @@ echo "startup_slow_ratio = $&ratio"
 alterparam supply_ramp = 0
 alterparam zero_state = 1
 reset
-tran 0.2n 2u
+tran 2n 2u
 meas tran zero_supply_current avg i(vsupply) from=1.9u to=2u
 let ratio = -1000 * zero_supply_current / $wanted_ma
 echo "startup_zero_ratio = $&ratio"

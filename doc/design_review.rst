@@ -125,6 +125,81 @@ simulation for each case on the schematic in the board model.
        run of ``signoff run signoff/lna.toml``, where ss_hot reads 7.38 mA.
      - supply_current at ss_hot (now).
 
+Findings of the cascode review
+------------------------------
+
+The review of the cascode change read the changed plan and rebuilt the
+plan's cut in the board model. We ran the shortest simulation for each case
+on our own core first, on the schematic in the board model with the stand-in
+deck of our design folder, and then the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - With vb3 fed from vdd, M1's drain follows vdd. On our core at ss,
+       85 C and code 1 the supply current rose 12.4% from 1.08 V to 1.2 V
+       and d1 rose 98 mV. The plan's replica (rppd 13 um) left the replica
+       pmos MP4 with 0.16 V at 1.08 V, so d1 still rose 31 mV and the current
+       8.1%.
+     - high
+     - vb3 comes from the replica with an 10 um rppd, which leaves MP4 0.20 V
+       at 1.08 V. The current then rises 7.2% from 1.08 V to 1.2 V and d1
+       21 mV. Most of the rest comes through the reference, whose mirror gate
+       rises about 3 mV. Every hot current row is read at 1.2 V.
+     - op bench idd_supply_ratio at three corners, the own row
+       supply_current_hot_mismatch at ss_hot and 1.2 V (now).
+   * - T2
+     - mu falls as M1's current rises. With the cascode gate cap at 40 um
+       square, M2 at 13 fingers put code 0 at 6.05 mA at ff_cold and mu
+       fell to 0.987 at 6.9 GHz, and 12 fingers gave 0.970. The searched code
+       stayed above 1.
+     - high
+     - The cascode gate cap is 25 um square, which held mu above 1.035 above
+       1 GHz at code 0 with M2 at 12 to 14 fingers on the schematic. The
+       sparam bench loops all eight codes in one run and mu_min is the least
+       over codes. The ring-down bench kicks ld and vss at the highest-current
+       code.
+     - stability goal over all codes and the ring-down rows at three corners
+       (now); tests of the least over codes in both orders (now).
+   * - T3
+     - The tables were to be read near vdd, but M1 now sits at 0.23 to
+       0.30 V.
+     - medium
+     - The op bench prints VDS of M1 and M3 from the labelled nets at every
+       corner. The tables and the size step come later.
+     - the size step's test against the op bench's VDS (later).
+   * - T4
+     - Device probes of M1 fail on the extracted netlist, whose devices are
+       renumbered.
+     - medium
+     - m1_ma comes from the current in Ls and VDS from the labelled nets d1,
+       src and ld. signoff refuses a command bench that does not read its own
+       netlist, so the saturation bench finds M1 and M3 in that netlist by
+       the nets at their channel ends, one device per finger after extraction,
+       and reports the least margin.
+     - op bench on the extracted netlist and the saturation goals at three
+       corners (now).
+   * - T5
+     - A flat extraction keeps one device per finger, and transients on it
+       are slow.
+     - medium
+     - .ci/run prints each stage's time. The bench times on the extracted
+       netlist at tt are in the table below, and the start-up and ring-down
+       decks were made coarser where their figures allow it.
+     - CI stage times (now).
+
+Bench times on the extracted tt netlist, one ngspice thread each, from
+``signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1``:
+
+BENCH_TIMES
+
 Findings of our own runs
 ------------------------
 
@@ -142,13 +217,52 @@ Findings of our own runs
        w^2 gm (Cgd Ld - Cgs Ls) below the output resonance. The deck
        studies/gate_admittance.sp, a 320 um M1 with an ideal bias and
        Ls = 1 nH, reads a negative gate conductance from 0.2 to 2 GHz at
-       Ld = 8 nH, a slightly negative one above 0.8 GHz at 2 nH and a positive
-       one at 0.3 nH. Schematic sparam runs with Ld of 1.5 to 2 nH left S21
-       far below 10 dB. In the extracted run of ``signoff run signoff/lna.toml``
-       |S11| exceeds 1 from 0.1 to 0.7 GHz at tt, mu stays below 1 over most
-       of the sweep, and mu_min reads -0.97 to -0.96 at the three corners.
+       Ld = 8 nH. In the extracted first cut |S11| exceeded 1 from 0.1 to
+       0.7 GHz at tt and mu_min read -0.97 to -0.96 at the three corners.
      - high
-     - None yet. The first cut keeps S11 and S21 and lists the stability goal
-       as open. A cascode or a lossy drain network are the candidates, and
-       the plan rules out the first.
-     - stability goal (now, failing, listed in signoff/pending).
+     - The cascode core above.
+     - stability goal over all eight codes at three corners after extraction
+       (now).
+   * - C1
+     - The first cascode layout had 31.8 ohm between M3's gates and the
+       cascode gate cap and 18.8 ohm from that cap's bottom plate to the vss
+       port. The extracted core read mu 0.853 at 1.3 GHz at tt, code 0. With
+       the resistors of either net set to 1 milliohm mu stayed above 1, and on
+       the schematic 60 ohm in series with the cap made mu 0.995 at 0.9 GHz.
+     - high
+     - The layout joins M3's gates to the cap by a via stack and a TopMetal1
+       strap (1.3 ohm) and the cap's bottom plate, the snubber and the
+       substrate ring to vss on TopMetal1 (0.4 ohm). layout/net_resistance.py
+       measures these paths on the extracted netlist.
+     - stability goal after extraction (now); tests of the resistance script
+       against hand values (now).
+   * - C2
+     - The constant-gm current rose 29 to 30% from 27 C to 85 C at a fixed
+       code with an rppd reference. The ceiling had to stay under
+       7.2 mA / 1.29 = 5.5 mA, and at 27 C code 0 of the ss process gave only
+       5.2 mA, so the search had no code above it at ss (the plan's replica
+       study saw the same at tt and ss_hot).
+     - high
+     - The reference resistor is an rppd of 2.6 um in series with an rsil of
+       100 um, which makes the rise about 8% at tt and ss and the fall to
+       -40 C about 8% at ff. M2 went to 12 fingers and the ceiling to
+       5.6 mA, so the search picks codes 3, 1 and 6 at tt, ss_hot and ff_cold
+       on the schematic, with a code above and below at each. The gm of M1
+       now falls about 9% at 85 C and rises at -40 C, which moved the worst
+       S11 of the schematic from ss_hot to a balance of the corners. The plan
+       lists rppd as the only resistor, so this is a change of the plan.
+     - supply_current and supply_current_hot_mismatch with their 7.2 mA
+       goals, the trim check of every bench (now).
+   * - C3
+     - The kit's model of one device of 96 fingers and the extracted core of
+       96 one-finger devices differ. At tt and 2 GHz the schematic read
+       Zin = 47 - j2 ohm and the extracted core, with the layout resistances
+       of C1 removed, 37 + j11 ohm.
+     - medium
+     - Lg, Ls, Ld, Cout and Cx are tuned on the schematic and the extracted
+       core together, for the largest least margin over both and the three
+       corners. Writing the schematic finger by finger with the kit's
+       one-finger diffusion areas moved it further from the extracted core
+       (39 + j23 ohm), so the schematic keeps one device.
+     - s11 and s21 on the schematic and after extraction at three corners
+       (now).
