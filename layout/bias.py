@@ -57,7 +57,8 @@ def bias_devices(layout, values):
     # takes straight up to the vss rail.
     silicide = resistor_block(layout, "XRSIL", v["ref_rsil_width_um"], v["ref_rsil_length_um"], "nrsil", "vss",
                               extension=2000, kind="rsil", pad_height=RAIL_PAD)
-    resistors = [Block(silicide.name, silicide.cell, [], [silicide.pins[1][:2]], straps=[silicide.pins[0][:2]])]
+    (_, nrsil_pad, _), (_, vss_pad, _) = silicide.pins
+    resistors = [Block(silicide.name, silicide.cell, [], rails=[("vss", vss_pad)], straps=[("nrsil", nrsil_pad)])]
     return nmos, pmos, resistors
 
 
