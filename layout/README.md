@@ -1,6 +1,6 @@
 # lna_core layout
 
-We draw the cascode LNA core with a KLayout script, `layout/lna_core.py`. It reads every size from the sizing file, places the kit's PCells from SG13_dev (nmos, pmos, cmim, rppd) and wires them with our own shapes. Substrate and well ties are drawn by the script, not taken from ptap1 or ntap1. `make layout` runs it and writes `build/gds/lna_core.gds` with the top cell `lna_core`.
+We draw the cascode LNA core with a KLayout script, `layout/lna_core.py`. It reads every size from the sizing file, places the kit's PCells from SG13_dev (nmos, pmos, cmim, rppd, rsil) and wires them with our own shapes. Substrate and well ties are drawn by the script, not taken from ptap1 or ntap1. `make layout` runs it and writes `build/gds/lna_core.gds` with the top cell `lna_core`.
 
 The script is split by part of the block.
 
@@ -8,10 +8,10 @@ The script is split by part of the block.
 | --- | --- |
 | `lna_core.py` | floorplan of the two rows, the wires between them, the ports, the checks of sizing and netlist, and the GDS |
 | `drawing.py` | layers, cut arrays, via towers and stacks, and the temporary GDS that is renamed when complete |
-| `blocks.py` | a transistor with its combs and gate pad, a straight rppd, a transistor with its source resistor, tie strips |
+| `blocks.py` | a transistor with its combs and gate pad, a straight rppd or rsil, a transistor with its source resistor, tie strips |
 | `rf.py` | M1 and M3 with their buses and substrate ring |
 | `bias.py` | the devices of the bias rows |
-| `channels.py` | the rows, channels, tracks, columns and rails of the bias block |
+| `channels.py` | the rows, channels, tracks, columns, straps and rails of the bias block |
 | `capacitors.py` | the capacitors, with the wiring beside the ring and the damped decap |
 | `net_resistance.py` | not a part of the drawing: the DC resistance between nodes of one net of the extracted netlist |
 
@@ -29,16 +29,29 @@ The block is 214.9 x 138.7 um on the committed sizing and has two rows. The uppe
 - CCASCODE lies under CSNUBBER, and their bottom plates join in Metal5 on vss. XRCASCODE stands right of CCASCODE, its vb3 pad on the top plate and its replica pad on Metal4 from the bias rows.
 - The substrate ring is tied to vss. Its tie is 1.6 um of Activ with four rows of contacts, under a band of Metal1 to Metal5 that is 2.5 um wide. Where d1 and ld leave the ring on Metal5, the band's side leaves Metal5 out and keeps the other metals with their cuts. The source bus touches no tie, so src stays off the substrate.
 
-The bias rows hold, from the top, a substrate tie, XRFILTER, the nmos devices, a second substrate tie, and the pmos devices in an n-well with its own tie to vdd. The pmos row holds XMP1 to XMP3, XMS2 and the replica's XMP4, and is mirrored so that its gates face the nmos row. The nmos row ends with XM3R and XRREPLICA. Between the rows run channels of Metal2 tracks, one for each net in each channel, and every vertical wire is Metal3 with a place of its own. Wires therefore cross only on different layers. When a vertical wire finds no place, the script spreads the devices further apart and wires the rows again.
+The bias rows hold, from the top, a substrate tie, XRSIL, the nmos devices, a second substrate tie, and the pmos devices in an n-well with its own tie to vdd. The nmos row begins with XRREF and XMN2 and ends with XM3R, XRREPLICA and XRFILTER. The pmos row holds XMP1 to XMP3, XMS2 and the replica's XMP4, and is mirrored so that its gates face the nmos row. Between the rows run channels of Metal2 tracks, one for each net in each channel, and every vertical wire is Metal3 with a place of its own. Wires therefore cross only on different layers. When a vertical wire finds no place, the script spreads the devices further apart and wires the rows again.
 
 ## Bias wiring
 
 We lay the bias wiring out for DC accuracy, so that the extracted reference, mirror and replica run at the schematic's currents.
 
 - Each mirror takes its gates from its diode by a Kelvin tap. The gate pad of XMN1, XMP2 and XM2 joins the drain comb in Metal1 at the comb's far end, past the last strip, where no drain current flows. The channels route this pad as a net of its own (nb_sense, pb_sense, nbias_sense) to the mirror gates: XMN2 and XMS3 on nb, XMP1, XMP3 and XMP4 on pb, the trim segments and XRFILTER on nbias. The drain current reaches the comb on a separate track.
-- XRREF lies in the nmos row beside XMN2, and XRREPLICA beside XM3R. The source comb runs on Metal1 and Metal2 in parallel straight into the resistor's pad, so nr and nreplica never enter a channel. XM3R is a diode whose gate no other device shares, so it has no sense net.
-- The source combs on a supply, the vss pads of XRREF and XRREPLICA, the upper substrate tie and the well tie rise on cut arrays to two rails of Metal4 and Metal5. The vss rail spans the block from the nmos row to the upper tie, and the vdd rail spans the pmos row and the well tie. The substrate tie under the nmos row reaches vss through the channels.
+- XRREF lies in the nmos row left of XMN2, and XRREPLICA right of XM3R. The source comb runs on Metal1 and Metal2 in parallel straight into the resistor's pad, so nr and nreplica never enter a channel. XM3R is a diode whose gate no other device shares, so it has no sense net.
+- The source combs on a supply, the vss pads of XRSIL and XRREPLICA, the upper substrate tie and the well tie rise on cut arrays to two rails of Metal4 and Metal5. The vss rail spans the block from the nmos row to the upper tie, and the vdd rail spans the pmos row and the well tie. The substrate tie under the nmos row reaches vss through the channels.
 - The drain nets nb, pb, nbias and replica use 0.6 um tracks and 0.8 um columns with two cuts at each end. The sense nets and the other bias nets use 0.3 um tracks and columns with single cuts.
+
+### Reference resistor
+
+The reference resistor is XRREF (rppd) in series with XRSIL (rsil), joined by nrsil. The reference current flows through both and returns to vss, so we keep nrsil and XRSIL's return short and wide.
+
+- XRSIL is one straight rsil along the row above the nmos row, which holds nothing else. Its nrsil pad lies at the left end of the row, straight above XRREF's nrsil pad at the left end of the nmos row.
+- A strap of Metal1 joins the two pads straight across the channel between the rows. The channels use no Metal1, so the strap crosses every track. The router stops with a message if the two pads overlap by less than 0.8 um along the row.
+- XRSIL's vss pad is 2.3 x 1.5 um of Metal1 and rises on arrays of 15 cuts to the vss rail.
+- XRFILTER faces only the channel above the nmos row. nfilter then leaves the block in that channel, above XRDECAP, as it did when XRFILTER lay in the upper row.
+
+XRSIL with its pads is 4.7 um longer than its l. Up to an l of about 117 um it is shorter than the pmos row and the block keeps its size. A longer XRSIL widens the bias rows and the lower row with them, and at 140 um the block is 237.6 um wide.
+
+### Supply wiring
 
 The vss rail runs on Metal5 into the decap's bottom plate. XRDECAP lies in the gap between the decap and the bias rows, below the vss wire. Its vdd pad rises to Metal5 and meets the vdd rail, and its other pad rises to TopMetal1 and meets the decap's top plate.
 
@@ -84,7 +97,7 @@ We check the layout with signoff:
     signoff run signoff/lna.toml --only drc,lvs,pex
     signoff extract signoff/lna.toml lna_core
 
-On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 599.4 fF and 4663 resistors of wiring. In our runs signoff took 7 to 10 s for DRC, 2 to 3 s for LVS and 8 to 10 s for extraction.
+On the committed sizing, DRC, LVS (34 devices and 9 ports) and extraction pass, and the extraction holds 614.5 fF and 4573 resistors of wiring. In our runs signoff took 8 to 11 s for DRC, 3 to 4 s for LVS and 10 to 15 s for extraction. LVS compares XRSIL as an rsil of its w and l. A layout drawn with an l of 90 um against the netlist's 100 um fails LVS and names XRSIL with both sizes.
 
 `python3 layout/dc_check.py` then simulates the operating point of `cells/lna_core.spice` and of `build/extracted/lna_core.spice` at tt and 1.2 V, and prints both side by side. The deck drives vdd with an ideal 1.2 V, holds vss and the trim pins at 0 V, loads rf_in and rf_out with 50 ohm, feeds ld from vdd through 1 ohm and grounds src through 0.24 ohm. Node voltages are those of the piece of each net that the extracted netlist names.
 
@@ -98,28 +111,43 @@ We ran `layout/dc_check.py` on the committed sizing (m1_fingers 96, m3_fingers 4
 
 | quantity | schematic | extracted | change |
 | --- | --- | --- | --- |
-| supply current | 6.040 mA | 5.945 mA | -1.57% |
-| M1 current | 5.700 mA | 5.606 mA | -1.65% |
-| bias current | 0.340 mA | 0.339 mA | -0.24% |
-| v(nb) | 587.5 mV | 589.8 mV | +2.3 mV |
-| v(pb) | 691.4 mV | 691.5 mV | +0.1 mV |
-| v(nbias) | 555.4 mV | 555.4 mV | +0.0 mV |
-| v(nr) | 158.9 mV | 159.0 mV | +0.1 mV |
-| v(g1) | 555.4 mV | 555.5 mV | +0.1 mV |
-| v(replica) | 843.9 mV | 845.4 mV | +1.5 mV |
-| v(vb3) | 843.9 mV | 844.9 mV | +1.0 mV |
-| v(d1) | 243.5 mV | 244.5 mV | +1.0 mV |
+| supply current | 6.153 mA | 6.007 mA | -2.36% |
+| M1 current | 5.808 mA | 5.666 mA | -2.44% |
+| bias current | 0.345 mA | 0.341 mA | -0.92% |
+| v(nb) | 590.3 mV | 589.1 mV | -1.2 mV |
+| v(pb) | 689.8 mV | 690.6 mV | +0.8 mV |
+| v(nbias) | 556.7 mV | 556.1 mV | -0.6 mV |
+| v(nr) | 159.9 mV | 159.6 mV | -0.3 mV |
+| v(g1) | 556.7 mV | 556.2 mV | -0.4 mV |
+| v(replica) | 848.6 mV | 846.6 mV | -2.0 mV |
+| v(vb3) | 848.6 mV | 847.6 mV | -1.0 mV |
+| v(d1) | 246.0 mV | 246.0 mV | +0.0 mV |
 
-The gates that set currents, g1, vb3 and nr, stay within 1.0 mV of the schematic. nb reads higher because the extracted netlist names the piece of the net at the pmos drain. The wider reference pmos devices put XMP1 and XMP3 far along the row from XMN1 and XM2, and the branch currents drop a few mV along the tracks. The mirror gates take their diodes' own gate voltage through the sense nets, so this drop only lowers the VSD of the pmos devices. The remaining 1.6% in M1 comes from M1's own source wiring. In a run of the same deck on an earlier layout, with the 518 resistors of src set to 1 mOhm, M1's current came within 0.02% of the schematic.
+M1's current has two parts of error. With the 518 resistors of src set to 1 mOhm in the extracted netlist, M1's current is 0.76% low, so M1's own source wiring takes about 1.7%. The 0.76% that remains follows the reference current, which is 0.9% low and lowers g1 by 0.4 mV. In a run on an earlier layout without XRSIL, with src set to 1 mOhm in the same way, M1's current came within 0.02% of the schematic.
+
+The reference path holds more resistance in the extraction than in the schematic. In the table, XRREF and XRSIL are found by their sizes.
+
+| path | resistance |
+| --- | --- |
+| nrsil, XRREF's plus pin to XRSIL's plus pin | 20.50 ohm |
+| vss, XRSIL's minus pin to the port | 17.33 ohm |
+
+- Most of it is the single contact at each end of XRSIL. A 0.5 um rsil has one contact bar, which Magic extracts as one poly contact of 15 ohm (`contact pc 15000` in the kit's extract tech file). The kit's model gives the rsil an end resistance of rzspec/w, 9 ohm at 0.5 um, and drops it in the extracted netlist (postsim=1), where the extraction is to supply it.
+- Our own wiring is the rest. The strap adds about 0.5 ohm to nrsil, and the cuts and the rail about 2.3 ohm to the return.
+- In the schematic, 10 ohm in series with XRSIL lowered the bias current by 0.64% and M1's by 0.81%.
+
+The gates of the mirrors take their diodes' gate voltage through the sense nets, so the drops along the drain tracks only change VSD of the pmos devices. Two extractions of the same GDS named different pieces of nbias, and v(nbias) read 556.1 mV in one and 561.5 mV in the other.
+
+On the sizing of tests/faults/half_width.patch (m1_fingers 48), the supply current is 1.93% low, M1's current 2.03% and the bias current 1.01%.
 
 ## Wiring resistance
 
-`layout/net_resistance.py` reads the extracted netlist and prints the DC resistance between nodes of one net, through that net's wiring resistors (Rw) only. A node is a name of the extracted netlist, such as `vb3` or `vss__label4xt224`, or an instance and pin, such as `X81:top`. A pin is a number from 1 or a name: top and bottom for cap_cmim, drain, gate, source and bulk for a transistor, plus, minus and bulk for a resistor. The script prints one line for each pair of nodes.
+`layout/net_resistance.py` reads the extracted netlist and prints the DC resistance between nodes of one net, through that net's wiring resistors (Rw) only. A node is a name of the extracted netlist, such as `vb3` or `vss__label4xt224`, or an instance and pin, such as `X77:top`. A pin is a number from 1 or a name: top and bottom for cap_cmim, drain, gate, source and bulk for a transistor, plus, minus and bulk for a resistor. The script prints one line for each pair of nodes.
 
-    python3 layout/net_resistance.py build/extracted/lna_core.spice vb3 X81:top
-    vb3 X81:top 1.2961 ohm
+    python3 layout/net_resistance.py build/extracted/lna_core.spice vb3 X77:top
+    vb3 X77:top 1.2961 ohm
 
-X81 is CCASCODE in our last extraction. It stops with exit code 1 and a message on a missing or unreadable file, a garbled resistor line, a netlist without Rw resistors, nodes of two nets, an unknown node, instance or pin, and a node that the net's wiring does not reach. Extraction renumbers the instances, so we look up each capacitor by its size first. In the table, the bulk of M1 and M3 is the 144 bulk nodes of their fingers. The row "joined" shorts those nodes together and gives the return of the ring as a whole, and the row "worst" gives the farthest single node. Both come from the script's functions on a netlist with the nodes merged. The layout before is the one of this file's previous version.
+X77 is CCASCODE in our last extraction. It stops with exit code 1 and a message on a missing or unreadable file, a garbled resistor line, a netlist without Rw resistors, nodes of two nets, an unknown node, instance or pin, and a node that the net's wiring does not reach. Extraction renumbers the instances, so we look up each capacitor by its size first. In the table, the bulk of M1 and M3 is the 144 bulk nodes of their fingers. The row "joined" shorts those nodes together and gives the return of the ring as a whole, and the row "worst" gives the farthest single node. Both come from the script's functions on a netlist with the nodes merged. The column before gives the layout before the gate stacks and the TopMetal1 returns to vss, and the column after gives the present layout.
 
 | path | before | after |
 | --- | --- | --- |
@@ -128,20 +156,20 @@ X81 is CCASCODE in our last extraction. It stops with exit code 1 and a message 
 | g1, M1's gates to CX's top plate | 2.07 ohm | 0.86 ohm |
 | src, the src label to M1's sources joined | 0.22 ohm | 0.22 ohm |
 | src, the src label to each source node of M1 | 6.04 to 6.30 ohm | 6.04 to 6.30 ohm |
-| vss, port to CCASCODE's bottom plate | 18.81 ohm | 0.38 ohm |
-| vss, port to CSNUBBER's bottom plate | 18.91 ohm | 0.41 ohm |
+| vss, port to CCASCODE's bottom plate | 18.81 ohm | 0.36 ohm |
+| vss, port to CSNUBBER's bottom plate | 18.91 ohm | 0.40 ohm |
 | vss, CCASCODE's to CSNUBBER's bottom plate | 0.10 ohm | 0.09 ohm |
 | vss, port to CDECAP's bottom plate | 0.05 ohm | 0.05 ohm |
-| vss, CCASCODE's bottom plate to CDECAP's | 18.86 ohm | 0.43 ohm |
-| vss, port to the bulk of M1 and M3, joined | 0.54 ohm | 0.37 ohm |
+| vss, CCASCODE's bottom plate to CDECAP's | 18.86 ohm | 0.42 ohm |
+| vss, port to the bulk of M1 and M3, joined | 0.54 ohm | 0.35 ohm |
 | vss, CCASCODE's bottom plate to the bulk, joined | 18.40 ohm | 0.16 ohm |
-| vss, port to the worst bulk node | 3.68 ohm | 2.85 ohm |
+| vss, port to the worst bulk node | 3.68 ohm | 2.84 ohm |
 | vss, CCASCODE's bottom plate to the worst bulk node | 21.55 ohm | 2.64 ohm |
 
 - Each source node of M1 is 6 ohm from the label through its own strip, cuts and contacts. The 54 strips in parallel give 0.22 ohm, so we left src as it was.
-- Each bulk node is 1.8 to 2.8 ohm from the port, most of it through the substrate and the tie's contacts, while all 144 joined are 0.37 ohm from it. Widening the tie from 0.8 to 1.6 um brought the worst node from 3.4 to 2.8 ohm. Less would need ties inside the ring, between the instances of M1 and M3.
+- Each bulk node is 1.8 to 2.8 ohm from the port, most of it through the substrate and the tie's contacts, while all 144 joined are 0.35 ohm from it. Widening the tie from 0.8 to 1.6 um brought the worst node from 3.4 to 2.8 ohm. Less would need ties inside the ring, between the instances of M1 and M3.
 
-We ran `signoff sim signoff/lna.toml sparam --samples 0` on the extracted netlist before and after. The stability factor now reaches its floor of 1.0002 at 0.1 GHz at every trim code. S11 still misses -10 dB at 2.2 GHz, with Re(Zin) at 35 ohm. Part of the earlier real part was the 2 ohm of g1 wiring, so the match now needs a change of sizing rather than of layout.
+We ran `signoff sim signoff/lna.toml sparam --samples 0` on the extracted netlist before and after, on the layout before XRSIL. The stability factor now reaches its floor of 1.0002 at 0.1 GHz at every trim code. S11 still misses -10 dB at 2.2 GHz, with Re(Zin) at 35 ohm. Part of the earlier real part was the 2 ohm of g1 wiring, so the match now needs a change of sizing rather than of layout.
 
 | corner | layout | mu_min | mu_min_code | s11_max_db | s21_min_db |
 | --- | --- | --- | --- | --- | --- |
@@ -151,18 +179,24 @@ We ran `signoff sim signoff/lna.toml sparam --samples 0` on the extracted netlis
 
 ## Variants
 
-We built the layout and ran DRC and LVS on these variants of the committed sizing, and each passed.
+We built the layout and ran DRC, LVS and extraction on these variants of the committed sizing, and each passed.
+
+- ref_rsil_length_um 60 and 140, each with ref_r_length_um 1.5 and 5
+- m1_fingers 48, the sizing of tests/faults/half_width.patch
+- ref_p_fingers 24 with ref_out_fingers 48 and ref_n2_fingers 12, and ref_p_fingers 2 with ref_out_fingers 4
+- m2_fingers 10 and 20
+- replica_p_fingers 16, replica_n_fingers 2 and rcascode_length_um 40
+- cdecap 30 x 30 um with rdecap_width_um 10
+
+These variants passed DRC and LVS on the layout before XRSIL, which had XRFILTER in the upper bias row and XRREF right of XMN2.
 
 - m3_fingers 32, 64, and 96 with m1_fingers 48, so that M3 is wider than M1
-- m1_fingers 48, the sizing of tests/faults/half_width.patch, also with extraction
 - m1_fingers 160 with m3_fingers 80
 - finger widths of 2 um for M1 and M3, and of 1 um with m1_fingers 200
 - cout 16 x 16, 25 x 25 and 50 x 50 um
-- m2_fingers 10, 15 and 20
-- ref_p_fingers 24 with ref_out_fingers 48 and ref_n2_fingers 12, and ref_p_fingers 2 with ref_out_fingers 4
-- ccascode 20 x 20 and 70 x 70 um, csnubber 20 x 20 um, cdecap 30 x 30 um with rdecap_width_um 10
+- m2_fingers 15
+- ccascode 20 x 20 and 70 x 70 um, csnubber 20 x 20 um
 - csnubber 4 x 4 um with ccascode 10 x 10 um, and csnubber 30 x 30 um with cout 40 x 40 um
-- replica_p_fingers 16, replica_n_fingers 2 and rcascode_length_um 40
 
 ## Limits
 
@@ -173,4 +207,5 @@ We built the layout and ran DRC and LVS on these variants of the committed sizin
 - The gate of each RF device is contacted on one side of the fingers only, and leaves its bar at one end.
 - The block has no pads. Its ports are labels on metal.
 - The channel tracks and columns are sized for the bias currents only. A larger current needs wider drain tracks or more cuts.
-- The pmos row sets the width of the lower row, and the capacitors set the row heights, so the block has empty space between the rows and beside the ring.
+- The pmos row, or XRSIL where it is longer, sets the width of the lower row, and the capacitors set the row heights, so the block has empty space between the rows and beside the ring.
+- XRSIL is drawn straight, as the netlist gives it with b=0. A folded XRSIL would need two rsil instances in series in the netlist.
