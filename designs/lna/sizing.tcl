@@ -10,14 +10,14 @@ set m3_fingers 48
 
 # OFF-CHIP INDUCTORS
 set lg_nh 7.2
-set ls_nh 1.05
-set ld_nh 6.0
+set ls_nh 1.025
+set ld_nh 6.8
 
 # SIGNAL CAPACITORS
 set cin_width_um 65
 set cin_length_um 65
-set cx_width_um 4.125
-set cx_length_um 4.125
+set cx_width_um 3.625
+set cx_length_um 3.625
 set cout_width_um 24.1
 set cout_length_um 24.1
 
