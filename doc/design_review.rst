@@ -22,20 +22,23 @@ Findings of the first review
      - The recipe ignores M1's own Cgd, so its Lg of 12 to 15 nH leaves S11 near
        -2 dB where about 6 nH was needed.
      - high
-     - Ls is taken from one short bondwire (0.8 nH), and Lg is set from the
-       real Zin of the extracted core in the board model. The recipe's values
-       are not used. In the extracted run of ``signoff run signoff/lna.toml``
-       Zin at 1.99 GHz reads 39.0 + j1.0 ohm at tt.
+     - Ls is taken from one bondwire (1.025 nH), and Lg is set from the real
+       Zin of the schematic and the extracted core in the board model. The
+       recipe's values are not used. In the extracted run of ``.ci/run`` on
+       commit 4b89792 Zin at 1.99 GHz reads 40.5 + j5.6 ohm at tt, against
+       54.3 - j8.6 ohm on the schematic (C3).
      - sparam bench at three corners (now). The three Zin predictions against
        simulation and the Blackman test come with the sizing tool (later).
    * - R2
      - A match centred at 2.1 GHz with Q = 1.7 reads S11 = -6.7 dB at 1.8 GHz.
      - high
-     - The match is centred at 1.99 GHz. The input Q is lowered by a wider M1
-       (480 um) and a 6.3 pF input DC block. Lg, Ld and Ls were chosen on the
-       extracted core for the largest worst margin of S11 and S21 over the
-       three corners. The extracted run gives S11 of -11.8 dB at ff_cold and
-       S21 of 10.4 dB at ss_hot as the worst.
+     - The match is centred at 1.99 GHz. The input Q is lowered by a wide M1
+       (480 um) and a 6.3 pF input DC block. Lg, Ls, Ld, Cout and Cx were
+       chosen for the largest least margin of S11 and S21 over the three
+       corners on the schematic and the extracted core together. The
+       extracted run of ``.ci/run`` on commit 4b89792 gives S11 of -11.21 dB
+       at ff_cold and S21 of 11.15 dB at ss_hot as the worst, and the
+       schematic -11.21 dB and 12.69 dB, both at ss_hot.
      - sparam bench at three corners (now). The size step's band check with
        cases just inside and past -12 dB comes with the sizing tool (later).
    * - R3
@@ -45,8 +48,9 @@ Findings of the first review
      - src carries M1's source alone. Decap, bias, substrate ties and switches
        return to vss, which has its own bondwire l_ground in the board model.
        The sparam bench sweeps 0.1 to 10 GHz and prints mu_min.
-     - mu_min goal at three corners and the mu test against a hand
-       calculation (now). The goal is not met, see R9.
+     - mu_min goal over all eight codes at three corners and the mu test
+       against a hand calculation (now). The goal is met since the cascode
+       (R9).
    * - R4
      - A 10 pF output DC block gives 15 to 16 dB of supply rejection at 50 MHz.
      - high
@@ -74,7 +78,8 @@ Findings of the first review
        corners.
      - medium
      - A constant-gm reference with start-up feeds the mirror, and the search
-       trims the current at 27 C.
+       trims the current at 27 C. Its resistor mixes rppd and rsil, which
+       trades part of the constant gm for a flatter current (C2).
      - op and sparam benches at three corners, with trim code and M1's current
        printed (now).
    * - R8
@@ -119,19 +124,25 @@ simulation for each case on the schematic in the board model.
      - The supply current rises about 16% from 27 C to 85 C at a fixed code, so
        a part trimmed just under 7.0 mA can read above 8 mA hot.
      - medium
-     - The search ceiling is 6.75 mA, which is 8 mA divided by the 85 C to
-       27 C ratio at a fixed code at ss, less 2.5%. The ratio was 1.16 in the
-       schematic op runs at ss_hot and 7.38 / 6.37 = 1.16 in the extracted
-       run of ``signoff run signoff/lna.toml``, where ss_hot reads 7.38 mA.
-     - supply_current at ss_hot (now).
+     - The search ceiling is 5.6 mA, stated once in the sizing. With the rsil
+       reference (C2) the 85 C to 27 C ratio at a fixed code is about 1.08 at
+       ss, so 7.2 mA allows up to 6.7 mA. The ceiling stays lower because
+       code 0 of the ss process gives only 6.0 mA at 27 C, and the search
+       must keep a code above the ceiling there. The extracted run of
+       ``.ci/run`` on commit 4b89792 reads 5.63 mA at ss_hot and at most
+       6.06 mA over 30 mismatch samples there.
+     - supply_current at ss_hot and the own row supply_current_hot_mismatch,
+       with goals at 7.2 mA (now).
 
 Findings of the cascode review
 ------------------------------
 
 The review of the cascode change read the changed plan and rebuilt the
 plan's cut in the board model. We ran the shortest simulation for each case
-on our own core first, on the schematic in the board model with the stand-in
-deck of our design folder, and then the benches.
+on our own core first, as ngspice decks of the board model and the generated
+cell driven from a scratch folder outside the repository, and then the
+benches. Those first runs cannot be repeated from the repository alone; the
+benches and ``signoff sim`` can.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +209,31 @@ deck of our design folder, and then the benches.
 Bench times on the extracted tt netlist, one ngspice thread each, from
 ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1``:
 
-BENCH_TIMES
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - time
+     - runs in one signoff run
+   * - op
+     - 18 s
+     - 3 corners and 60 mismatch samples
+   * - sparam
+     - 100 s
+     - 3 corners, and 3 more in the fault
+   * - ringdown
+     - 140 s
+     - 3 corners
+   * - startup
+     - 78 s
+     - 3 corners
+   * - saturation
+     - 17 s
+     - 3 corners
+
+These were timed on commit 4b89792, each bench pinned to a core of its own
+while a CI run used two others. The same commit's ``.ci/run`` took 931 s on a
+clean clone pinned to 2 cores, of which signoff took 892 s.
 
 Findings of our own runs
 ------------------------
@@ -220,7 +255,10 @@ Findings of our own runs
        Ld = 8 nH. In the extracted first cut |S11| exceeded 1 from 0.1 to
        0.7 GHz at tt and mu_min read -0.97 to -0.96 at the three corners.
      - high
-     - The cascode core above.
+     - The cascode core above. In the extracted run of ``.ci/run`` on commit
+       4b89792 mu_min over all eight codes reads 1.00011 to 1.00016 at the
+       three corners, at 0.1 GHz, and the ring-down rows read 102.6 dB or
+       more.
      - stability goal over all eight codes at three corners after extraction
        (now).
    * - C1

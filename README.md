@@ -32,13 +32,14 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do al
     make          # netlist and layout from source, then signoff run signoff/lna.toml
     make test     # the Tcl tests, closing on "N passed, N failed"
 
-`make netlist` and `make layout` build the two views alone. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone. `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
 
 ## Tools it needs
 
 - tclsh 8.6 with tcllib and tcltest
 - ngspice 45 with the kit's OSDI models
 - KLayout with the kit's PCells, Magic and Netgen
+- python3 with numpy, for layout/net_resistance.py
 - `signoff`, the sign-off command of this machine. It judges the layout, the extracted netlist and every row of signoff/lna.limits.toml, the locked specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Benches
@@ -55,17 +56,20 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 `signoff sim signoff/lna.toml sparam --corner tt --schematic` runs one bench on the schematic while designing. The post steps are `bin/artery-match measure sparam`, `measure stability`, `measure ringdown` and `measure trim`, and benches/saturation.tcl runs the saturation bench. doc/ringdown.md describes the ring-down figure and its numerical floor.
 
-## First-cut results
+## Results
 
-These are the worst figures over tt, ss_hot and ff_cold of one `signoff run signoff/lna.toml` on the extracted core with RC parasitics, as written to build/signoff/lna/spec/table.md. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
+These are the worst figures over tt, ss_hot and ff_cold. The extracted column comes from the `signoff run signoff/lna.toml` inside `.ci/run` on a clean clone of commit 4b89792, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same commit, and from `--samples 30` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
 
-| row | limit | worst | where |
-| --- | --- | --- | --- |
-| s11 | at most -10 dB | -11.78 dB | ff_cold |
-| s21 | at least 10 dB | 10.41 dB | ss_hot |
-| supply_current | at most 8 mA | 7.38 mA | ss_hot at 1.2 V |
-| supply_current_mismatch | at most 8 mA | 6.74 mA | tt, 30 samples |
-| stability (goal) | mu at least 1 | -0.97 | ff_cold |
-| startup_fast, startup_slow, startup_zero | 0.98 to 1.02 | 0.9998 | ss_hot |
+| row | limit | extracted | where | schematic | where |
+| --- | --- | --- | --- | --- | --- |
+| s11 | at most -10 dB | -11.21 dB | ff_cold | -11.21 dB | ss_hot |
+| s21 | at least 10 dB | 11.15 dB | ss_hot | 12.69 dB | ss_hot |
+| supply_current | at most 8 mA | 5.63 mA | ss_hot at 1.2 V | 5.73 mA | ss_hot at 1.2 V |
+| supply_current_mismatch | at most 8 mA | 5.59 mA | tt, 30 samples | 5.60 mA | tt, 30 samples |
+| supply_current_hot_mismatch (own) | at most 8 mA, goal 7.2 mA | 6.06 mA | ss_hot, 30 samples | 6.01 mA | ss_hot, 30 samples |
+| stability (goal) | mu at least 1 over all eight codes | 1.00011 | ff_cold | 1.00009 | ff_cold |
+| ringdown_ld, ringdown_vss (own) | at least 60 dB | 102.6 dB | ss_hot, vss | 123.1 dB | ff_cold, ld |
+| startup_fast, startup_slow, startup_zero (own) | 0.98 to 1.02 | 0.9997 | ss_hot | 0.9998 | ss_hot |
+| saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.078 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
 
-The stability goal is not met. Without a cascode the stage has a negative input resistance below its output resonance, and doc/design_review.rst (R9) gives the analysis. The noise, twotone and supply benches are not written yet.
+The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. M1 sits at a VDS of 0.27 to 0.31 V at 1.2 V, and the supply current at the searched code rises 6.7 to 7.2% from 1.08 V to 1.2 V. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
