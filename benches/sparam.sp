@@ -20,8 +20,6 @@ wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
 * The register can power up at any code (review T2), so the stability
 * factor is taken over all eight. Each reset brings back signoff's .temp,
 * so the corner's temperature from the search is given again after it.
-* These sweeps take 10 MHz steps, half the searched code's, because mu has
-* no narrow dip in this core and the eight sweeps set the bench's time.
 .control
 foreach code 0 1 2 3 4 5 6 7
   alterparam trim_code = $code
@@ -33,7 +31,7 @@ foreach code 0 1 2 3 4 5 6 7
   let code_vdd = v(vdd_board)
   echo "code step: code $code temp $&code_temp vdd $&code_vdd"
   echo "idd_ma_code$code = $&code_ma"
-  sp lin 991 0.1g 10g
+  sp lin 1981 0.1g 10g
   wrdata sparam_code{$code}.txt S_1_1 S_2_1 S_1_2 S_2_2
 end
 .endc

@@ -113,24 +113,30 @@ simulation for each case on the schematic in the board model.
      - A start-up bench ramps the board supply from 0 V in 10 ns and in 20 us
        with every node discharged, and releases the reference from its
        zero-current state at the corner's supply. With the start-up device
-       deleted, the ramps still started but the release stayed at a ratio of
+       deleted from the first cut, the ramps still started but the release stayed at a ratio of
        2e-5 on the schematic (``signoff sim signoff/lna.toml startup --corner
        tt --schematic``) and 1.4e-5 on the extracted tt netlist of the last
        ``signoff run``, so the release is the case that tells.
      - own rows startup_fast, startup_slow and startup_zero at three corners
-       (now). ss at -40 C and 1.08 V started in one schematic run with
+       (now). With the start-up device deleted from a copy of commit 5dce6a5,
+       whose start-up deck steps at most 2 ns, the release still read 5.9e-6
+       at tt and 2.5e-5 at ss_hot (``signoff sim signoff/lna.toml startup
+       --corner C --schematic``). On the first cut, ss at -40 C and 1.08 V
+       started in one schematic run with
        ``--corner ss_hot --at temp=-40 --at vdd=1.08``.
    * - S2
      - The supply current rises about 16% from 27 C to 85 C at a fixed code, so
        a part trimmed just under 7.0 mA can read above 8 mA hot.
      - medium
-     - The search ceiling is 5.6 mA, stated once in the sizing. With the rsil
-       reference (C2) the 85 C to 27 C ratio at a fixed code is about 1.08 at
-       ss, so 7.2 mA allows up to 6.7 mA. The ceiling stays lower because
-       code 0 of the ss process gives only 6.0 mA at 27 C, and the search
-       must keep a code above the ceiling there. The extracted run of
-       ``.ci/run`` on commit 4b89792 reads 5.63 mA at ss_hot and at most
-       6.06 mA over 30 mismatch samples there.
+     - The search ceiling is 5.6 mA, stated once in the sizing. In the
+       extracted run of ``.ci/run`` on main at 5dce6a5, code 1 at ss_hot draws
+       5.21 mA in the search at 27 C and 5.63 mA at 85 C, a ratio of 1.08 with
+       the rsil reference (C2), so 7.2 mA would allow up to 6.7 mA. The
+       ceiling stays lower because code 0 of the ss process draws only
+       5.86 mA at 27 C in that run, and the search must keep a code above
+       the ceiling there. The extracted run of ``.ci/run`` on commit 4b89792
+       reads 5.63 mA at ss_hot and at most 6.06 mA over 30 mismatch samples
+       there.
      - supply_current at ss_hot and the own row supply_current_hot_mismatch,
        with goals at 7.2 mA (now).
 
@@ -275,20 +281,23 @@ Findings of our own runs
      - stability goal after extraction (now); tests of the resistance script
        against hand values (now).
    * - C2
-     - The constant-gm current rose 29 to 30% from 27 C to 85 C at a fixed
-       code with an rppd reference. The ceiling had to stay under
+     - In our scratch runs the constant-gm current rose 29 to 30% from 27 C
+       to 85 C at a fixed code with an rppd reference, as in the plan's
+       replica study. The ceiling had to stay under
        7.2 mA / 1.29 = 5.5 mA, and at 27 C code 0 of the ss process gave only
        5.2 mA, so the search had no code above it at ss (the plan's replica
        study saw the same at tt and ss_hot).
      - high
      - The reference resistor is an rppd of 2.6 um in series with an rsil of
-       100 um, which makes the rise about 8% at tt and ss and the fall to
-       -40 C about 8% at ff. M2 went to 12 fingers and the ceiling to
-       5.6 mA, so the search picks codes 3, 1 and 6 at tt, ss_hot and ff_cold
-       on the schematic, with a code above and below at each. The gm of M1
-       now falls about 9% at 85 C and rises at -40 C, which moved the worst
-       S11 of the schematic from ss_hot to a balance of the corners. The plan
-       lists rppd as the only resistor, so this is a change of the plan.
+       100 um. In the extracted run of ``.ci/run`` on main at 5dce6a5 the
+       searched code draws 8% more at ss_hot and 85 C than in the search at
+       27 C (5.63 against 5.21 mA), and 9% less at ff_cold and -40 C
+       (5.00 against 5.48 mA). M2 went to 12 fingers and the ceiling to
+       5.6 mA, so the search picks codes 3, 1 and 5 at tt, ss_hot and ff_cold
+       in that run, with a code above and below at each. The gm of M1 now
+       falls with temperature instead of holding, which the S21 at ss_hot
+       pays for. The plan lists rppd as the only resistor, so this is a
+       change of the plan.
      - supply_current and supply_current_hot_mismatch with their 7.2 mA
        goals, the trim check of every bench (now).
    * - C3

@@ -26,17 +26,6 @@ proc bad_sizing {name pattern replacement} {
     return [spill [file join [scratch] $name.tcl] $text]
 }
 
-# Writes the committed sizing with each key of CHANGES set to its value.
-proc variant {name changes} {
-    set text [slurp $::sizing_path]
-    foreach {key value} $changes {
-        if {![regsub -line "^set $key .*\$" $text "set $key $value" text]} {
-            return -code error "the sizing has no key $key"
-        }
-    }
-    return [spill [file join [scratch] $name.tcl] $text]
-}
-
 proc changed_netlist {name pattern replacement} {
     set text [slurp $::netlist_path]
     if {![regsub -line $pattern $text $replacement text]} {
@@ -94,17 +83,17 @@ test layout-good {the committed sizing gives a GDS and nothing else} -body {
 } -result {0 1}
 
 test layout-variant {M3 at 64 fingers with M2 at 10 fingers gives a GDS} -body {
-    lassign [draw [variant variant {m3_fingers 64 m2_fingers 10}]] status left
+    lassign [draw [sizing_with variant {m3_fingers 64 m2_fingers 10}]] status left
     list $status $left
 } -result {0 1}
 
 test layout-reference-short {XRSIL at 60 um with XRREF at 1.5 um gives a GDS} -body {
-    lassign [draw [variant short {ref_rsil_length_um 60.0 ref_r_length_um 1.5}]] status left
+    lassign [draw [sizing_with short {ref_rsil_length_um 60.0 ref_r_length_um 1.5}]] status left
     list $status $left
 } -result {0 1}
 
 test layout-reference-long {XRSIL at 140 um, longer than the pmos row, with XRREF at 5 um gives a GDS} -body {
-    lassign [draw [variant long {ref_rsil_length_um 140.0 ref_r_length_um 5.0}]] status left
+    lassign [draw [sizing_with long {ref_rsil_length_um 140.0 ref_r_length_um 5.0}]] status left
     list $status $left
 } -result {0 1}
 

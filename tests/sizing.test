@@ -2,16 +2,6 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set sizing_path [file join $::root designs lna sizing.tcl]
 
-# Copies the real sizing to a scratch folder with one key's line replaced
-# (or removed, for an empty line), and returns the path.
-proc sizing_variant {name key line} {
-    set text [slurp $::sizing_path]
-    if {![regsub -line "^set $key \[^\n\]*\$" $text $line text]} {
-        return -code error "the sizing has no line for $key"
-    }
-    return [spill [file join [scratch] $name.tcl] $text]
-}
-
 proc sizing_appended {name line} {
     return [spill [file join [scratch] $name.tcl] "[slurp $::sizing_path]\n$line\n"]
 }

@@ -108,15 +108,15 @@ test stability-usage {no file gives an error line and exit 1} {
 
 # BENCH DECK
 # Each reset brings back signoff's .temp, so the loop gives the corner's
-# temperature again, and every code is swept over the searched code's span.
-test stability-deck-loop {benches/sparam.sp sweeps eight codes over 0.1 to 10 GHz} {
+# temperature again, and every code is swept as the searched one is.
+test stability-deck-loop {benches/sparam.sp sweeps eight codes as it sweeps the searched one} {
     set lines [lmap line [split [slurp [file join $::root benches sparam.sp]] \n] {string trim $line}]
     set sweeps [lsearch -all -inline -glob $lines {sp lin *}]
     set start [lsearch -exact $lines {foreach code 0 1 2 3 4 5 6 7}]
     set body [lrange $lines $start+1 [lsearch -start $start -exact $lines end]-1]
     set steps [lsearch -all -inline -regexp $body {^(alterparam|reset|option|op|sp|wrdata)\M}]
     list [llength $sweeps] [llength [lsort -unique $sweeps]] $steps
-} [list 2 2 [list {alterparam trim_code = $code} reset {option temp = $corner_temp} op {sp lin 991 0.1g 10g} \
+} [list 2 1 [list {alterparam trim_code = $code} reset {option temp = $corner_temp} op {sp lin 1981 0.1g 10g} \
     {wrdata sparam_code{$code}.txt S_1_1 S_2_1 S_1_2 S_2_2}]]
 
 finish

@@ -91,3 +91,25 @@ proc failure {script} {
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
+
+# SIZING VARIANTS
+# A copy of the committed sizing in a scratch folder with one key's line
+# replaced (or removed, for an empty line).
+proc sizing_variant {name key line} {
+    set text [slurp [file join $::root designs lna sizing.tcl]]
+    if {![regsub -line "^set $key \[^\n\]*\$" $text $line text]} {
+        return -code error "the sizing has no line for $key"
+    }
+    return [spill [file join [scratch] $name.tcl] $text]
+}
+
+# A copy of the committed sizing with each key of CHANGES set to its value.
+proc sizing_with {name changes} {
+    set text [slurp [file join $::root designs lna sizing.tcl]]
+    foreach {key value} $changes {
+        if {![regsub -line "^set $key \[^\n\]*\$" $text "set $key $value" text]} {
+            return -code error "the sizing has no line for $key"
+        }
+    }
+    return [spill [file join [scratch] $name.tcl] $text]
+}

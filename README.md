@@ -8,7 +8,7 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 
 - M3's gate vb3 is held to vss by its own cap_cmim and fed through an rppd from a replica stack (a pmos on the reference's gate line, a diode nmos and an rppd), so that M1's VDS follows the bias and not the supply.
 - An RC snubber from ld to vss and an rppd in series with the supply decap damp the package loops.
-- A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. Its resistor is an rppd in series with a silicided poly rsil, whose larger temperature coefficient makes the current rise about 8% from 27 C to 85 C at a fixed code instead of about 30%.
+- A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. Its resistor is an rppd in series with a silicided poly rsil, whose larger temperature coefficient makes the current at the searched code rise 8% from the 27 C search to 85 C at ss_hot in the extracted run of `.ci/run` on commit 5dce6a5. With rppd alone the rise was 29 to 30% in our scratch runs and in the plan's replica study.
 - The benches set the trim code as production test would, by searching the eight codes at 27 C and 1.2 V for the largest current under the ceiling of 5.6 mA.
 
 | port | direction | description |
