@@ -225,7 +225,7 @@ Bench times on the extracted tt netlist, one ngspice thread each, from
      - 18 s
      - 3 corners and 60 mismatch samples
    * - sparam
-     - 100 s
+     - 169 s
      - 3 corners, and 3 more in the fault
    * - ringdown
      - 140 s
@@ -239,7 +239,9 @@ Bench times on the extracted tt netlist, one ngspice thread each, from
 
 These were timed on commit 4b89792, each bench pinned to a core of its own
 while a CI run used two others. The same commit's ``.ci/run`` took 931 s on a
-clean clone pinned to 2 cores, of which signoff took 892 s.
+clean clone pinned to 2 cores, of which signoff took 892 s. Its sparam bench
+swept the eight codes in 10 MHz steps (100 s); commit 771b32d went back to
+5 MHz, and the 169 s above is that deck, timed alone on one core.
 
 Findings of our own runs
 ------------------------

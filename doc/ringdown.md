@@ -41,7 +41,7 @@ We ran the same decks with reltol tightened tenfold to 1e-6.
 | ss_hot | 128.72 dB | 128.72 dB | 128.04 dB | 128.40 dB |
 | ff_cold | 124.26 dB | 124.36 dB | 135.37 dB | 135.74 dB |
 
-No figure moved by more than 0.4 dB. The vss figure does depend on the step limit, though. At tt it read 133.0, 131.9 and 130.8 dB with a limit of 5, 2.5 and 1.25 ps, while ld stayed within 0.2 dB. The figures above were taken with a 5 ps step limit. The bench now uses 10 ps, which took the extracted tt run from 350 s to 204 s. There the ld figure read 124.2 dB and the vss figure 114.2 dB (`signoff sim signoff/lna.toml ringdown --corner tt --samples 0 -j 1`), far above the 60 dB rows. With the default tolerances (reltol 1e-3, vntol 1e-6) ld read 142.5 dB, so the default floor is above the late window.
+No figure moved by more than 0.4 dB. The vss figure does depend on the step limit, though. At tt it read 133.0, 131.9 and 130.8 dB with a limit of 5, 2.5 and 1.25 ps, while ld stayed within 0.2 dB. The figures above were taken with a 5 ps step limit. The bench now uses 10 ps, which took the extracted tt run from 350 s to 204 s (`signoff sim signoff/lna.toml ringdown --corner tt --samples 0 -j 1`, while other runs shared the machine). In the extracted run of `.ci/run` on commit 4b89792 the ld figure read 122.7 to 125.6 dB and the vss figure 102.6 to 114.1 dB over the three corners, far above the 60 dB rows. With the default tolerances (reltol 1e-3, vntol 1e-6) ld read 142.5 dB, so the default floor is above the late window.
 
 ## Limits
 
