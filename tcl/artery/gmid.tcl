@@ -16,6 +16,7 @@ namespace eval ::artery::gmid {
         0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.8 0.9 1.0 1.1 1.2}
     variable default_vsb {0 0.15 0.3 0.45 0.6}
     variable default_vgs_step 0.01
+    variable vgs_step_max 0.1
     variable vgs_max 1.2
     variable voltage_max 1.2
 
@@ -369,6 +370,7 @@ proc ::artery::gmid::table_path {folder device corner} {
 # BUILD
 proc ::artery::gmid::build {options} {
     variable vgs_max
+    variable vgs_step_max
     variable voltage_max
     variable finger_width_um
     dict with options {}
@@ -388,8 +390,8 @@ proc ::artery::gmid::build {options} {
     set vds_list [number_list $vds "--vds" 0.01 $voltage_max]
     set vsb_list [number_list $vsb "--vsb" 0 $voltage_max]
     set vgs_step [number $vgs_step "--vgs-step"]
-    if {$vgs_step <= 0 || $vgs_step > 0.01 + 1e-12} {
-        fail "--vgs-step: $vgs_step V is outside 0 to 0.01 V"
+    if {$vgs_step <= 0 || $vgs_step > $vgs_step_max + 1e-12} {
+        fail "--vgs-step: $vgs_step V is outside 0 to $vgs_step_max V"
     }
     if {abs($vgs_max / $vgs_step - round($vgs_max / $vgs_step)) > 1e-6} {
         fail "--vgs-step: $vgs_step V does not divide $vgs_max V"
@@ -465,7 +467,7 @@ proc ::artery::gmid::main {arguments} {
         [list l.arg [join $default_l ,] "channel lengths in um"] \
         [list vds.arg [join $default_vds ,] "drain-source voltages in V"] \
         [list vsb.arg [join $default_vsb ,] "source-bulk voltages in V"] \
-        [list vgs-step.arg $default_vgs_step "gate-source step in V, 0.01 or finer"] \
+        [list vgs-step.arg $default_vgs_step "gate-source step in V"] \
         [list workers.arg $workers "ngspice runs at once"] \
         {tables.arg tables "folder of the tables"} \
         {work.arg build/gmid "folder of the workers' run folders"} \
