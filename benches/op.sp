@@ -26,6 +26,18 @@ let vds_m3_v = v(ld) - v(xcore.d1)
 echo "vds_m1_v = $&vds_m1_v"
 echo "vds_m3_v = $&vds_m3_v"
 
+* GATE AND BULK VOLTAGES
+* For reading M1 and M3 in the gm/ID tables. g1 and vb3 keep their names
+* after extraction, and both bulks are vss.
+let vgs_m1_v = v(xcore.g1) - v(src)
+let vsb_m1_v = v(src) - v(vss_pkg)
+let vgs_m3_v = v(xcore.vb3) - v(xcore.d1)
+let vsb_m3_v = v(xcore.d1) - v(vss_pkg)
+echo "vgs_m1_v = $&vgs_m1_v"
+echo "vsb_m1_v = $&vsb_m1_v"
+echo "vgs_m3_v = $&vgs_m3_v"
+echo "vsb_m3_v = $&vsb_m3_v"
+
 * SUPPLY CURRENT AGAINST VDD
 * At the searched code, which stays set through these resets, and at the
 * corner's temperature (review T1). Each reset brings signoff's .temp back,

@@ -258,7 +258,7 @@ proc ::artery::gmid::run_pool {jobs workers work_folder kit_folder kit progress}
     set pool(results) [dict create]
     set pool(progress) $progress
     set pool(started) [clock milliseconds]
-    set ::env(PDK) $kit
+    set pool(kit) $kit
 
     for {set worker 1} {$worker <= $workers} {incr worker} {
         set folder [file join $work_folder worker-$worker]
@@ -289,8 +289,8 @@ proc ::artery::gmid::start_next {worker simulator} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [deck $job]
     close $channel
-    set script {cd "$1" && exec "$2" -b -o ngspice.log deck.sp}
-    set channel [open |[list sh -c $script sh $folder $simulator 2>@1] r]
+    set script {cd "$1" && export PDK="$3" && exec "$2" -b -o ngspice.log deck.sp}
+    set channel [open |[list sh -c $script sh $folder $simulator $pool(kit) 2>@1] r]
     fconfigure $channel -blocking 0
     set pool(channel,$worker) $channel
     set pool(job,$worker) $job
@@ -396,8 +396,7 @@ proc ::artery::gmid::build {options} {
     if {abs($vgs_max / $vgs_step - round($vgs_max / $vgs_step)) > 1e-6} {
         fail "--vgs-step: $vgs_step V does not divide $vgs_max V"
     }
-    set workers [number $workers "--workers"]
-    if {$workers < 1 || $workers != int($workers)} {
+    if {![string is integer -strict $workers] || $workers < 1} {
         fail "--workers: $workers is not a whole number of 1 or more"
     }
 
@@ -445,6 +444,33 @@ proc ::artery::gmid::build {options} {
     return [dict create tables $written points $points seconds $seconds workers $workers]
 }
 
+# OPTIONS
+# cmdline parses the options. Its own message for an unknown option lists
+# them with one dash, so unknown names are caught here first.
+proc ::artery::gmid::options {arguments definitions usage} {
+    set names {}
+    set lines [list "usage: $usage"]
+    foreach definition $definitions {
+        lassign $definition name default about
+        set name [string map {.arg ""} $name]
+        lappend names $name
+        lappend lines [format "  --%-12s %s%s" $name $about [expr {$default eq "" ? "" : " (default $default)"}]]
+    }
+    if {"--help" in $arguments} {
+        puts [join $lines \n]
+        exit 0
+    }
+    foreach argument $arguments {
+        if {[string match --?* $argument] && [string range $argument 2 end] ni $names} {
+            fail "unknown option $argument\n[join $lines \n]"
+        }
+    }
+    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
+        fail [join $lines \n]
+    }
+    return [list $options $arguments]
+}
+
 # COMMAND
 proc ::artery::gmid::main {arguments} {
     variable default_l
@@ -474,15 +500,13 @@ proc ::artery::gmid::main {arguments} {
         {spec.arg signoff/lna.limits.toml "specification with the corners"} \
         {kit.arg ihp-sg13g2 "kit under PDK_ROOT"}]
     set usage "artery-match gmid --device NAME --corner NAME \[options\]"
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail $options
-    }
+    lassign [options $arguments $definitions $usage] options arguments
     if {[llength $arguments] > 0} {
         fail "unexpected arguments: $arguments"
     }
     foreach key {device corner} {
         if {[dict get $options $key] eq ""} {
-            fail "--$key is required\n[::cmdline::usage $definitions $usage]"
+            fail "--$key is required; see artery-match gmid --help"
         }
     }
     dict set options vgs_step [dict get $options vgs-step]

@@ -61,7 +61,7 @@ proc ::artery::table::load {path} {
     foreach line [lrange $lines $index end] {
         incr line_number
         set values [scan $line $format]
-        if {[llength $values] != $width + 1 || [lindex $values end] ne "" || [regexp -nocase {nan|inf} $line]} {
+        if {[llength $values] != $width + 1 || [lsearch -exact $values ""] != $width || [regexp -nocase {nan|inf} $line]} {
             fail "$path line $line_number: not $width plain numbers: '[string range $line 0 80]'"
         }
         set values [lrange $values 0 end-1]
@@ -300,9 +300,7 @@ proc ::artery::table::main {arguments} {
         {vgs.arg "" "gate-source voltage in V"}
     }
     set usage "artery-match lookup --device NAME --corner NAME --l UM --vds V \[--vsb V\] --gm-id X|--vgs V COLUMN..."
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail $options
-    }
+    lassign [::artery::gmid::options $arguments $definitions $usage] options arguments
     foreach key {device corner l vds} {
         if {[dict get $options $key] eq ""} {
             fail "--$key is required\n$usage"
