@@ -60,8 +60,11 @@ proc ::artery::table::load {path} {
     set line_number $index
     foreach line [lrange $lines $index end] {
         incr line_number
+        # scan stops at the first bad field and gives empty values for
+        # the rest, so an empty value marks a garbled or short line.
         set values [scan $line $format]
-        if {[llength $values] != $width + 1 || [lindex $values end] ne "" || [regexp -nocase {nan|inf} $line]} {
+        if {[llength $values] != $width + 1 || [lindex $values end] ne "" || "" in [lrange $values 0 end-1]
+                || [regexp -nocase {nan|inf} $line]} {
             fail "$path line $line_number: not $width plain numbers: '[string range $line 0 80]'"
         }
         set values [lrange $values 0 end-1]
