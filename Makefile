@@ -8,9 +8,9 @@ NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
 PICTURE := doc/lna_core.png
 
-.PHONY: all netlist layout picture signoff test clean
+.PHONY: all netlist layout picture tables charts check-tables benchmark-tables signoff test clean
 
-all: netlist layout signoff
+all: netlist layout tables charts check-tables signoff
 
 netlist: $(NETLIST)
 
@@ -32,6 +32,28 @@ $(PICTURE): $(GDS) layout/picture.py
 	$(KLAYOUT) -zz -rd gds=$(GDS) -rd output=$(PICTURE) -r layout/picture.py
 	test -s $(PICTURE)
 
+# GM/ID TABLES
+# Build output under tables/, never committed. The worker count defaults
+# to what nproc gives.
+tables:
+	$(TCLSH) bin/artery-match gmid --device all --corner all
+
+charts:
+	$(TCLSH) bin/artery-match gmid chart --corner tt --vds 0.3 --vsb 0
+
+# Both builds run back to back, so that the ratio compares like with like.
+# Each last line reads "... N points in T s on W workers".
+benchmark-tables:
+	rm -rf build/benchmark
+	$(TCLSH) bin/artery-match gmid --device all --corner all --workers 1 \
+	    --tables build/benchmark/one --work build/benchmark/work-one | tail -1 | tee build/benchmark-one.txt
+	$(TCLSH) bin/artery-match gmid --device all --corner all \
+	    --tables build/benchmark/all --work build/benchmark/work-all | tail -1 | tee build/benchmark-all.txt
+	cmp build/benchmark/one/sg13_lv_nmos_tt.csv build/benchmark/all/sg13_lv_nmos_tt.csv
+	awk '/points in/ { for (i = 1; i <= NF; i++) { if ($$i == "points") p = $$(i-1); if ($$i == "s") t = $$(i-1); if ($$i == "workers") w = $$(i-1) } \
+	    printf "%s workers: %.1f s, %.0f points per second per core\n", w, t, p / t / w; times[NR] = t } \
+	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark-one.txt build/benchmark-all.txt
+
 signoff: netlist layout
 	signoff run signoff/lna.toml
 
@@ -39,4 +61,4 @@ test:
 	$(TCLSH) tests/all.tcl
 
 clean:
-	rm -rf build
+	rm -rf build tables

@@ -188,9 +188,7 @@ proc ::artery::gmid::chart_main {arguments} {
         {out.arg "" "folder of the charts (default TABLES/charts)"}
     }
     set usage "artery-match gmid chart \[options\]"
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail $options
-    }
+    lassign [options $arguments $definitions $usage] options arguments
     if {[llength $arguments] > 0} {
         fail "unexpected arguments: $arguments"
     }

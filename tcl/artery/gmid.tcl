@@ -206,36 +206,51 @@ proc ::artery::gmid::deck {job} {
 # RUN OUTPUT
 # wrdata puts the sweep's scale first, then the columns. Each line must
 # hold only plain numbers, and the count must match the grid, so a run
-# that stopped early or gave nan is an error that names its folder.
+# that stopped early or gave nan is an error that names its folder. The
+# text is turned into table rows by whole-text substitutions, because a
+# loop over 17,000 lines in Tcl took twice as long as the run itself.
 proc ::artery::gmid::read_run {job folder} {
     variable columns
     dict with job {}
+    set name "run $device $corner L [text $l] um in $folder"
     set path [file join $folder data.txt]
     if {![file isfile $path]} {
-        fail "run $device $corner L [text $l] um in $folder wrote no data.txt (see ngspice.log there)"
+        fail "$name wrote no data.txt (see ngspice.log there)"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set text [string trim [read $channel]]
     close $channel
-    set width [expr {[llength $columns]}]
-    set number {\s+[-+]?[0-9]\.[0-9]+e[-+][0-9]+}
-    set pattern "^[string repeat $number $width]\\s*\$"
-    set rows {}
-    set line_number 0
-    set prefix "[text $l],"
-    foreach line [split [string trimright $text \n] \n] {
-        incr line_number
-        if {![regexp $pattern " $line"]} {
-            set shown [string range [string trim $line] 0 80]
-            fail "run $device $corner L [text $l] um in $folder: data.txt line $line_number is not $width plain numbers: '$shown'"
+
+    # Scale column off, L column on, commas between
+    regsub -all -line {[ \t]+$} $text {} text
+    regsub -all -line {^[ \t]*\S+[ \t]+} $text "[text $l]," text
+    regsub -all {[ \t]+} $text , text
+
+    set lines [split $text \n]
+    set width [llength $columns]
+    set number {[-+]?[0-9]\.[0-9]+e[-+][0-9]+}
+    if {$text eq "" || [regexp {[^-+0-9.e,\n]} $text] || [regexp -nocase {nan|inf} $text]} {
+        set line_number 0
+        foreach line $lines {
+            incr line_number
+            if {![regexp "^[text $l](,$number){[expr {$width - 1}]}\$" $line]} {
+                break
+            }
         }
-        lappend rows $prefix[join [lrange [regexp -all -inline {\S+} $line] 1 end] ,]
+        fail "$name: data.txt line $line_number is not [expr {$width - 1}] plain numbers: '[string range $line 0 80]'"
+    }
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        if {[llength [split $line ,]] != $width} {
+            fail "$name: data.txt line $line_number is not [expr {$width - 1}] plain numbers: '[string range $line 0 80]'"
+        }
     }
     set expected [expr {[llength $vsb_list] * [llength $vds_list] * [vgs_count $vgs_step]}]
-    if {[llength $rows] != $expected} {
-        fail "run $device $corner L [text $l] um in $folder: data.txt has [llength $rows] points, the grid has $expected"
+    if {[llength $lines] != $expected} {
+        fail "$name: data.txt has [llength $lines] points, the grid has $expected"
     }
-    return $rows
+    return [list [llength $lines] $text]
 }
 
 proc ::artery::gmid::vgs_count {step} {
@@ -318,11 +333,12 @@ proc ::artery::gmid::collect {worker simulator} {
         } elseif {[catch {read_run $job $folder} rows]} {
             set pool(failure) $rows
         } else {
-            dict set pool(results) [list $device $corner $l] $rows
+            lassign $rows count text
+            dict set pool(results) [list $device $corner $l] $text
             incr pool(finished)
             set seconds [expr {([clock milliseconds] - $pool(start,$worker)) / 1000.0}]
             {*}$pool(progress) [format "gmid: %d/%d %s, %d points, %.1f s, worker %d" \
-                $pool(finished) $pool(total) $name [llength $rows] $seconds $worker]
+                $pool(finished) $pool(total) $name $count $seconds $worker]
         }
     }
     if {$pool(failure) ne ""} {
@@ -356,8 +372,8 @@ proc ::artery::gmid::write_table {path header rows_by_l} {
         puts $channel "# $line"
     }
     puts $channel [join $columns ,]
-    foreach rows $rows_by_l {
-        puts $channel [join $rows \n]
+    foreach text $rows_by_l {
+        puts $channel $text
     }
     close $channel
     file rename -force $temporary $path

@@ -303,9 +303,7 @@ proc ::artery::table::main {arguments} {
         {vgs.arg "" "gate-source voltage in V"}
     }
     set usage "artery-match lookup --device NAME --corner NAME --l UM --vds V \[--vsb V\] --gm-id X|--vgs V COLUMN..."
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail $options
-    }
+    lassign [::artery::gmid::options $arguments $definitions $usage] options arguments
     foreach key {device corner l vds} {
         if {[dict get $options $key] eq ""} {
             fail "--$key is required\n$usage"
