@@ -128,10 +128,10 @@ proc ::artery::gmid::kit_folder {kit} {
     return $folder
 }
 
-proc ::artery::gmid::simulator {} {
+proc ::artery::gmid::simulator {{consequence "no table can be built"}} {
     set path [auto_execok ngspice]
     if {$path eq ""} {
-        fail "ngspice is not on PATH, so no table can be built"
+        fail "ngspice is not on PATH, so $consequence"
     }
     return [lindex $path 0]
 }
