@@ -1,3 +1,4 @@
+SHELL := bash
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
 export PDK := ihp-sg13g2
@@ -8,7 +9,7 @@ NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
 PICTURE := doc/lna_core.png
 
-.PHONY: all netlist layout picture tables charts check-tables benchmark-tables signoff test clean
+.PHONY: all netlist layout picture tables charts check-tables benchmark-tables readme-chart signoff test clean
 
 all: netlist layout tables charts check-tables signoff
 
@@ -41,6 +42,31 @@ tables:
 charts:
 	$(TCLSH) bin/artery-match gmid chart --corner tt --vds 0.3 --vsb 0
 
+# The README's chart, committed, from tables built here
+README_CHART := doc/sg13_lv_nmos_tt_gmid_ft.png
+
+readme-chart: charts
+	cp tables/charts/sg13_lv_nmos_tt_gmid_ft.png $(README_CHART)
+
+# SECOND SIMULATION OF THE TABLES
+# At M1's operating point in the op bench on the schematic at each corner
+# (VGS, VDS and VSB printed by benches/op.sp), at a long nmos in strong
+# inversion, and at a pmos of the bias's length.
+M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5728:0.2741:0.0011 ff_cold:0.5090:0.3172:0.0008
+
+check-tables:
+	set -e; for point in $(M1_POINTS); do \
+	    set -- $$(echo $$point | tr : ' '); \
+	    $(TCLSH) bin/artery-match gmid check --device sg13_lv_nmos --corner $$1 --l 0.13 \
+	        --vgs $$2 --vds $$3 --vsb $$4 --work build/gmid-check/m1-$$1; \
+	    $(TCLSH) bin/artery-match lookup --device sg13_lv_nmos --corner $$1 --l 0.13 \
+	        --vgs $$2 --vds $$3 --vsb $$4 id_w gm_id ft_cgs ft_cgg gamma | sed "s/^/M1 at $$1: /"; \
+	done
+	$(TCLSH) bin/artery-match gmid check --device sg13_lv_nmos --corner tt --l 2 --vds 0.6 --vsb 0 --vgs 0.8 \
+	    --work build/gmid-check/long
+	$(TCLSH) bin/artery-match gmid check --device sg13_lv_pmos --corner ss_hot --l 1 --vds 0.6 --vsb 0 --vgs 0.8 \
+	    --work build/gmid-check/pmos
+
 # Both builds run back to back, so that the ratio compares like with like.
 # Each last line reads "... N points in T s on W workers".
 benchmark-tables:
@@ -49,7 +75,8 @@ benchmark-tables:
 	    --tables build/benchmark/one --work build/benchmark/work-one | tail -1 | tee build/benchmark-one.txt
 	$(TCLSH) bin/artery-match gmid --device all --corner all \
 	    --tables build/benchmark/all --work build/benchmark/work-all | tail -1 | tee build/benchmark-all.txt
-	cmp build/benchmark/one/sg13_lv_nmos_tt.csv build/benchmark/all/sg13_lv_nmos_tt.csv
+	for table in build/benchmark/one/*.csv; do \
+	    cmp <(tail -n +2 $$table) <(tail -n +2 build/benchmark/all/$$(basename $$table)); done
 	awk '/points in/ { for (i = 1; i <= NF; i++) { if ($$i == "points") p = $$(i-1); if ($$i == "s") t = $$(i-1); if ($$i == "workers") w = $$(i-1) } \
 	    printf "%s workers: %.1f s, %.0f points per second per core\n", w, t, p / t / w; times[NR] = t } \
 	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark-one.txt build/benchmark-all.txt

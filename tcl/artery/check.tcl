@@ -17,6 +17,7 @@ namespace eval ::artery::gmid {
     variable check_step 0.001
     variable check_capacitance_frequency 1e8
     variable check_noise_decade 10
+    variable check_gain_decade 10
     variable check_gain_sweep {20 1e6 1e13}
     variable check_bias_inductance 1e9
 }
@@ -217,6 +218,7 @@ proc ::artery::gmid::check_gain_rows {text folder} {
 # CHECK
 proc ::artery::gmid::check {options} {
     variable check_limits
+    variable check_gain_decade
     variable check_noise_decade
     variable boltzmann
     dict with options {}
@@ -260,14 +262,17 @@ proc ::artery::gmid::check {options} {
     # Operating point
     set op [check_values [check_run $work $simulator op [check_deck_op $point]] {id gm gds} $work op]
 
-    # fT reads Im h21, since the real part is the drain feed-through
-    # -Cdg/Cgg, flat in frequency. It lifts the |h21| = 1 crossing by about
-    # 1 / sqrt(1 - (Cdg/Cgg)^2), 13 % at L 0.13 um and VGS 0.6 V, while
-    # Im h21 = gm / (w Cgg) crosses 1 at ft_cgg.
+    # fT is |h21| extrapolated at -20 dB per decade from where it reads 10,
+    # as fT is measured. The drain feed-through -Cdg/Cgg is a real part of
+    # h21 that does not fall with frequency, so the direct |h21| = 1
+    # crossing reads high, by 13 % at L 0.13 um and VGS 0.6 V, and is
+    # printed for information only.
     set gain [check_gain_rows [check_run $work $simulator gain [check_deck_gain $point]] $work]
     set where "the gain run in $work"
-    set ft [unity_crossing [lmap row $gain {list [lindex $row 0] [expr {abs([lindex $row 2])}]}] "$where, Im h21"]
-    set ft_magnitude [unity_crossing [lmap row $gain {list [lindex $row 0] [expr {hypot([lindex $row 1], [lindex $row 2])}]}] "$where, |h21|"]
+    set magnitude [lmap row $gain {list [lindex $row 0] [expr {hypot([lindex $row 1], [lindex $row 2])}]}]
+    set ft [expr {$check_gain_decade * [unity_crossing \
+        [lmap row $magnitude {list [lindex $row 0] [expr {[lindex $row 1] / $check_gain_decade}]}] "$where, |h21| = $check_gain_decade"]}]
+    set ft_magnitude [unity_crossing $magnitude "$where, |h21|"]
 
     # Capacitance runs
     set source_driven [check_values [check_run $work $simulator source \
@@ -336,7 +341,7 @@ proc ::artery::gmid::check_report {options result} {
     lappend lines "" "for information, not checked:"
     lappend lines [format "  Csg %.4e F and Cdg %.4e F, gate driven" [dict get $information csg] [dict get $information cdg]]
     lappend lines "  Csg and Cdg are source and drain rows, which a charge-based model does not make equal to the gate row in saturation."
-    lappend lines [format "  |h21| = 1 at %.4e Hz. The row fT is where Im h21 crosses 1, as the flat feed-through Cdg/Cgg in Re h21 lifts |h21|." \
+    lappend lines [format "  |h21| = 1 at %.4e Hz. The row fT is |h21| extrapolated from 10 at -20 dB per decade, as the flat feed-through Cdg/Cgg in h21 lifts the direct crossing." \
         [dict get $information ft_magnitude]]
     lappend lines [format "  gamma / (2/3): table %.3f, simulation %.3f" \
         [expr {[dict get $information gamma_table] * 1.5}] [expr {[dict get $information gamma_simulation] * 1.5}]]
@@ -361,15 +366,13 @@ proc ::artery::gmid::check_main {arguments} {
         {kit.arg ihp-sg13g2 "kit under PDK_ROOT"}
     }
     set usage "artery-match gmid check --device NAME --corner NAME --l UM --vds V --vsb V --vgs V \[options\]"
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail $options
-    }
+    lassign [options $arguments $definitions $usage] options arguments
     if {[llength $arguments] > 0} {
         fail "unexpected arguments: $arguments"
     }
     foreach key {device corner l vds vsb vgs} {
         if {[dict get $options $key] eq ""} {
-            fail "--$key is required\n[::cmdline::usage $definitions $usage]"
+            fail "--$key is required; see artery-match gmid check --help"
         }
     }
     set result [check $options]

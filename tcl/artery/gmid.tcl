@@ -204,47 +204,41 @@ proc ::artery::gmid::deck {job} {
 }
 
 # RUN OUTPUT
-# wrdata puts the sweep's scale first, then the columns. Each line must
-# hold only plain numbers, and the count must match the grid, so a run
-# that stopped early or gave nan is an error that names its folder. The
-# text is turned into table rows by whole-text substitutions, because a
-# loop over 17,000 lines in Tcl took twice as long as the run itself.
+# wrdata puts the sweep's scale first, then the columns. The worker's awk
+# puts L in place of the scale and commas between, because the same work
+# in this process took longer than the run and held up the pool. Each
+# line must hold only plain numbers, and the count must match the grid,
+# so a run that stopped early or gave nan is an error that names its
+# folder.
 proc ::artery::gmid::read_run {job folder} {
     variable columns
     dict with job {}
     set name "run $device $corner L [text $l] um in $folder"
-    set path [file join $folder data.txt]
-    if {![file isfile $path]} {
+    if {![file isfile [file join $folder data.txt]]} {
         fail "$name wrote no data.txt (see ngspice.log there)"
     }
-    set channel [open $path r]
+    set channel [open [file join $folder rows.csv] r]
     set text [string trim [read $channel]]
     close $channel
 
-    # Scale column off, L column on, commas between
-    regsub -all -line {[ \t]+$} $text {} text
-    regsub -all -line {^[ \t]*\S+[ \t]+} $text "[text $l]," text
-    regsub -all {[ \t]+} $text , text
-
+    # Plain numbers only, as many as the columns
     set lines [split $text \n]
     set width [llength $columns]
+    set garbled [expr {$text eq "" || [regexp {[^-+0-9.e,\n]} $text]}]
     set number {[-+]?[0-9]\.[0-9]+e[-+][0-9]+}
-    if {$text eq "" || [regexp {[^-+0-9.e,\n]} $text] || [regexp -nocase {nan|inf} $text]} {
-        set line_number 0
-        foreach line $lines {
-            incr line_number
-            if {![regexp "^[text $l](,$number){[expr {$width - 1}]}\$" $line]} {
-                break
-            }
-        }
-        fail "$name: data.txt line $line_number is not [expr {$width - 1}] plain numbers: '[string range $line 0 80]'"
-    }
     set line_number 0
     foreach line $lines {
         incr line_number
-        if {[llength [split $line ,]] != $width} {
-            fail "$name: data.txt line $line_number is not [expr {$width - 1}] plain numbers: '[string range $line 0 80]'"
+        if {$garbled ? ![regexp "^[text $l](,$number){[expr {$width - 1}]}\$" $line] : [llength [split $line ,]] != $width} {
+            set channel [open [file join $folder data.txt] r]
+            set raw [split [read $channel] \n]
+            close $channel
+            set shown [string range [string trim [lindex $raw $line_number-1]] 0 80]
+            fail "$name: data.txt line $line_number is not $width plain numbers: '$shown'"
         }
+    }
+    if {$garbled} {
+        fail "$name: data.txt holds something other than plain numbers"
     }
     set expected [expr {[llength $vsb_list] * [llength $vds_list] * [vgs_count $vgs_step]}]
     if {[llength $lines] != $expected} {
@@ -300,12 +294,14 @@ proc ::artery::gmid::start_next {worker simulator} {
     set job [lindex $pool(queue) 0]
     set pool(queue) [lrange $pool(queue) 1 end]
     set folder $pool(folder,$worker)
-    file delete -force [file join $folder data.txt] [file join $folder ngspice.log]
+    file delete -force [file join $folder data.txt] [file join $folder rows.csv] [file join $folder ngspice.log]
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [deck $job]
     close $channel
-    set script {cd "$1" && export PDK="$3" && exec "$2" -b -o ngspice.log deck.sp}
-    set channel [open |[list sh -c $script sh $folder $simulator $pool(kit) 2>@1] r]
+    set script {cd "$1" && export PDK="$3" && "$2" -b -o ngspice.log deck.sp || exit $?
+        [ -f data.txt ] || exit 0
+        exec awk -v OFS=, -v length_um="$4" '{ $1 = length_um; print }' data.txt > rows.csv}
+    set channel [open |[list sh -c $script sh $folder $simulator $pool(kit) [text [dict get $job l]] 2>@1] r]
     fconfigure $channel -blocking 0
     set pool(channel,$worker) $channel
     set pool(job,$worker) $job
