@@ -13,7 +13,7 @@ proc check {tables device arguments} {
 proc check_rows {text} {
     set rows [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^(ID|gm|gds|fT|Cgs|Cgd|gamma)\s+(?:[A-Za-z]+\s+)?(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(pass|miss)$} \
+        if {[regexp {^(ID|gm|gds|gmb|fT|Cgs|Cgd|Cgb|Cdd|Cgg|gamma)\s+(?:[A-Za-z]+\s+)?(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(pass|miss)$} \
                 $line -> quantity table simulation error limit result]} {
             dict set rows $quantity [list $table $simulation $error $limit $result]
         }
@@ -55,7 +55,7 @@ proc fake_ngspice {script} {
     return $folder
 }
 
-set all_pass {{ID pass} {gm pass} {gds pass} {fT pass} {Cgs pass} {Cgd pass} {gamma pass}}
+set all_pass {{ID pass} {gm pass} {gds pass} {gmb pass} {fT pass} {Cgs pass} {Cgd pass} {Cgb pass} {Cdd pass} {Cgg pass} {gamma pass}}
 
 # COMPARISON RULE
 test check-compare-limits {each limit passes just inside and misses just past, in both directions and signs} {
@@ -132,7 +132,7 @@ test check-gm-doubled {a table with gm_w doubled fails naming gm, and prints eve
     set rows [check_rows [dict get $result stdout]]
     list [dict get $result status] [verdicts $rows] [format %.0f [lindex [dict get $rows gm] 2]] \
         [string match "error: gmid check: gm misses its limit, runs in *" [dict get $result stderr]]
-} {1 {{ID pass} {gm miss} {gds pass} {fT pass} {Cgs pass} {Cgd pass} {gamma pass}} 100 1}
+} {1 {{ID pass} {gm miss} {gds pass} {gmb pass} {fT pass} {Cgs pass} {Cgd pass} {Cgb pass} {Cdd pass} {Cgg pass} {gamma pass}} 100 1}
 
 test check-capacitances-swapped {a table with cgs_w and cgd_w swapped fails naming Cgs and Cgd} {
     set tables [fixture_variant {
@@ -146,7 +146,7 @@ test check-capacitances-swapped {a table with cgs_w and cgd_w swapped fails nami
     set result [check $tables sg13_lv_nmos {--l 0.13 --vds 0.3 --vsb 0 --vgs 0.6}]
     list [dict get $result status] [verdicts [check_rows [dict get $result stdout]]] \
         [string match "error: gmid check: Cgs, Cgd miss their limits, runs in *" [dict get $result stderr]]
-} {1 {{ID pass} {gm pass} {gds pass} {fT pass} {Cgs miss} {Cgd miss} {gamma pass}} 1}
+} {1 {{ID pass} {gm pass} {gds pass} {gmb pass} {fT pass} {Cgs miss} {Cgd miss} {Cgb pass} {Cdd pass} {Cgg pass} {gamma pass}} 1}
 
 # BAD INPUTS
 test check-missing-table {a folder without the table fails naming the table} {

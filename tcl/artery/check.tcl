@@ -7,9 +7,13 @@ namespace eval ::artery::gmid {
         ID 2
         gm 2
         gds 5
+        gmb 5
         fT 10
         Cgs 5
         Cgd 5
+        Cgb 5
+        Cdd 5
+        Cgg 5
         gamma 10
     }
 
@@ -77,22 +81,26 @@ proc ::artery::gmid::check_deck_op {point} {
     dict with point {}
     set control {}
     set runs [list \
-        $vgs $vds \
-        [expr {$vgs + $check_step}] $vds \
-        [expr {$vgs - $check_step}] $vds \
-        $vgs [expr {$vds + $check_step}] \
-        $vgs [expr {$vds - $check_step}]]
-    foreach {gate drain} $runs {
+        $vgs $vds $vsb \
+        [expr {$vgs + $check_step}] $vds $vsb \
+        [expr {$vgs - $check_step}] $vds $vsb \
+        $vgs [expr {$vds + $check_step}] $vsb \
+        $vgs [expr {$vds - $check_step}] $vsb \
+        $vgs $vds [expr {$vsb - $check_step}] \
+        $vgs $vds [expr {$vsb + $check_step}]]
+    foreach {gate drain bulk} $runs {
         lappend control "alter vgate dc = [text [expr {$sign * $gate}]]"
         lappend control "alter vdrain dc = [text [expr {$sign * $drain}]]"
+        lappend control "alter vbulk dc = [text [expr {-$sign * $bulk + 0.0}]]"
         lappend control "op"
     }
     set current "[expr {-$sign}] * op%d.i(vdrain)"
     lappend control "let id = [format $current 1]"
     lappend control "let gm = ([format $current 2] - [format $current 3]) / [text [expr {2 * $check_step}]]"
     lappend control "let gds = ([format $current 4] - [format $current 5]) / [text [expr {2 * $check_step}]]"
-    lappend control "print id gm gds > op.txt"
-    return [check_deck $point "drain current and its central differences, +-[text [expr {1000 * $check_step}]] mV in VGS and then VDS" {} {} $control]
+    lappend control "let gmb = ([format $current 6] - [format $current 7]) / [text [expr {2 * $check_step}]]"
+    lappend control "print id gm gds gmb > op.txt"
+    return [check_deck $point "drain current and its central differences, +-[text [expr {1000 * $check_step}]] mV in VGS, VDS and then VSB" {} {} $control]
 }
 
 # Current gain
@@ -119,11 +127,12 @@ proc ::artery::gmid::check_deck_capacitance {point name driven purpose read} {
     set line [dict get [dict create \
         Vgate "Vgate gate 0 dc [text [expr {$sign * $vgs}]] ac 1" \
         Vdrain "Vdrain drain 0 dc [text [expr {$sign * $vds}]] ac 1" \
-        Vsource "Vsource source 0 dc 0 ac 1"] $driven]
+        Vsource "Vsource source 0 dc 0 ac 1" \
+        Vbulk "Vbulk bulk 0 dc [text [expr {-$sign * $vsb + 0.0}]] ac 1"] $driven]
     set control [list "ac lin 1 $frequency $frequency"]
     set printed {}
-    foreach {quantity source} $read {
-        lappend control "let $quantity = imag(i($source)) / (2 * pi * $frequency)"
+    foreach {quantity source factor} $read {
+        lappend control "let $quantity = $factor * imag(i($source)) / (2 * pi * $frequency)"
         lappend printed $quantity
     }
     lappend control "print [join $printed] > $name.txt"
@@ -245,7 +254,7 @@ proc ::artery::gmid::check {options} {
     }
     set width [number [dict get $header finger_width_um] "$path, finger_width_um"]
     set table [dict create]
-    foreach column {id_w gm_w gds_w ft_cgg cgs_w cgd_w gamma} {
+    foreach column {id_w gm_w gds_w gmb_w ft_cgg cgs_w cgd_w cgb_w cdd_w cgg_w gamma} {
         dict set table $column [::artery::table::lookup $tables $device $corner $column $l $vds $vsb vgs $vgs]
     }
 
@@ -260,7 +269,7 @@ proc ::artery::gmid::check {options} {
         sign [dict get $entry polarity] process $process temp $temp width $width l $l vds $vds vsb $vsb vgs $vgs]
 
     # Operating point
-    set op [check_values [check_run $work $simulator op [check_deck_op $point]] {id gm gds} $work op]
+    set op [check_values [check_run $work $simulator op [check_deck_op $point]] {id gm gds gmb} $work op]
 
     # fT is |h21| extrapolated at -20 dB per decade from where it reads 10,
     # as fT is measured. The drain feed-through -Cdg/Cgg is a real part of
@@ -275,15 +284,22 @@ proc ::artery::gmid::check {options} {
     set ft_magnitude [unity_crossing $magnitude "$where, |h21|"]
 
     # Capacitance runs
+    # Self-capacitances carry a minus sign, as the driven terminal's own
+    # source delivers the current.
     set source_driven [check_values [check_run $work $simulator source \
-        [check_deck_capacitance $point source Vsource "gate-row Cgs: source driven by AC 1 V, gate current read" {cgs vgate}]] \
+        [check_deck_capacitance $point source Vsource "gate-row Cgs: source driven by AC 1 V, gate current read" {cgs vgate 1}]] \
         cgs $work source]
     set drain_driven [check_values [check_run $work $simulator drain \
-        [check_deck_capacitance $point drain Vdrain "gate-row Cgd: drain driven by AC 1 V, gate current read" {cgd vgate}]] \
-        cgd $work drain]
+        [check_deck_capacitance $point drain Vdrain "gate-row Cgd and Cdd: drain driven by AC 1 V, gate and drain currents read" \
+            {cgd vgate 1 cdd vdrain -1}]] \
+        {cgd cdd} $work drain]
+    set bulk_driven [check_values [check_run $work $simulator bulk \
+        [check_deck_capacitance $point bulk Vbulk "gate-row Cgb: bulk driven by AC 1 V, gate current read" {cgb vgate 1}]] \
+        cgb $work bulk]
     set gate_driven [check_values [check_run $work $simulator gate \
-        [check_deck_capacitance $point gate Vgate "Csg and Cdg for information: gate driven by AC 1 V, source and drain currents read" {csg vsource cdg vdrain}]] \
-        {csg cdg} $work gate]
+        [check_deck_capacitance $point gate Vgate "Cgg, and Csg and Cdg for information: gate driven by AC 1 V, gate, source and drain currents read" \
+            {cgg vgate -1 csg vsource 1 cdg vdrain 1}]] \
+        {cgg csg cdg} $work gate]
 
     # The noise is read a decade below fT. Far above fT the induced gate
     # noise that PSP feeds back into the channel lifts the drain noise, to
@@ -307,9 +323,13 @@ proc ::artery::gmid::check {options} {
         ID A [expr {[dict get $table id_w] * $width}] [dict get $op id] \
         gm S [expr {[dict get $table gm_w] * $width}] [dict get $op gm] \
         gds S [expr {[dict get $table gds_w] * $width}] [dict get $op gds] \
+        gmb S [expr {[dict get $table gmb_w] * $width}] [dict get $op gmb] \
         fT Hz [dict get $table ft_cgg] $ft \
         Cgs F [expr {[dict get $table cgs_w] * $width}] [dict get $source_driven cgs] \
         Cgd F [expr {[dict get $table cgd_w] * $width}] [dict get $drain_driven cgd] \
+        Cgb F [expr {[dict get $table cgb_w] * $width}] [dict get $bulk_driven cgb] \
+        Cdd F [expr {[dict get $table cdd_w] * $width}] [dict get $drain_driven cdd] \
+        Cgg F [expr {[dict get $table cgg_w] * $width}] [dict get $gate_driven cgg] \
         gamma "" [dict get $table gamma] $gamma] {
         set limit [dict get $check_limits $quantity]
         lassign [compare_values $table_value $simulation $limit] error verdict

@@ -32,7 +32,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do al
     make          # netlist and layout from source, then signoff run signoff/lna.toml
     make test     # the Tcl tests, closing on "N passed, N failed"
 
-`make netlist` and `make layout` build the two views alone. `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone, and `make tables` builds the gm/ID tables (below). `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
 
 ## Tools it needs
 
@@ -40,6 +40,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do al
 - ngspice 45 with the kit's OSDI models
 - KLayout with the kit's PCells, Magic and Netgen
 - python3 with numpy, for layout/net_resistance.py
+- gnuplot (Debian's gnuplot-nox) for the gm/ID charts, and awk
 - `signoff`, the sign-off command of this machine. It judges the layout, the extracted netlist and every row of signoff/lna.limits.toml, the locked specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Benches
@@ -73,3 +74,122 @@ These are the worst figures over tt, ss_hot and ff_cold. The extracted column co
 | saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.078 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
 
 The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. M1 sits at a VDS of 0.27 to 0.31 V at 1.2 V, and the supply current at the searched code rises 6.7 to 7.2% from 1.08 V to 1.2 V. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
+
+## The gm/ID tables
+
+`artery-match gmid` sweeps the kit's sg13_lv_nmos and sg13_lv_pmos in ngspice and writes one table per device and corner, tables/DEVICE_CORNER.csv. The corners are those of the specification, with the process library and temperature of each (tt at 27 C, ss_hot at 85 C, ff_cold at -40 C). The later steps of the tool read the tables through a lookup package, so that every size comes from the same simulated device.
+
+    make tables         # both devices at every corner of the specification
+    make charts         # tables/charts/*.png at tt, VDS 0.3 V, VSB 0
+    make check-tables   # the tables against a second simulation, below
+
+The tables are build output and are never committed. .ci/run builds them from source before anything reads them. tests/cases/gmid holds a tiny pair of tables for the tests, and the first line of each names the command that made it.
+
+### Grid and columns
+
+| axis | values |
+| --- | --- |
+| L | 0.13, 0.18, 0.26, 0.36, 0.5, 0.72, 1 and 2 um |
+| VDS | 0.05 to 0.2 V in 50 mV steps, 0.225 to 0.7 V in 25 mV steps, 0.8 to 1.2 V in 0.1 V steps |
+| VSB | 0, 0.15, 0.3, 0.45 and 0.6 V |
+| VGS | 0 to 1.2 V in 10 mV steps |
+
+The VDS steps are dense where M1 and M3 sit under the cascode, and the VSB axis is there for M3, whose source is d1 (review T3). The op bench prints VGS, VDS and VSB of both devices for reading them in the tables.
+
+| column | unit | what it is |
+| --- | --- | --- |
+| l_um, vsb_v, vds_v, vgs_v | um, V | the point, as magnitudes for the pmos |
+| id_w | A/um | drain current per um of drawn width |
+| gm_id | 1/V | gm / ID |
+| gm_w, gds_w, gmb_w | S/um | small-signal conductances per um |
+| cgs_w, cgd_w, cgb_w | F/um | gate-row capacitances with overlap, Cgs = -dQg/dVs and so on |
+| cdd_w | F/um | drain self-capacitance with overlap and the drain junction |
+| cgg_w | F/um | total gate capacitance with overlaps |
+| ft_cgs, ft_cgg | Hz | gm / (2 pi Cgs) and gm / (2 pi Cgg) |
+| gm_gds | | intrinsic gain |
+| vdsat, vth | V | the model's VDSsat and threshold at the point |
+| gamma | | Sid / (4 k T gm), with Sid the model's white drain-current noise at the point |
+
+Each point is one finger of 5 um with ng=1. PSP reports the intrinsic and the overlap capacitances apart, and the table adds them, since the overlaps are more than half of Cgs at L = 0.13 um. gamma is referred to gm, not to gd0. In strong inversion and saturation theory then gives 2/3 times the slope factor, so the 0.84 that a long device reads below is what we expect.
+
+### Building
+
+Each run covers one device, corner and L, so a full build is 48 runs of 17,545 points. The runs go to a pool of as many workers as `nproc` gives, each with its own run folder build/gmid/worker-N and one ngspice thread. Every finished run prints a progress line. A run that fails, writes no data, stops short of the grid or gives a value that is not a plain number stops the build with an error that names the run and its folder. A table is written to a temporary file and renamed, so a failed build never leaves a partial table.
+
+`make benchmark-tables` builds all six tables with one worker and then with all workers, back to back, and checks that both builds give the same tables. On this machine (8 cores) it printed:
+
+| workers | time | points per second per core |
+| --- | --- | --- |
+| 1 | 50.7 s | 16,611 |
+| 8 | 8.6 s | 12,241 |
+
+That is a speed-up of 5.9 for 842,160 points. The main process reads each run's rows while the pool goes on, and that part does not divide among the workers.
+
+### Lookup
+
+`::artery::table::lookup FOLDER DEVICE CORNER COLUMN L VDS VSB AGAINST VALUE` gives any column against `vgs` or `gm_id`, and `artery-match lookup` does the same from the shell:
+
+    bin/artery-match lookup --device sg13_lv_nmos --corner tt --l 0.13 --vds 0.2945 --vsb 0 --gm-id 13 ft_cgs gamma
+
+- L must be one of the table's lengths, as lengths are not interpolated.
+- VDS and VSB are interpolated linearly between the grid values around them, and VGS or gm/ID linearly along each curve.
+- Against gm/ID a curve is read from its greatest gm/ID towards higher VGS, as long as gm/ID falls, which is where it is single-valued. The range of gm/ID is the least of the surrounding curves' greatest values down to the greatest of their least.
+- A request outside the table's range is an error that names the range. Nothing is extrapolated.
+
+![fT against gm/ID of sg13_lv_nmos at tt](doc/sg13_lv_nmos_tt_gmid_ft.png)
+
+The chart above is tables/charts/sg13_lv_nmos_tt_gmid_ft.png, made by `make readme-chart` from the tables of commit ab8d6d6. `make charts` also draws gm/ID against ID/W and gm/gds against gm/ID, for both devices.
+
+### Second simulation
+
+`artery-match gmid check` reads the table at one point and simulates the same finger again at that bias. ID comes from the drain source's current, and gm and gds from central differences of it (1 mV). fT is |h21| from an AC run with a current into the gate and the drain shorted, extrapolated at -20 dB per decade from where it reads 10. Cgs and Cgd come from AC runs that drive the source and then the drain and read the gate current at 100 MHz. gamma comes from a .noise run of the drain current a decade below fT, where flicker noise is under 1.5% of the white noise.
+
+- Driving the gate and reading the source and drain currents gives Csg and Cdg. In saturation a charge-based model does not make these equal to the gate row, so the check drives the source and the drain instead and prints Csg and Cdg for information.
+- The drain feed-through -Cdg/Cgg is a real part of h21 that does not fall with frequency. It lifts the direct |h21| = 1 crossing about 13% above gm/(2 pi Cgg) at L = 0.13 um, so the check uses the extrapolated value, as fT is measured, and prints the crossing for information.
+- The .noise total holds the gate resistance's noise as well, 1.7% of it at M1's point, so gamma from .noise reads 1.5 to 3% above the table's.
+
+`make check-tables` checks M1's operating point at each corner, a long nmos and a pmos of the bias's length. The errors below are in percent of the simulated value, from `make check-tables` on commit ab8d6d6, and every row passed.
+
+| point | ID | gm | gds | fT | Cgs | Cgd | gamma |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| limit | 2 | 2 | 5 | 10 | 5 | 5 | 10 |
+| M1 at tt | 0.12 | 0.03 | 0.11 | -0.09 | -0.01 | 0.01 | -2.34 |
+| M1 at ss_hot | 0.11 | 0.02 | 0.09 | -0.09 | -0.01 | 0.00 | -2.37 |
+| M1 at ff_cold | 0.08 | 0.02 | 0.06 | -0.09 | 0.00 | 0.00 | -2.33 |
+| nmos L 2 um, VGS 0.8 V, VDS 0.6 V, tt | 0.00 | 0.00 | 0.00 | -0.08 | 0.00 | 0.00 | -1.51 |
+| pmos L 1 um, VGS 0.8 V, VDS 0.6 V, ss_hot | 0.00 | 0.00 | 0.00 | -0.02 | 0.00 | 0.00 | -2.78 |
+
+Both sides come from the same model, so these small errors show that the sweep, the columns, the units and the interpolation carry the model's values over intact. The tests plant a doubled gm and swapped Cgs and Cgd in copies of the fixture and see the check fail.
+
+### M1 in the tables
+
+M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit ab8d6d6). The table values are the lookup at L = 0.13 um and that VGS, VDS and VSB.
+
+| corner | VGS | VDS | ID of M1 | ID/W x 480 um | gm/ID | fT from Cgs | fT from Cgg | gamma |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.538 V | 0.295 V | 4.898 mA | 4.903 mA | 13.1 /V | 23.1 GHz | 13.5 GHz | 0.772 |
+| ss_hot | 0.573 V | 0.274 V | 5.431 mA | 5.439 mA | 12.0 /V | 24.0 GHz | 14.0 GHz | 0.791 |
+| ff_cold | 0.509 V | 0.317 V | 4.396 mA | 4.399 mA | 14.5 /V | 21.7 GHz | 12.8 GHz | 0.758 |
+
+The table's current agrees with the op bench's within 0.15% at every corner. M3 sits at a VSB of 0.27 to 0.32 V in the same runs, not at the 0.5 V that review T3 expected.
+
+### Tables and many fingers
+
+A table is one finger of 5 um, and M1 is 96 of them. The deck studies/fingers.sp compares, per um of width and at M1's bias at tt, that finger with one instance of 2 to 96 fingers, with the finger taken 96 times, and with M1's 96 fingers as the extraction writes them. We ran it on commit b636561 in a scratch folder with the kit's .spiceinit, as `PDK=ihp-sg13g2 ngspice -b fingers.sp`. Each entry is the form's value per um over the single finger's.
+
+| form | ID | gm | gds | Cgs | Cgd | Cdd | Cgg | intrinsic Cgg | gamma | rg (ohm) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ng=1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 20.04 |
+| ng=2 | 1.000 | 1.000 | 1.000 | 0.894 | 0.840 | 0.737 | 0.875 | 1.000 | 1.000 | 10.02 |
+| ng=8 | 1.000 | 1.000 | 1.000 | 0.814 | 0.720 | 0.660 | 0.782 | 1.000 | 1.000 | 2.505 |
+| ng=96, as the schematic's M1 | 1.000 | 1.000 | 1.000 | 0.790 | 0.683 | 0.637 | 0.753 | 1.000 | 1.000 | 0.209 |
+| ng=1 taken 96 times | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.209 |
+| 96 fingers as extracted | 1.000 | 1.000 | 1.000 | 0.745 | 0.792 | 0.716 | 0.761 | 0.652 | 1.000 | 0.209 |
+
+- ID, gm, gds, the noise and the intrinsic capacitances scale exactly with the finger count, and the model's gate resistance of N fingers is one finger's divided by N.
+- The kit divides the outer fringe capacitance by ng, so one instance carries the fringe of one finger whatever its ng. An instance of 96 fingers has about 94 fF less on each of Cgs and Cgd than 96 times the table.
+- Fingers share their diffusions, so each has about half a drain junction, and Cdd per um falls with ng.
+- The extraction writes one ng=1 device per finger with pre_layout=0, which keeps every fringe but shortens the overlap and the charge length. Its intrinsic Cgg is 0.652 of the table's, before the wiring capacitance is added.
+- The model's rg covers only each finger's gate poly. The wiring of g1 from M1's gates to the top plate of Cin reads 0.87 ohm with layout/net_resistance.py on the extracted netlist, four times the model's 0.21 ohm.
+
+To scale a table value to N fingers we multiply ID, gm, gds, the noise current and the intrinsic capacitances by N and divide the finger's rg by N. For one instance of ng=N we take about (N - 1) fF off each of Cgs and Cgd. Cdd, the gate wiring resistance and the wiring capacitance depend on the layout and come from the extracted netlist.
