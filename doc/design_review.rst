@@ -189,9 +189,12 @@ benches and ``signoff sim`` can.
      - The tables were to be read near vdd, but M1 now sits at 0.23 to
        0.30 V.
      - medium
-     - The op bench prints VDS of M1 and M3 from the labelled nets at every
-       corner. The tables and the size step come later.
-     - the size step's test against the op bench's VDS (later).
+     - The op bench prints VGS, VDS and VSB of M1 and M3 from the labelled
+       nets at every corner. The gm/ID tables step VDS by 25 mV from 0.225
+       to 0.7 V and have a VSB axis to 0.6 V. M3's VSB reads 0.27 to
+       0.32 V on the schematic. The size step comes later.
+     - ``make check-tables`` at M1's point at each corner, and the size
+       step's test against the op bench's VDS (later).
    * - T4
      - Device probes of M1 fail on the extracted netlist, whose devices are
        renumbered.

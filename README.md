@@ -138,32 +138,33 @@ That is a speed-up of 5.9 for 842,160 points. The main process reads each run's 
 
 ![fT against gm/ID of sg13_lv_nmos at tt](doc/sg13_lv_nmos_tt_gmid_ft.png)
 
-The chart above is tables/charts/sg13_lv_nmos_tt_gmid_ft.png, made by `make readme-chart` from the tables of commit ab8d6d6. `make charts` also draws gm/ID against ID/W and gm/gds against gm/ID, for both devices.
+The chart above is tables/charts/sg13_lv_nmos_tt_gmid_ft.png, made by `make readme-chart` and committed in ab8d6d6. `make charts` also draws gm/ID against ID/W and gm/gds against gm/ID, for both devices.
 
 ### Second simulation
 
-`artery-match gmid check` reads the table at one point and simulates the same finger again at that bias. ID comes from the drain source's current, and gm and gds from central differences of it (1 mV). fT is |h21| from an AC run with a current into the gate and the drain shorted, extrapolated at -20 dB per decade from where it reads 10. Cgs and Cgd come from AC runs that drive the source and then the drain and read the gate current at 100 MHz. gamma comes from a .noise run of the drain current a decade below fT, where flicker noise is under 1.5% of the white noise.
+`artery-match gmid check` reads the table at one point and simulates the same finger again at that bias. ID comes from the drain source's current, and gm, gds and gmb from central differences of it (1 mV in VGS, VDS and VSB). fT is |h21| from an AC run with a current into the gate and the drain shorted, extrapolated at -20 dB per decade from where it reads 10. The capacitances come from AC runs at 100 MHz that drive one terminal at a time and read the currents, Cgs, Cgd and Cgb from the gate current with the source, the drain or the bulk driven, and Cdd and Cgg from the driven terminal's own current. gamma comes from a .noise run of the drain current a decade below fT, where flicker noise is under 1.5% of the white noise.
 
 - Driving the gate and reading the source and drain currents gives Csg and Cdg. In saturation a charge-based model does not make these equal to the gate row, so the check drives the source and the drain instead and prints Csg and Cdg for information.
 - The drain feed-through -Cdg/Cgg is a real part of h21 that does not fall with frequency. It lifts the direct |h21| = 1 crossing about 13% above gm/(2 pi Cgg) at L = 0.13 um, so the check uses the extrapolated value, as fT is measured, and prints the crossing for information.
 - The .noise total holds the gate resistance's noise as well, 1.7% of it at M1's point, so gamma from .noise reads 1.5 to 3% above the table's.
+- The table's Cdd reads about 1% below the AC run at L = 0.13 um. We have not traced which part of the drain's charge the sum of PSP's values leaves out.
 
-`make check-tables` checks M1's operating point at each corner, a long nmos and a pmos of the bias's length. The errors below are in percent of the simulated value, from `make check-tables` on commit ab8d6d6, and every row passed.
+`make check-tables` checks M1's operating point at each corner, a long nmos and a pmos of the bias's length. The errors below are in percent of the simulated value, from `make check-tables` on commit cd64848, and every row passed.
 
-| point | ID | gm | gds | fT | Cgs | Cgd | gamma |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| limit | 2 | 2 | 5 | 10 | 5 | 5 | 10 |
-| M1 at tt | 0.12 | 0.03 | 0.11 | -0.09 | -0.01 | 0.01 | -2.34 |
-| M1 at ss_hot | 0.11 | 0.02 | 0.09 | -0.09 | -0.01 | 0.00 | -2.37 |
-| M1 at ff_cold | 0.08 | 0.02 | 0.06 | -0.09 | 0.00 | 0.00 | -2.33 |
-| nmos L 2 um, VGS 0.8 V, VDS 0.6 V, tt | 0.00 | 0.00 | 0.00 | -0.08 | 0.00 | 0.00 | -1.51 |
-| pmos L 1 um, VGS 0.8 V, VDS 0.6 V, ss_hot | 0.00 | 0.00 | 0.00 | -0.02 | 0.00 | 0.00 | -2.78 |
+| point | ID | gm | gds | gmb | fT | Cgs | Cgd | Cgb | Cdd | Cgg | gamma |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| limit | 2 | 2 | 5 | 5 | 10 | 5 | 5 | 5 | 5 | 5 | 10 |
+| M1 at tt | 0.12 | 0.03 | 0.11 | 0.05 | -0.09 | -0.01 | 0.01 | 0.01 | -0.84 | 0.00 | -2.34 |
+| M1 at ss_hot | 0.11 | 0.02 | 0.09 | 0.05 | -0.09 | -0.01 | 0.00 | 0.02 | -0.81 | 0.00 | -2.37 |
+| M1 at ff_cold | 0.08 | 0.02 | 0.06 | 0.04 | -0.09 | 0.00 | 0.00 | 0.01 | -0.88 | 0.00 | -2.33 |
+| nmos L 2 um, VGS 0.8 V, VDS 0.6 V, tt | 0.00 | 0.00 | 0.00 | 0.00 | -0.08 | 0.00 | 0.00 | 0.00 | -0.05 | 0.00 | -1.51 |
+| pmos L 1 um, VGS 0.8 V, VDS 0.6 V, ss_hot | 0.00 | 0.00 | 0.00 | 0.00 | -0.02 | 0.00 | 0.00 | -0.59 | 0.00 | -0.05 | -2.78 |
 
-Both sides come from the same model, so these small errors show that the sweep, the columns, the units and the interpolation carry the model's values over intact. The tests plant a doubled gm and swapped Cgs and Cgd in copies of the fixture and see the check fail.
+Both sides come from the same model, so these small errors show that the sweep, the columns, the units and the interpolation carry the model's values over intact. M1's points lie between grid values, and there ID and gds carry about 0.1% of interpolation error. The tests plant a doubled gm and swapped Cgs and Cgd in copies of the fixture and see the check fail. VDSsat and Vth are the model's own definitions, and no second simulation measures them the same way, so the check leaves them out.
 
 ### M1 in the tables
 
-M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit ab8d6d6). The table values are the lookup at L = 0.13 um and that VGS, VDS and VSB.
+M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit cd64848). The table values are the lookups of `make check-tables` on the same commit at L = 0.13 um and that VGS, VDS and VSB.
 
 | corner | VGS | VDS | ID of M1 | ID/W x 480 um | gm/ID | fT from Cgs | fT from Cgg | gamma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
