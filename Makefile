@@ -77,7 +77,7 @@ benchmark-tables:
 	$(TCLSH) bin/artery-match gmid --device all --corner all \
 	    --tables build/benchmark/all --work build/benchmark/work-all | tail -1 | tee build/benchmark/all.txt
 	for table in build/benchmark/one/*.csv; do \
-	    cmp <(tail -n +2 $$table) <(tail -n +2 build/benchmark/all/$$(basename $$table)); done
+	    cmp <(tail -n +2 $$table) <(tail -n +2 build/benchmark/all/$$(basename $$table)) || exit 1; done
 	awk '/points in/ { for (i = 1; i <= NF; i++) { if ($$i == "points") p = $$(i-1); if ($$i == "s") t = $$(i-1); if ($$i == "workers") w = $$(i-1) } \
 	    printf "%s workers: %.1f s, %.0f points per second per core\n", w, t, p / t / w; times[NR] = t } \
 	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark/one.txt build/benchmark/all.txt
