@@ -116,14 +116,14 @@ Each point is one finger of 5 um with ng=1. PSP reports the intrinsic and the ov
 
 Each run covers one device, corner and L, so a full build is 48 runs of 17,545 points. The runs go to a pool of as many workers as `nproc` gives, each with its own run folder build/gmid/worker-N and one ngspice thread. Every finished run prints a progress line. A run that fails, writes no data, stops short of the grid or gives a value that is not a plain number stops the build with an error that names the run and its folder. A table is written to a temporary file and renamed, so a failed build never leaves a partial table.
 
-`make benchmark-tables` builds all six tables with one worker and then with all workers, back to back, and checks that both builds give the same tables. On this machine (8 cores) it printed:
+`make benchmark-tables` builds all six tables with one worker and then with all workers, back to back, and checks that both builds give the same tables. On this machine (8 cores) it printed, on commit 6373c83:
 
 | workers | time | points per second per core |
 | --- | --- | --- |
-| 1 | 50.7 s | 16,611 |
-| 8 | 8.6 s | 12,241 |
+| 1 | 56.2 s | 14,985 |
+| 8 | 10.1 s | 10,423 |
 
-That is a speed-up of 5.9 for 842,160 points. The main process reads each run's rows while the pool goes on, and that part does not divide among the workers.
+That is a speed-up of 5.6 for 842,160 points. The main process checks each run's rows while the pool goes on, and that part does not divide among the workers. Pinned by taskset to 2 cores, `make tables` took 24 s on commit b43ffb7, against the plan's budget of 5 minutes for the tables.
 
 ### Lookup
 
