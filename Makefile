@@ -59,8 +59,6 @@ check-tables:
 	    set -- $$(echo $$point | tr : ' '); \
 	    $(TCLSH) bin/artery-match gmid check --device sg13_lv_nmos --corner $$1 --l 0.13 \
 	        --vgs $$2 --vds $$3 --vsb $$4 --work build/gmid-check/m1-$$1; \
-	    $(TCLSH) bin/artery-match lookup --device sg13_lv_nmos --corner $$1 --l 0.13 \
-	        --vgs $$2 --vds $$3 --vsb $$4 id_w gm_id ft_cgs ft_cgg gamma | sed "s/^/M1 at $$1: /"; \
 	done
 	$(TCLSH) bin/artery-match gmid check --device sg13_lv_nmos --corner tt --l 2 --vds 0.6 --vsb 0 --vgs 0.8 \
 	    --work build/gmid-check/long

@@ -19,14 +19,12 @@ namespace eval ::artery::gmid {
 # Charts show table curves only, so VDS and VSB must be grid values. The
 # grid's own value is returned because the curves are keyed by it.
 proc ::artery::gmid::grid_value {table name value unit} {
-    set key [string tolower $name]
-    foreach grid_value [dict get $table $key] {
-        if {abs($grid_value - $value) <= $::artery::table::grid_tolerance} {
-            return $grid_value
-        }
+    set grid_value [::artery::table::grid_match $table [string tolower $name] $value]
+    if {$grid_value eq ""} {
+        set grid [join [lmap v [dict get $table [string tolower $name]] {text $v}] {, }]
+        fail "$name [text $value] $unit is not on the grid of [dict get $table path], which has $name = $grid $unit; charts are drawn on grid curves only"
     }
-    set grid [join [lmap v [dict get $table $key] {text $v}] {, }]
-    fail "$name [text $value] $unit is not on the grid of [dict get $table path], which has $name = $grid $unit; charts are drawn on grid curves only"
+    return $grid_value
 }
 
 # DATA FILE
@@ -125,8 +123,8 @@ proc ::artery::gmid::draw_charts {gnuplot table device corner vds vsb out} {
         dict set temporaries $name ${stem}_gmid_$name.tmp[pid].png
     }
 
-    write_file [file join $out $data] [chart_data $table $vds $vsb]
-    write_file [file join $out $script] [chart_script $table $device $corner $vds $vsb $data $temporaries]
+    ::artery::write_text [file join $out $data] [chart_data $table $vds $vsb]
+    ::artery::write_text [file join $out $script] [chart_script $table $device $corner $vds $vsb $data $temporaries]
     dict for {name temporary} $temporaries {
         file delete [file join $out $temporary]
     }
@@ -159,12 +157,6 @@ proc ::artery::gmid::draw_charts {gnuplot table device corner vds vsb out} {
     return $written
 }
 
-proc ::artery::gmid::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc ::artery::gmid::last_line {path} {
     if {[catch {set text [::artery::read_text $path "gnuplot log" {ARTERY GMID}]}]} {
         return "no log"
@@ -178,7 +170,6 @@ proc ::artery::gmid::last_line {path} {
 
 # COMMAND
 proc ::artery::gmid::chart_main {arguments} {
-    variable devices
     set definitions {
         {tables.arg tables "folder of the tables"}
         {corner.arg tt "corner, or a comma list"}
@@ -198,10 +189,7 @@ proc ::artery::gmid::chart_main {arguments} {
     if {$out eq ""} {
         set out [file join $tables charts]
     }
-    set device_names [expr {$device eq "all" ? [dict keys $devices] : [split $device ,]}]
-    foreach name $device_names {
-        device_entry $name
-    }
+    set device_names [device_names $device]
 
     # gnuplot on PATH
     set gnuplot [auto_execok gnuplot]

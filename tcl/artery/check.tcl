@@ -162,9 +162,7 @@ proc ::artery::gmid::check_deck_noise {point frequency} {
 # pass on the values of an earlier one.
 proc ::artery::gmid::check_run {folder simulator name deck} {
     file delete -force [file join $folder $name.txt] [file join $folder $name.log]
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
+    ::artery::write_text [file join $folder $name.sp] $deck
     set script {cd "$1" && exec "$2" -b -o "$3.log" "$3.sp"}
     if {[catch {exec sh -c $script sh $folder $simulator $name 2>@1} message options]} {
         set code [dict get $options -errorcode]
@@ -179,10 +177,7 @@ proc ::artery::gmid::check_run {folder simulator name deck} {
     if {![file isfile $path]} {
         fail "the $name run in $folder wrote no $name.txt (see $name.log there)"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::artery::read_text $path "output of the $name run" {ARTERY GMID}]
 }
 
 # Printed values
@@ -254,7 +249,7 @@ proc ::artery::gmid::check {options} {
     }
     set width [number [dict get $header finger_width_um] "$path, finger_width_um"]
     set table [dict create]
-    foreach column {id_w gm_w gds_w gmb_w ft_cgg cgs_w cgd_w cgb_w cdd_w cgg_w gamma} {
+    foreach column {id_w gm_id gm_w gds_w gmb_w ft_cgs ft_cgg cgs_w cgd_w cgb_w cdd_w cgg_w gamma} {
         dict set table $column [::artery::table::lookup $tables $device $corner $column $l $vds $vsb vgs $vgs]
     }
 
@@ -337,6 +332,7 @@ proc ::artery::gmid::check {options} {
             error $error limit $limit verdict $verdict]
     }
     set information [dict create \
+        id_w [dict get $table id_w] gm_id [dict get $table gm_id] ft_cgs [dict get $table ft_cgs] ft_cgg [dict get $table ft_cgg] \
         csg [dict get $gate_driven csg] cdg [dict get $gate_driven cdg] ft_magnitude $ft_magnitude \
         gamma_table [dict get $table gamma] gamma_simulation $gamma \
         gate_resistance_share [expr {[dict get $noise sid_gate_resistance] / [dict get $noise sid]}] \
@@ -359,6 +355,8 @@ proc ::artery::gmid::check_report {options result} {
     }
     set information [dict get $result information]
     lappend lines "" "for information, not checked:"
+    lappend lines [format "  table at the point: ID/W %.4e A/um, gm/ID %.4f /V, fT from Cgs %.4e Hz, fT from Cgg %.4e Hz" \
+        [dict get $information id_w] [dict get $information gm_id] [dict get $information ft_cgs] [dict get $information ft_cgg]]
     lappend lines [format "  Csg %.4e F and Cdg %.4e F, gate driven" [dict get $information csg] [dict get $information cdg]]
     lappend lines "  Csg and Cdg are source and drain rows, which a charge-based model does not make equal to the gate row in saturation."
     lappend lines [format "  |h21| = 1 at %.4e Hz. The row fT is |h21| extrapolated from 10 at -20 dB per decade, as the flat feed-through Cdg/Cgg in h21 lifts the direct crossing." \

@@ -1,4 +1,5 @@
 namespace eval ::artery::gmid {
+    namespace import ::artery::number ::artery::options ::artery::text
     # DEVICES
     # The PSP instance inside each kit subcircuit, whose operating-point
     # values the sweep saves.
@@ -33,16 +34,7 @@ proc ::artery::gmid::fail {message} {
     return -code error -errorcode {ARTERY GMID} $message
 }
 
-# NUMBERS AND LISTS
-proc ::artery::gmid::number {text what} {
-    set decimal {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal $text]} {
-        fail "$what: '$text' is not a number"
-    }
-    scan $text %g value
-    return $value
-}
-
+# LISTS
 # A list option is given as "0.13,0.18" or as a Tcl list. Each value must
 # lie in the range and the list must rise strictly.
 proc ::artery::gmid::number_list {text what low high} {
@@ -64,10 +56,6 @@ proc ::artery::gmid::number_list {text what low high} {
         fail "$what: no values given"
     }
     return $values
-}
-
-proc ::artery::gmid::text {value} {
-    return [format %.6g $value]
 }
 
 # CORNERS
@@ -142,6 +130,16 @@ proc ::artery::gmid::device_entry {device} {
         fail "device $device is not known; use one of [join [dict keys $devices] {, }]"
     }
     return [dict get $devices $device]
+}
+
+# A device option: one name, a comma list or all
+proc ::artery::gmid::device_names {option} {
+    variable devices
+    set names [expr {$option eq "all" ? [dict keys $devices] : [split $option ,]}]
+    foreach name $names {
+        device_entry $name
+    }
+    return $names
 }
 
 # DECK
@@ -295,9 +293,7 @@ proc ::artery::gmid::start_next {worker simulator} {
     set pool(queue) [lrange $pool(queue) 1 end]
     set folder $pool(folder,$worker)
     file delete -force [file join $folder data.txt] [file join $folder rows.csv] [file join $folder ngspice.log]
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [deck $job]
-    close $channel
+    ::artery::write_text [file join $folder deck.sp] [deck $job]
     set script {cd "$1" && export PDK="$3" && "$2" -b -o ngspice.log deck.sp || exit $?
         [ -f data.txt ] || exit 0
         exec awk -v OFS=, -v length_um="$4" '{ $1 = length_um; print }' data.txt > rows.csv}
@@ -388,10 +384,7 @@ proc ::artery::gmid::build {options} {
     dict with options {}
     set corners [read_corners $spec]
     set kit_folder [kit_folder $kit]
-    set device_names [expr {$device eq "all" ? [dict keys $::artery::gmid::devices] : [split $device ,]}]
-    foreach name $device_names {
-        device_entry $name
-    }
+    set device_names [device_names $device]
     set corner_names [expr {$corner eq "all" ? [dict keys $corners] : [split $corner ,]}]
     foreach name $corner_names {
         if {![dict exists $corners $name]} {
@@ -454,33 +447,6 @@ proc ::artery::gmid::build {options} {
     set points [expr {[llength $jobs] * [llength $vsb_list] * [llength $vds_list] * [vgs_count $vgs_step]}]
     {*}$progress [format "gmid: wrote %s, %d points in %.1f s on %d workers" [join $written {, }] $points $seconds $workers]
     return [dict create tables $written points $points seconds $seconds workers $workers]
-}
-
-# OPTIONS
-# cmdline parses the options. Its own message for an unknown option lists
-# them with one dash, so unknown names are caught here first.
-proc ::artery::gmid::options {arguments definitions usage} {
-    set names {}
-    set lines [list "usage: $usage"]
-    foreach definition $definitions {
-        lassign $definition name default about
-        set name [string map {.arg ""} $name]
-        lappend names $name
-        lappend lines [format "  --%-12s %s%s" $name $about [expr {$default eq "" ? "" : " (default $default)"}]]
-    }
-    if {"--help" in $arguments} {
-        puts [join $lines \n]
-        exit 0
-    }
-    foreach argument $arguments {
-        if {[string match --?* $argument] && [string range $argument 2 end] ni $names} {
-            fail "unknown option $argument\n[join $lines \n]"
-        }
-    }
-    if {[catch {::cmdline::getoptions arguments $definitions $usage} options]} {
-        fail [join $lines \n]
-    }
-    return [list $options $arguments]
 }
 
 # COMMAND

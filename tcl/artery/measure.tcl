@@ -1,4 +1,5 @@
 namespace eval ::artery::measure {
+    namespace import ::artery::number
     namespace export main worst_in_band mu zin interpolate read_sparam sparam read_trim trim
 
     # BAND AND SWEEP
@@ -22,20 +23,6 @@ namespace eval ::artery::measure {
 
 proc ::artery::measure::fail {message} {
     return -code error -errorcode {ARTERY MEASURE} $message
-}
-
-# Tcl's own number check takes nan, inf, hex and octal, so the text is
-# held to plain decimal notation and converted with scan.
-proc ::artery::measure::number {text what} {
-    set decimal {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
-    if {![regexp $decimal $text]} {
-        fail "$what: '$text' is not a number"
-    }
-    scan $text %g value
-    if {abs($value) > 1.7976931348623157e308} {
-        fail "$what: $text is out of range"
-    }
-    return $value
 }
 
 proc ::artery::measure::complex {value what} {

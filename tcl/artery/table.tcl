@@ -1,4 +1,5 @@
 namespace eval ::artery::table {
+    namespace import ::artery::text
     # Loaded tables by path: header, grid and one list of rows per curve,
     # a curve being the VGS sweep at one L, VSB and VDS.
     variable loaded
@@ -12,10 +13,6 @@ proc ::artery::table::fail {message} {
 
 proc ::artery::table::path {folder device corner} {
     return [file join $folder ${device}_$corner.csv]
-}
-
-proc ::artery::table::text {value} {
-    return [format %.6g $value]
 }
 
 # LOADING
@@ -156,12 +153,22 @@ proc ::artery::table::bracket {grid value what unit table} {
     return [list $lower $upper [expr {($value - $lower) / ($upper - $lower)}]]
 }
 
-proc ::artery::table::exact_length {table l} {
+# The grid's own value for a request on the grid, or nothing, since the
+# curves are keyed by the grid values as read.
+proc ::artery::table::grid_match {table key request} {
     variable grid_tolerance
-    foreach value [dict get $table l] {
-        if {abs($value - $l) <= $grid_tolerance} {
+    foreach value [dict get $table $key] {
+        if {abs($value - $request) <= $grid_tolerance} {
             return $value
         }
+    }
+    return ""
+}
+
+proc ::artery::table::exact_length {table l} {
+    set value [grid_match $table l $l]
+    if {$value ne ""} {
+        return $value
     }
     fail "L [text $l] um is not in [dict get $table path], which has L = [join [lmap v [dict get $table l] {text $v}] {, }] um; lengths are not interpolated"
 }
@@ -303,7 +310,7 @@ proc ::artery::table::main {arguments} {
         {vgs.arg "" "gate-source voltage in V"}
     }
     set usage "artery-match lookup --device NAME --corner NAME --l UM --vds V \[--vsb V\] --gm-id X|--vgs V COLUMN..."
-    lassign [::artery::gmid::options $arguments $definitions $usage] options arguments
+    lassign [::artery::options $arguments $definitions $usage] options arguments
     foreach key {device corner l vds} {
         if {[dict get $options $key] eq ""} {
             fail "--$key is required\n$usage"
@@ -318,10 +325,10 @@ proc ::artery::table::main {arguments} {
         fail "name one column or more: [join $::artery::gmid::columns {, }]"
     }
     set against [expr {$by_gm_id ? "gm_id" : "vgs"}]
-    set x [::artery::gmid::number [dict get $options [expr {$by_gm_id ? "gm-id" : "vgs"}]] "--$against"]
+    set x [::artery::number [dict get $options [expr {$by_gm_id ? "gm-id" : "vgs"}]] "--$against"]
     set numbers {}
     foreach key {l vds vsb} {
-        lappend numbers [::artery::gmid::number [dict get $options $key] "--$key"]
+        lappend numbers [::artery::number [dict get $options $key] "--$key"]
     }
     lassign $numbers l vds vsb
     foreach column $arguments {

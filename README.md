@@ -164,7 +164,7 @@ Both sides come from the same model, so these small errors show that the sweep, 
 
 ### M1 in the tables
 
-M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit cd64848). The table values are the lookups of `make check-tables` on the same commit at L = 0.13 um and that VGS, VDS and VSB.
+M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit cd64848). The table values are read at L = 0.13 um and that VGS, VDS and VSB, as `make check-tables` prints them under "table at the point" and as `artery-match lookup` gives them on the same tables.
 
 | corner | VGS | VDS | ID of M1 | ID/W x 480 um | gm/ID | fT from Cgs | fT from Cgg | gamma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
