@@ -110,7 +110,7 @@ The VDS steps are dense where M1 and M3 sit under the cascode, and the VSB axis 
 | vdsat, vth | V | the model's VDSsat and threshold at the point |
 | gamma | | Sid / (4 k T gm), with Sid the model's white drain-current noise at the point |
 
-Each point is one finger of 5 um with ng=1. PSP reports the intrinsic and the overlap capacitances apart, and the table adds them, since the overlaps are more than half of Cgs at L = 0.13 um. gamma is referred to gm, not to gd0. In strong inversion and saturation theory then gives 2/3 times the slope factor, so the 0.84 that a long device reads below is what we expect.
+Each point is one finger of 5 um with ng=1. PSP reports the intrinsic and the overlap capacitances apart, and the table adds them. In a scratch .op of one finger at L = 0.13 um, VGS 0.6 V and VDS 0.4 V at tt, PSP gave 3.16 fF of overlap against 1.75 fF of intrinsic Cgs. gamma is referred to gm, not to gd0. In strong inversion and saturation theory then gives 2/3 times the slope factor, so the 0.84 that a long device reads below is what we expect.
 
 ### Building
 
@@ -145,11 +145,11 @@ The chart above is tables/charts/sg13_lv_nmos_tt_gmid_ft.png, made by `make read
 `artery-match gmid check` reads the table at one point and simulates the same finger again at that bias. ID comes from the drain source's current, and gm, gds and gmb from central differences of it (1 mV in VGS, VDS and VSB). fT is |h21| from an AC run with a current into the gate and the drain shorted, extrapolated at -20 dB per decade from where it reads 10. The capacitances come from AC runs at 100 MHz that drive one terminal at a time and read the currents, Cgs, Cgd and Cgb from the gate current with the source, the drain or the bulk driven, and Cdd and Cgg from the driven terminal's own current. gamma comes from a .noise run of the drain current a decade below fT, where flicker noise is under 1.5% of the white noise.
 
 - Driving the gate and reading the source and drain currents gives Csg and Cdg. In saturation a charge-based model does not make these equal to the gate row, so the check drives the source and the drain instead and prints Csg and Cdg for information.
-- The drain feed-through -Cdg/Cgg is a real part of h21 that does not fall with frequency. It lifts the direct |h21| = 1 crossing about 13% above gm/(2 pi Cgg) at L = 0.13 um, so the check uses the extrapolated value, as fT is measured, and prints the crossing for information.
+- The drain feed-through -Cdg/Cgg is a real part of h21 that does not fall with frequency. It lifts the direct |h21| = 1 crossing above gm/(2 pi Cgg), to 15.18 against 13.47 GHz at M1's point at tt in the `make check-tables` run named below, so the check uses the extrapolated value, as fT is measured, and prints the crossing for information.
 - The .noise total holds the gate resistance's noise as well, 1.7% of it at M1's point, so gamma from .noise reads 1.5 to 3% above the table's.
 - The table's Cdd reads about 1% below the AC run at L = 0.13 um. We have not traced which part of the drain's charge the sum of PSP's values leaves out.
 
-`make check-tables` checks M1's operating point at each corner, a long nmos and a pmos of the bias's length. The errors below are in percent of the simulated value, from `make check-tables` on commit cd64848, and every row passed.
+`make check-tables` checks M1's operating point at each corner, a long nmos and a pmos of the bias's length. The errors below are in percent of the simulated value, from `make check-tables` on commit 69ae0da, and every row passed.
 
 | point | ID | gm | gds | gmb | fT | Cgs | Cgd | Cgb | Cdd | Cgg | gamma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -164,7 +164,7 @@ Both sides come from the same model, so these small errors show that the sweep, 
 
 ### M1 in the tables
 
-M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit cd64848). The table values are read at L = 0.13 um and that VGS, VDS and VSB, as `make check-tables` prints them under "table at the point" and as `artery-match lookup` gives them on the same tables.
+M1's bias comes from the op bench on the schematic at 1.2 V (`signoff sim signoff/lna.toml op --corner C --schematic --samples 0` on commit cd64848). The table values are read at L = 0.13 um and that VGS, VDS and VSB, as `make check-tables` on commit 69ae0da prints them under "table at the point" and in its gamma rows.
 
 | corner | VGS | VDS | ID of M1 | ID/W x 480 um | gm/ID | fT from Cgs | fT from Cgg | gamma |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
