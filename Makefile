@@ -9,9 +9,9 @@ NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
 PICTURE := doc/lna_core.png
 
-.PHONY: all netlist layout picture tables charts check-tables benchmark-tables readme-chart signoff test clean
+.PHONY: all netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff test clean
 
-all: netlist layout tables charts check-tables signoff
+all: netlist layout tables charts check-tables size check-size check-zin signoff
 
 netlist: $(NETLIST)
 
@@ -79,6 +79,41 @@ benchmark-tables:
 	awk '/points in/ { for (i = 1; i <= NF; i++) { if ($$i == "points") p = $$(i-1); if ($$i == "s") t = $$(i-1); if ($$i == "workers") w = $$(i-1) } \
 	    printf "%s workers: %.1f s, %.0f points per second per core\n", w, t, p / t / w; times[NR] = t } \
 	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark/one.txt build/benchmark/all.txt
+
+# SIZE STEP
+# The tool's cut of the LNA from the design inputs and the tables built
+# here. The operating points go to build/size for the check below.
+SIZE_INPUTS := designs/lna/inputs.tcl
+TOOL_SIZING := designs/lna/sizing_tool.tcl
+SIZE_CORNERS := tt ss_hot ff_cold
+
+size:
+	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --out $(TOOL_SIZING) --points build/size/operating_point.csv
+
+# T3: the size step's voltages against the op bench of the built sizing
+# on the schematic, at each corner
+check-size: size netlist
+	rm -rf $(addprefix build/size/op-,$(SIZE_CORNERS))
+	set -e; for corner in $(SIZE_CORNERS); do \
+	    signoff sim signoff/lna.toml op --corner $$corner --schematic --samples 0 -j 1 \
+	        --out build/size/op-$$corner > build/size/op-$$corner.txt; \
+	done
+	$(TCLSH) bin/artery-match size check --points build/size/operating_point.csv \
+	    $(foreach corner,$(SIZE_CORNERS),$(corner):build/size/op-$(corner)/spec/op/$(corner)_vdd_1.2/run.log)
+
+# The tool's predicted Zin against a schematic sparam run of the tool's
+# cut at tt. The cut is netlisted in a copy of the benches, so the
+# committed netlist stays that of the built sizing.
+TOOL_COPY := build/size/tool
+
+check-zin: size
+	rm -rf $(TOOL_COPY) build/size/sparam-tt
+	mkdir -p $(TOOL_COPY)
+	cp -r benches bin cells designs signoff tcl $(TOOL_COPY)
+	cd $(TOOL_COPY) && $(TCLSH) bin/artery-match netlist --sizing $(TOOL_SIZING)
+	cd $(TOOL_COPY) && signoff sim signoff/lna.toml sparam --corner tt --schematic --samples 0 -j 1 \
+	    --out $(CURDIR)/build/size/sparam-tt > $(CURDIR)/build/size/sparam-tt.txt
+	$(TCLSH) bin/artery-match size compare --corner tt build/size/sparam-tt/spec/sparam/tt/sparam.txt
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

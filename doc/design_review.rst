@@ -27,8 +27,10 @@ Findings of the first review
        recipe's values are not used. In the extracted run of ``.ci/run`` on
        commit 4b89792 Zin at 1.99 GHz reads 40.5 + j5.6 ohm at tt, against
        54.3 - j8.6 ohm on the schematic (C3).
-     - sparam bench at three corners (now). The three Zin predictions against
-       simulation and the Blackman test come with the sizing tool (later).
+     - sparam bench at three corners (now). The size step's Blackman test
+       against the nodal solution and ``make check-zin``, its Zin against a
+       schematic run (now). The three Zin predictions come with the predict
+       step (later).
    * - R2
      - A match centred at 2.1 GHz with Q = 1.7 reads S11 = -6.7 dB at 1.8 GHz.
      - high
@@ -38,9 +40,13 @@ Findings of the first review
        corners on the schematic and the extracted core together. The
        extracted run of ``.ci/run`` on commit 4b89792 gives S11 of -11.21 dB
        at ff_cold and S21 of 11.15 dB at ss_hot as the worst, and the
-       schematic -11.21 dB and 12.69 dB, both at ss_hot.
+       schematic -11.21 dB and 12.69 dB, both at ss_hot. The size step
+       rejects a sizing whose predicted S11 at either edge is above -12 dB
+       with each corner's table and cap_cmim at plus and minus 10%. Its own
+       cut, centred at 50 ohm on the schematic, reads -8.53 dB after
+       extraction, so the hand cut stays built (README, "The size step").
      - sparam bench at three corners (now). The size step's band check with
-       cases just inside and past -12 dB comes with the sizing tool (later).
+       cases just inside and past -12 dB at both edges (now).
    * - R3
      - A decap returned to M1's source closes a loop through l_supply and Ls and
        made S11 positive near 2 GHz.
@@ -192,9 +198,11 @@ benches and ``signoff sim`` can.
      - The op bench prints VGS, VDS and VSB of M1 and M3 from the labelled
        nets at every corner. The gm/ID tables step VDS by 25 mV from 0.225
        to 0.7 V and have a VSB axis to 0.6 V. M3's VSB reads 0.27 to
-       0.32 V on the schematic. The size step comes later.
-     - ``make check-tables`` at M1's point at each corner, and the size
-       step's test against the op bench's VDS (later).
+       0.32 V on the schematic. The size step reads M1 at the drain voltage
+       vb3 - VGS3 and M3 at its own VSB, found together as a fixed point.
+     - ``make check-tables`` at M1's point at each corner, and ``make
+       check-size``, the size step's VDS, VGS and VSB within 50 mV of the op
+       bench at each corner (now).
    * - T4
      - Device probes of M1 fail on the extracted netlist, whose devices are
        renumbered.

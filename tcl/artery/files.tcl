@@ -1,3 +1,5 @@
+package require math::complexnumbers
+
 namespace eval ::artery {
     namespace export number options text
 }
@@ -67,4 +69,70 @@ proc ::artery::options {arguments definitions usage} {
         return -code error -errorcode {ARTERY OPTIONS} [join $lines \n]
     }
     return [list $options $arguments]
+}
+
+# COMPLEX NUMBERS
+namespace eval ::artery::complex {
+    namespace export z add sub mul div inverse parallel real imag magnitude conjugate
+}
+
+# tcllib's division is integer division when both parts are whole numbers,
+# so every complex number is made here from doubles.
+proc ::artery::complex::z {re {im 0.0}} {
+    return [::math::complexnumbers::complex [expr {double($re)}] [expr {double($im)}]]
+}
+
+proc ::artery::complex::add {args} {
+    set sum [z 0.0]
+    foreach value $args {
+        set sum [::math::complexnumbers::+ $sum $value]
+    }
+    return $sum
+}
+
+proc ::artery::complex::sub {a b} {
+    return [::math::complexnumbers::- $a $b]
+}
+
+proc ::artery::complex::mul {args} {
+    set product [z 1.0]
+    foreach value $args {
+        set product [::math::complexnumbers::* $product $value]
+    }
+    return $product
+}
+
+proc ::artery::complex::div {a b} {
+    if {[::math::complexnumbers::mod $b] == 0.0} {
+        return -code error -errorcode {ARTERY COMPLEX} "division by zero"
+    }
+    return [::math::complexnumbers::/ $a $b]
+}
+
+proc ::artery::complex::inverse {a} {
+    return [div [z 1.0] $a]
+}
+
+proc ::artery::complex::parallel {args} {
+    set admittance [z 0.0]
+    foreach value $args {
+        set admittance [add $admittance [inverse $value]]
+    }
+    return [inverse $admittance]
+}
+
+proc ::artery::complex::real {a} {
+    return [::math::complexnumbers::real $a]
+}
+
+proc ::artery::complex::imag {a} {
+    return [::math::complexnumbers::imag $a]
+}
+
+proc ::artery::complex::magnitude {a} {
+    return [::math::complexnumbers::mod $a]
+}
+
+proc ::artery::complex::conjugate {a} {
+    return [::math::complexnumbers::conj $a]
 }

@@ -1,5 +1,6 @@
 namespace eval ::artery::measure {
     namespace import ::artery::number
+    namespace import ::artery::complex::*
     namespace export main worst_in_band mu zin interpolate read_sparam sparam read_trim trim
 
     # BAND AND SWEEP
@@ -30,7 +31,7 @@ proc ::artery::measure::complex {value what} {
         fail "$what: '$value' is not a complex number {re im}"
     }
     lassign $value re im
-    return [list [number $re "$what, real part"] [number $im "$what, imaginary part"]]
+    return [z [number $re "$what, real part"] [number $im "$what, imaginary part"]]
 }
 
 proc ::artery::measure::plain {value} {
@@ -46,45 +47,6 @@ proc ::artery::measure::figure {name value {format %.6f}} {
         fail "$name came out as $value"
     }
     return [list $name [format $format $value]]
-}
-
-# COMPLEX ARITHMETIC
-proc ::artery::measure::add {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-}
-
-proc ::artery::measure::subtract {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-}
-
-proc ::artery::measure::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc ::artery::measure::divide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0.0} {
-        fail "division by zero"
-    }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-
-proc ::artery::measure::conjugate {a} {
-    lassign $a re im
-    return [list $re [expr {-$im}]]
-}
-
-proc ::artery::measure::magnitude {a} {
-    lassign $a re im
-    return [expr {hypot($re, $im)}]
 }
 
 proc ::artery::measure::decibel {a what} {
@@ -154,8 +116,8 @@ proc ::artery::measure::interpolate {points frequency} {
                 fail "frequencies do not increase at [gigahertz $point_frequency]"
             }
             set fraction [expr {($frequency - $below_frequency) / ($point_frequency - $below_frequency)}]
-            set step [subtract $value $below_value]
-            return [add $below_value [multiply $step [list $fraction 0.0]]]
+            set step [sub $value $below_value]
+            return [add $below_value [mul $step [z $fraction]]]
         }
         set below [list $point_frequency $value]
     }
@@ -171,8 +133,8 @@ proc ::artery::measure::zin {s11 {reference {}}} {
     if {[lindex $s11 0] == 1.0 && [lindex $s11 1] == 0.0} {
         fail "S11 is exactly 1, Zin is unbounded"
     }
-    set ratio [divide [add {1.0 0.0} $s11] [subtract {1.0 0.0} $s11]]
-    return [multiply [list $reference 0.0] $ratio]
+    set ratio [div [add [z 1.0] $s11] [sub [z 1.0] $s11]]
+    return [mul [z $reference] $ratio]
 }
 
 # Edwards-Sinsky factor, port 1 is the input.
@@ -181,9 +143,9 @@ proc ::artery::measure::mu {s11 s21 s12 s22} {
     set s21 [complex $s21 S21]
     set s12 [complex $s12 S12]
     set s22 [complex $s22 S22]
-    set delta [subtract [multiply $s11 $s22] [multiply $s12 $s21]]
+    set delta [sub [mul $s11 $s22] [mul $s12 $s21]]
     set numerator [expr {1.0 - [magnitude $s11] ** 2}]
-    set denominator [expr {[magnitude [subtract $s22 [multiply $delta [conjugate $s11]]]] + [magnitude [multiply $s12 $s21]]}]
+    set denominator [expr {[magnitude [sub $s22 [mul $delta [conjugate $s11]]]] + [magnitude [mul $s12 $s21]]}]
     if {$denominator == 0.0} {
         fail "mu is unbounded, its denominator is zero"
     }

@@ -1,5 +1,5 @@
 namespace eval ::artery::sizing {
-    namespace export read keys
+    namespace export read keys parse
 
     # KEYS OF THE LNA SIZING
     # Each key is "name kind", kind being length (um, positive), count
@@ -52,11 +52,21 @@ proc ::artery::sizing::keys {} {
 # Python reader and this one accept exactly the same text.
 proc ::artery::sizing::read {path} {
     variable keys
-    set text [::artery::read_text $path "sizing file" {ARTERY SIZING}]
+    set sizing [parse $path $keys "sizing file"]
+    if {[dict get $sizing m1_finger_width_um] > 5.0} {
+        fail $path "m1_finger_width_um = [dict get $sizing m1_finger_width_um] is above the 5 um finger limit"
+    }
+    return $sizing
+}
+
+# Lines of 'set NAME NUMBER' with the given "name kind" keys, each once.
+# A count is a whole number of at least 1, any other kind is positive.
+proc ::artery::sizing::parse {path keys what} {
+    set text [::artery::read_text $path $what {ARTERY SIZING}]
 
     # PARSE
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set sizing [dict create]
+    set values [dict create]
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -70,22 +80,22 @@ proc ::artery::sizing::read {path} {
         if {![dict exists $keys $name]} {
             fail $path "line $line_number: unknown key $name"
         }
-        if {[dict exists $sizing $name]} {
+        if {[dict exists $values $name]} {
             fail $path "line $line_number: key $name is set twice"
         }
         # expr reads a whole number with a leading zero as octal
         if {[regexp {^[-+]?[0-9]+$} $value]} {
             scan $value %d value
         }
-        dict set sizing $name $value
+        dict set values $name $value
     }
 
     # CHECK
     foreach {name kind} $keys {
-        if {![dict exists $sizing $name]} {
+        if {![dict exists $values $name]} {
             fail $path "missing key $name"
         }
-        set value [dict get $sizing $name]
+        set value [dict get $values $name]
         switch -- $kind {
             count {
                 if {![string is integer -strict $value] || $value < 1} {
@@ -99,8 +109,5 @@ proc ::artery::sizing::read {path} {
             }
         }
     }
-    if {[dict get $sizing m1_finger_width_um] > 5.0} {
-        fail $path "m1_finger_width_um = [dict get $sizing m1_finger_width_um] is above the 5 um finger limit"
-    }
-    return $sizing
+    return $values
 }

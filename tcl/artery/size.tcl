@@ -1,0 +1,1279 @@
+namespace eval ::artery::size {
+    namespace import ::artery::number ::artery::text
+    namespace import ::artery::complex::*
+    namespace export main design recipe band_check band_worst fmin solve check
+
+    # BAND CHECK OF R2
+    variable band_check_db -12.0
+    variable cap_tolerance 0.10
+
+    # NOISE PARAMETERS
+    # The defaults are those of the LNA Design Project Report, Appendix A,
+    # Figure 7.
+    variable default_delta 4.0
+    variable default_c 0.0
+
+    # BOARD AND OP BENCH
+    # The board model gives Lg and Ld a series R of 2 pi 2.1 GHz L / q_lg,
+    # and the op bench reads the operating point at 1.2 V.
+    variable inductor_q_hz 2.1e9
+    variable op_bench_vdd_v 1.2
+
+    # ROUNDING
+    # Board inductors to 0.01 nH, capacitor sides to the 5 nm grid
+    variable inductor_step_nh 0.01
+    variable side_step_um 0.005
+
+    # SOLVERS
+    variable bisection_steps 60
+    variable operating_point_steps 40
+    variable operating_point_tolerance_v 1e-5
+
+    # DESIGN INPUTS
+    # Each key is "name kind". The corner keys, CORNER_m1_ma and
+    # CORNER_vb3_v, are added for every corner of the specification.
+    variable input_keys {
+        band_low_ghz positive band_high_ghz positive source_ohm positive
+        search_ceiling_ma positive
+        m1_length_um positive m1_finger_width_um positive m1_fingers count
+        m3_length_um positive m3_finger_width_um positive m3_fingers count
+        bondwire_nh_per_mm positive ls_bondwire_mm positive ls_bondwires count
+        cmim_area_ff_per_um2 positive cmim_perimeter_ff_per_um positive cmim_side_least_um positive
+        finger_fringe_ff positive shared_junction_ratio positive
+        layout_cgs_ratio positive layout_cgd_ratio positive layout_cdd_ratio positive
+        rppd_sheet_ohm positive rppd_end_ohm_um positive
+        load_ohm positive
+        cin_width_um positive cin_length_um positive
+        cdecap_width_um positive cdecap_length_um positive
+        rdecap_width_um positive rdecap_length_um positive
+        rsnubber_width_um positive rsnubber_length_um positive
+        csnubber_width_um positive csnubber_length_um positive
+        rcascode_width_um positive rcascode_length_um positive
+        ccascode_width_um positive ccascode_length_um positive
+        replica_p_length_um positive replica_p_finger_width_um positive replica_p_fingers count
+        replica_n_length_um positive replica_n_finger_width_um positive replica_n_fingers count
+        replica_r_width_um positive replica_r_length_um positive
+        ref_n_length_um positive ref_n_finger_width_um positive
+        ref_n1_fingers count ref_n2_fingers count
+        ref_p_length_um positive ref_p_finger_width_um positive
+        ref_p_fingers count ref_out_fingers count
+        ref_r_width_um positive ref_r_length_um positive
+        ref_rsil_width_um positive ref_rsil_length_um positive
+        start_inject_width_um positive start_inject_length_um positive
+        start_pullup_width_um positive start_pullup_length_um positive
+        start_sense_width_um positive start_sense_length_um positive
+        m2_length_um positive m2_finger_width_um positive m2_fingers count
+        trim_unit_fingers count
+        switch_width_um positive switch_length_um positive
+        rfilter_width_um positive rfilter_length_um positive
+        cfilter_width_um positive cfilter_length_um positive
+        rfeed_width_um positive rfeed_length_um positive
+    }
+    variable corner_keys {m1_ma positive vb3_v positive}
+
+    # Net pairs of the layout's wiring capacitance, each an input
+    # wire_A_B_ff
+    variable wiring_pairs {g1 vss rf_in vss g1 src g1 d1 d1 src d1 ld d1 vb3 d1 vss src vss ld vss}
+
+    # Board parameters that the model reads from each corner
+    variable board_keys {q_lg r_bond_per_nh l_supply r_supply l_ground}
+}
+
+proc ::artery::size::fail {message} {
+    return -code error -errorcode {ARTERY SIZE} $message
+}
+
+# Impedance of a capacitor and of an inductor with series resistance
+proc ::artery::size::capacitor {omega farad} {
+    return [z 0.0 [expr {-1.0 / ($omega * $farad)}]]
+}
+
+proc ::artery::size::inductor {omega henry {ohm 0.0}} {
+    return [z $ohm [expr {$omega * $henry}]]
+}
+
+proc ::artery::size::decibel {a} {
+    set size [magnitude $a]
+    if {$size == 0.0} {
+        fail "a level of zero has no value in dB"
+    }
+    return [expr {20.0 * log10($size)}]
+}
+
+# INPUT FILE
+# The file is read line by line, as the sizing is, and never evaluated.
+proc ::artery::size::read_inputs {path corners} {
+    variable input_keys
+    variable corner_keys
+    variable wiring_pairs
+    set keys $input_keys
+    foreach {a b} $wiring_pairs {
+        lappend keys wire_${a}_${b}_ff positive
+    }
+    foreach corner $corners {
+        foreach {name kind} $corner_keys {
+            lappend keys ${corner}_$name $kind
+        }
+    }
+    set inputs [::artery::sizing::parse $path $keys "design inputs"]
+    if {[dict get $inputs band_low_ghz] >= [dict get $inputs band_high_ghz]} {
+        fail "$path: band_low_ghz [text [dict get $inputs band_low_ghz]] is not below band_high_ghz [text [dict get $inputs band_high_ghz]]"
+    }
+    foreach corner $corners {
+        if {[dict get $inputs ${corner}_m1_ma] > [dict get $inputs search_ceiling_ma]} {
+            fail "$path: ${corner}_m1_ma [text [dict get $inputs ${corner}_m1_ma]] is above the search ceiling of [text [dict get $inputs search_ceiling_ma]] mA"
+        }
+    }
+    return $inputs
+}
+
+# BOARD PARAMETERS
+# The params table of each [[corner]] of the specification
+proc ::artery::size::board_parameters {spec corners} {
+    variable board_keys
+    set text [::artery::read_text $spec "specification file" {ARTERY SIZE}]
+    set board [dict create]
+    set corner ""
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set corner ""
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} {
+            set corner $name
+            continue
+        }
+        if {$corner eq "" || ![regexp {^params\s*=\s*\{(.*)\}\s*$} $line -> body]} {
+            continue
+        }
+        foreach pair [split $body ,] {
+            if {![regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $pair -> key value]} {
+                fail "$spec line $line_number: garbled parameter '[string trim $pair]'"
+            }
+            dict set board $corner $key [number $value "$spec line $line_number, $key"]
+        }
+    }
+    foreach corner $corners {
+        foreach key $board_keys {
+            if {![dict exists $board $corner $key]} {
+                fail "$spec: corner $corner has no board parameter $key"
+            }
+        }
+    }
+    return $board
+}
+
+# CAPACITORS AND RESISTORS
+proc ::artery::size::cmim_farad {inputs width length} {
+    set area [dict get $inputs cmim_area_ff_per_um2]
+    set perimeter [dict get $inputs cmim_perimeter_ff_per_um]
+    return [expr {($area * $width * $length + $perimeter * 2.0 * ($width + $length)) * 1e-15}]
+}
+
+# Side of a square cap_cmim of this capacitance, on the grid
+proc ::artery::size::cmim_side {inputs farad what} {
+    variable side_step_um
+    set area [dict get $inputs cmim_area_ff_per_um2]
+    set perimeter [dict get $inputs cmim_perimeter_ff_per_um]
+    set femto [expr {$farad * 1e15}]
+    set side [expr {(-4.0 * $perimeter + sqrt(16.0 * $perimeter ** 2 + 4.0 * $area * $femto)) / (2.0 * $area)}]
+    set least [dict get $inputs cmim_side_least_um]
+    if {$side < $least - 1e-9} {
+        fail "$what of [format %.1f $femto] fF needs a cap_cmim side of [format %.3f $side] um, below the least of [text $least] um"
+    }
+    set side [expr {max(round($side / $side_step_um) * $side_step_um, $least)}]
+    return [format %.3f $side]
+}
+
+proc ::artery::size::rppd_ohm {inputs width length} {
+    return [expr {[dict get $inputs rppd_sheet_ohm] * $length / $width + 2.0 * [dict get $inputs rppd_end_ohm_um] / $width}]
+}
+
+# TABLE POINTS
+# VGS at which one finger carries this current density, by bisection on
+# the table's VGS axis
+proc ::artery::size::vgs_at_density {folder device corner l vds vsb density} {
+    variable bisection_steps
+    set table [::artery::table::load [::artery::table::path $folder $device $corner]]
+    set low 0.0
+    set high [lindex [dict get $table vgs] end]
+    set top [::artery::table::lookup $folder $device $corner id_w $l $vds $vsb vgs $high]
+    if {$density > $top} {
+        fail "$device at $corner carries at most [format %.3g $top] A/um at L [text $l] um, VDS [format %.3f $vds] V, VSB [format %.3f $vsb] V, below the [format %.3g $density] A/um asked for"
+    }
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[::artery::table::lookup $folder $device $corner id_w $l $vds $vsb vgs $middle] < $density} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+proc ::artery::size::point {folder device corner l vds vsb density} {
+    set vgs [vgs_at_density $folder $device $corner $l $vds $vsb $density]
+    set values [dict create vgs $vgs vds $vds vsb $vsb]
+    foreach column {id_w gm_id gm_w gds_w gmb_w cgs_w cgd_w cgb_w cdd_w ft_cgs gamma vdsat vth} {
+        dict set values $column [::artery::table::lookup $folder $device $corner $column $l $vds $vsb vgs $vgs]
+    }
+    return $values
+}
+
+# One instance of N fingers from the finger's values per um. On the
+# schematic the kit carries one finger's outer fringe per instance, so
+# (N - 1) fringes come off Cgs and Cgd, and neighbouring fingers share
+# their diffusions, which shrinks the junction part of Cdd. The extraction
+# writes N devices of one finger with pre_layout=0, whose capacitances per
+# um are the layout ratios of the inputs (README, "Tables and many fingers").
+proc ::artery::size::instance {inputs values fingers finger_width view} {
+    set width [expr {$fingers * $finger_width}]
+    set device [dict create width_um $width fingers $fingers]
+    foreach {name column} {gm gm_w gds gds_w gmb gmb_w cgb cgb_w} {
+        dict set device $name [expr {[dict get $values $column] * $width}]
+    }
+    if {$view eq "schematic"} {
+        set fringe [expr {($fingers - 1) * [dict get $inputs finger_fringe_ff] * 1e-15}]
+        set junction [dict get $inputs shared_junction_ratio]
+        dict set device cgs [expr {[dict get $values cgs_w] * $width - $fringe}]
+        dict set device cgd [expr {[dict get $values cgd_w] * $width - $fringe}]
+        dict set device cdb [expr {([dict get $values cdd_w] - [dict get $values cgd_w]) * $width * $junction}]
+    } else {
+        set cgd [expr {[dict get $values cgd_w] * $width * [dict get $inputs layout_cgd_ratio]}]
+        dict set device cgs [expr {[dict get $values cgs_w] * $width * [dict get $inputs layout_cgs_ratio]}]
+        dict set device cgd $cgd
+        dict set device cdb [expr {[dict get $values cdd_w] * $width * [dict get $inputs layout_cdd_ratio] - $cgd}]
+    }
+    dict set device id [expr {[dict get $values id_w] * $width}]
+    foreach key {vgs vds vsb gm_id gamma vdsat vth ft_cgs} {
+        dict set device $key [dict get $values $key]
+    }
+    return $device
+}
+
+# OPERATING POINT
+# M1's drain sits at vb3 less VGS3, and M3 is read at its own VSB, which
+# is that drain voltage. The loop runs to a fixed point.
+proc ::artery::size::operating_point {folder inputs board corner ld_henry} {
+    variable operating_point_steps
+    variable operating_point_tolerance_v
+    variable inductor_q_hz
+    variable op_bench_vdd_v
+    set current [expr {[dict get $inputs ${corner}_m1_ma] * 1e-3}]
+    set vb3 [dict get $inputs ${corner}_vb3_v]
+    set q [dict get $board $corner q_lg]
+    set ld_ohm [expr {2.0 * acos(-1) * $inductor_q_hz * $ld_henry / $q}]
+
+    # M3's drain sits below the supply by M1's current in Ld's series R and
+    # the board's supply R
+    set supply [expr {$op_bench_vdd_v - $current * ([dict get $board $corner r_supply] + $ld_ohm)}]
+    set l1 [dict get $inputs m1_length_um]
+    set l3 [dict get $inputs m3_length_um]
+    set density1 [expr {$current / ([dict get $inputs m1_fingers] * [dict get $inputs m1_finger_width_um])}]
+    set density3 [expr {$current / ([dict get $inputs m3_fingers] * [dict get $inputs m3_finger_width_um])}]
+
+    set vds1 0.3
+    for {set step 0} {$step < $operating_point_steps} {incr step} {
+        set vgs3 [vgs_at_density $folder sg13_lv_nmos $corner $l3 [expr {$supply - $vds1}] $vds1 $density3]
+        set next [expr {$vb3 - $vgs3}]
+        if {$next <= 0} {
+            fail "at $corner, vb3 of [text $vb3] V is below the [format %.3f $vgs3] V that M3 needs, M1 has no drain voltage"
+        }
+        set change [expr {abs($next - $vds1)}]
+        set vds1 $next
+        if {$change < $operating_point_tolerance_v} {
+            break
+        }
+    }
+    if {$change >= $operating_point_tolerance_v} {
+        fail "at $corner, M1's drain voltage did not settle in $operating_point_steps steps"
+    }
+    set vds3 [expr {$supply - $vds1}]
+    set m1 [point $folder sg13_lv_nmos $corner $l1 $vds1 0.0 $density1]
+    set m3 [point $folder sg13_lv_nmos $corner $l3 $vds3 $vds1 $density3]
+    return [dict create corner $corner current $current vb3 $vb3 supply $supply \
+        schematic [dict create \
+            m1 [instance $inputs $m1 [dict get $inputs m1_fingers] [dict get $inputs m1_finger_width_um] schematic] \
+            m3 [instance $inputs $m3 [dict get $inputs m3_fingers] [dict get $inputs m3_finger_width_um] schematic]] \
+        layout [dict create \
+            m1 [instance $inputs $m1 [dict get $inputs m1_fingers] [dict get $inputs m1_finger_width_um] layout] \
+            m3 [instance $inputs $m3 [dict get $inputs m3_fingers] [dict get $inputs m3_finger_width_um] layout]]]
+}
+
+# RECIPE
+# The LNA Design Project Report, Appendix A, Figures 1 and 7, at M1's point
+proc ::artery::size::fmin {omega ft gamma delta c} {
+    set wt [expr {2.0 * acos(-1) * $ft}]
+    return [expr {10.0 * log10(1.0 + 2.0 / sqrt(5.0) * $omega / $wt * sqrt($gamma * $delta * (1.0 - $c * $c)))}]
+}
+
+proc ::artery::size::recipe {m1 omega source delta c} {
+    set gm [dict get $m1 gm]
+    set ft [dict get $m1 ft_cgs]
+    set cgs [expr {$gm / (2.0 * acos(-1) * $ft)}]
+    set ls [expr {$source / (2.0 * acos(-1) * $ft)}]
+    set lg [expr {1.0 / ($omega ** 2 * $cgs) - $ls}]
+    set q [expr {1.0 / ($omega * $cgs * 2.0 * $source)}]
+    return [dict create cgs $cgs ls $ls lg $lg q $q ft $ft gamma [dict get $m1 gamma] \
+        fmin_db [fmin $omega $ft [dict get $m1 gamma] $delta $c]]
+}
+
+# NETWORK MODEL
+# parts: the corner's devices and every element value, in SI units
+proc ::artery::size::supply_impedance {omega parts} {
+    set line [inductor $omega [dict get $parts l_supply] [dict get $parts r_supply]]
+    set decap [add [z [dict get $parts rdecap]] [capacitor $omega [dict get $parts cdecap]]]
+    return [parallel $line $decap]
+}
+
+# Admittance at ld without M3's channel
+proc ::artery::size::load_admittance {omega parts} {
+    set m3 [dict get $parts m3]
+    set load [add [inductor $omega [dict get $parts ld] [dict get $parts ld_ohm]] [supply_impedance $omega $parts]]
+    set snubber [add [z [dict get $parts rsnubber]] [capacitor $omega [dict get $parts csnubber]]]
+    set output [add [capacitor $omega [dict get $parts cout]] [z [dict get $parts source]]]
+    set drain [z 0.0 [expr {$omega * ([dict get $m3 cgd] + [dict get $m3 cdb])}]]
+    return [add [inverse $load] [inverse $snubber] [inverse $output] $drain]
+}
+
+# Every element of the model at one corner, in SI units. Each cap_cmim is
+# scaled by factor, the wiring is not.
+proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
+    variable wiring_pairs
+    variable inductor_q_hz
+    set q [dict get $board $corner q_lg]
+    set omega_q [expr {2.0 * acos(-1) * $inductor_q_hz / $q}]
+    set ls [dict get $chosen ls]
+    set parts [dict create omega_q $omega_q source [dict get $inputs source_ohm] \
+        m1 [dict get $op $view m1] m3 [dict get $op $view m3] wiring {} \
+        ls $ls ls_ohm [expr {[dict get $board $corner r_bond_per_nh] * $ls * 1e9}] \
+        lg [dict get $chosen lg] lg_ohm [expr {$omega_q * [dict get $chosen lg]}] \
+        ld [dict get $chosen ld] ld_ohm [expr {$omega_q * [dict get $chosen ld]}] \
+        l_supply [dict get $board $corner l_supply] r_supply [dict get $board $corner r_supply] \
+        l_ground [dict get $board $corner l_ground] \
+        l_ground_ohm [expr {[dict get $board $corner r_bond_per_nh] * [dict get $board $corner l_ground] * 1e9}] \
+        cx_least [cmim_farad $inputs [dict get $inputs cmim_side_least_um] [dict get $inputs cmim_side_least_um]] \
+        rcascode [rppd_ohm $inputs [dict get $inputs rcascode_width_um] [dict get $inputs rcascode_length_um]] \
+        rfeed [rppd_ohm $inputs [dict get $inputs rfeed_width_um] [dict get $inputs rfeed_length_um]] \
+        rdecap [rppd_ohm $inputs [dict get $inputs rdecap_width_um] [dict get $inputs rdecap_length_um]] \
+        rsnubber [rppd_ohm $inputs [dict get $inputs rsnubber_width_um] [dict get $inputs rsnubber_length_um]]]
+    foreach {name farad} [list cin [cmim_farad $inputs [dict get $inputs cin_width_um] [dict get $inputs cin_length_um]] \
+        cdecap [cmim_farad $inputs [dict get $inputs cdecap_width_um] [dict get $inputs cdecap_length_um]] \
+        csnubber [cmim_farad $inputs [dict get $inputs csnubber_width_um] [dict get $inputs csnubber_length_um]] \
+        ccascode [cmim_farad $inputs [dict get $inputs ccascode_width_um] [dict get $inputs ccascode_length_um]] \
+        cx [dict get $chosen cx] cgs_extra [dict get $chosen cgs_extra] cout [dict get $chosen cout]] {
+        dict set parts $name [expr {$farad * $factor}]
+    }
+    if {$view eq "layout"} {
+        foreach {a b} $wiring_pairs {
+            dict lappend parts wiring $a $b [expr {[dict get $inputs wire_${a}_${b}_ff] * 1e-15}]
+        }
+    }
+    return $parts
+}
+
+# NODAL SOLVER
+# A network is a list of elements between named nodes. Node 0 is ground.
+# Elements are {admittance A B Y}, {transconductance FROM TO G P N},
+# a current G * (v(P) - v(N)) that leaves node FROM and enters node TO,
+# and {current NODE I}, a current I into NODE.
+proc ::artery::size::solve {elements} {
+    # NODES
+    set nodes {}
+    foreach element $elements {
+        switch -- [lindex $element 0] {
+            admittance { set names [lrange $element 1 2] }
+            transconductance { set names [lrange $element 1 2] ; lappend names {*}[lrange $element 4 5] }
+            current { set names [list [lindex $element 1]] }
+            default { fail "unknown element kind '[lindex $element 0]'" }
+        }
+        foreach name $names {
+            if {$name ne "0" && $name ni $nodes} {
+                lappend nodes $name
+            }
+        }
+    }
+    set size [llength $nodes]
+    set index [dict create]
+    foreach name $nodes {
+        dict set index $name [dict size $index]
+    }
+
+    # STAMPS
+    set zero [z 0.0]
+    set matrix [lrepeat $size [lrepeat $size $zero]]
+    set right [lrepeat $size $zero]
+    set at {apply {{index name} {expr {$name eq "0" ? -1 : [dict get $index $name]}}}}
+    foreach element $elements {
+        switch -- [lindex $element 0] {
+            admittance {
+                lassign $element kind a b y
+                set i [{*}$at $index $a]
+                set j [{*}$at $index $b]
+                if {$i >= 0} { lset matrix $i $i [add [lindex $matrix $i $i] $y] }
+                if {$j >= 0} { lset matrix $j $j [add [lindex $matrix $j $j] $y] }
+                if {$i >= 0 && $j >= 0} {
+                    lset matrix $i $j [sub [lindex $matrix $i $j] $y]
+                    lset matrix $j $i [sub [lindex $matrix $j $i] $y]
+                }
+            }
+            transconductance {
+                lassign $element kind from to g p n
+                foreach {row sign} [list [{*}$at $index $from] 1.0 [{*}$at $index $to] -1.0] {
+                    if {$row < 0} {
+                        continue
+                    }
+                    foreach {column polarity} [list [{*}$at $index $p] 1.0 [{*}$at $index $n] -1.0] {
+                        if {$column >= 0} {
+                            lset matrix $row $column [add [lindex $matrix $row $column] [mul [z [expr {$sign * $polarity}]] $g]]
+                        }
+                    }
+                }
+            }
+            current {
+                lassign $element kind node value
+                set i [{*}$at $index $node]
+                if {$i >= 0} { lset right $i [add [lindex $right $i] $value] }
+            }
+        }
+    }
+
+    # ELIMINATION
+    # Gaussian elimination with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {[magnitude [lindex $matrix $row $column]] > [magnitude [lindex $matrix $pivot $column]]} {
+                set pivot $row
+            }
+        }
+        if {[magnitude [lindex $matrix $pivot $column]] == 0.0} {
+            fail "the network is singular at node [lindex $nodes $column]"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        set head [lindex $matrix $column $column]
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [div [lindex $matrix $row $column] $head]
+            if {[magnitude $factor] == 0.0} {
+                continue
+            }
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [sub [lindex $matrix $row $k] [mul $factor [lindex $matrix $column $k]]]
+            }
+            lset right $row [sub [lindex $right $row] [mul $factor [lindex $right $column]]]
+        }
+    }
+    set values [lrepeat $size $zero]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $values $k]]]
+        }
+        lset values $row [div $sum [lindex $matrix $row $row]]
+    }
+    set voltages [dict create 0 $zero]
+    foreach name $nodes value $values {
+        dict set voltages $name $value
+    }
+    return $voltages
+}
+
+# SMALL-SIGNAL CIRCUIT
+# Branch admittances
+proc ::artery::size::y_capacitor {omega farad} {
+    return [z 0.0 [expr {$omega * $farad}]]
+}
+
+proc ::artery::size::y_series {args} {
+    return [inverse [add {*}$args]]
+}
+
+# One transistor. Its source junction is taken equal to its drain's,
+# which the tables do not give apart. gm can be left out for Blackman's
+# return ratio.
+proc ::artery::size::transistor {omega d g s b device {with_gm 1}} {
+    set elements {}
+    if {$with_gm} {
+        lappend elements [list transconductance $d $s [z [dict get $device gm]] $g $s]
+    }
+    lappend elements [list transconductance $d $s [z [dict get $device gmb]] $b $s]
+    lappend elements [list admittance $d $s [z [dict get $device gds]]]
+    foreach {a c name} [list $g $s cgs $g $d cgd $g $b cgb $d $b cdb $s $b cdb] {
+        lappend elements [list admittance $a $c [y_capacitor $omega [dict get $device $name]]]
+    }
+    return $elements
+}
+
+# The core in the board model at one frequency. port says what is at
+# port_in: the 50 ohm source of 1 V, a test current of 1 A, nothing, or a
+# short. m1_gm is closed, off, or test (1 A from d1 to src in its place).
+proc ::artery::size::circuit {omega parts port m1_gm} {
+    set source [dict get $parts source]
+    set elements {}
+
+    # PORTS
+    switch -- $port {
+        source {
+            lappend elements [list current port_in [z [expr {1.0 / $source}]]]
+            lappend elements [list admittance port_in 0 [z [expr {1.0 / $source}]]]
+        }
+        drive {
+            lappend elements [list current port_in [z 1.0]]
+        }
+        open {}
+        short {
+            lappend elements [list admittance port_in 0 [z 1e9]]
+        }
+        default {
+            fail "unknown port condition '$port'"
+        }
+    }
+    lappend elements [list admittance rf_out 0 [z [expr {1.0 / $source}]]]
+
+    # BOARD
+    lappend elements [list admittance port_in rf_in [y_series [inductor $omega [dict get $parts lg] [dict get $parts lg_ohm]]]]
+    lappend elements [list admittance src 0 [y_series [inductor $omega [dict get $parts ls] [dict get $parts ls_ohm]]]]
+    lappend elements [list admittance vdd_pkg ld [y_series [inductor $omega [dict get $parts ld] [dict get $parts ld_ohm]]]]
+    lappend elements [list admittance vdd_pkg 0 [y_series [inductor $omega [dict get $parts l_supply] [dict get $parts r_supply]]]]
+    lappend elements [list admittance vss 0 [y_series [inductor $omega [dict get $parts l_ground] [dict get $parts l_ground_ohm]]]]
+
+    # SIGNAL PATH
+    switch -- $m1_gm {
+        closed { set with_gm 1 }
+        off { set with_gm 0 }
+        test {
+            set with_gm 0
+            lappend elements [list current d1 [z -1.0]] [list current src [z 1.0]]
+        }
+        default { fail "unknown M1 gm condition '$m1_gm'" }
+    }
+    lappend elements {*}[transistor $omega d1 g1 src vss [dict get $parts m1] $with_gm]
+    lappend elements {*}[transistor $omega ld vb3 d1 vss [dict get $parts m3]]
+    lappend elements [list admittance rf_in g1 [y_capacitor $omega [dict get $parts cin]]]
+    lappend elements [list admittance g1 d1 [y_capacitor $omega [dict get $parts cx]]]
+    if {[dict get $parts cgs_extra] > 0} {
+        lappend elements [list admittance g1 src [y_capacitor $omega [dict get $parts cgs_extra]]]
+    }
+    lappend elements [list admittance ld rf_out [y_capacitor $omega [dict get $parts cout]]]
+
+    # DAMPING AND BIAS
+    # The bias feed and the cascode gate resistor end on low impedances,
+    # taken as vss.
+    lappend elements [list admittance ld snubber [z [expr {1.0 / [dict get $parts rsnubber]}]]]
+    lappend elements [list admittance snubber vss [y_capacitor $omega [dict get $parts csnubber]]]
+    lappend elements [list admittance vdd_pkg decap [z [expr {1.0 / [dict get $parts rdecap]}]]]
+    lappend elements [list admittance decap vss [y_capacitor $omega [dict get $parts cdecap]]]
+    lappend elements [list admittance vb3 vss [y_capacitor $omega [dict get $parts ccascode]]]
+    lappend elements [list admittance vb3 vss [z [expr {1.0 / [dict get $parts rcascode]}]]]
+    lappend elements [list admittance g1 vss [z [expr {1.0 / [dict get $parts rfeed]}]]]
+
+    # WIRING
+    foreach {a b farad} [dict get $parts wiring] {
+        lappend elements [list admittance $a $b [y_capacitor $omega $farad]]
+    }
+    return $elements
+}
+
+# Input impedance, S11 and S21 from the nodal solution
+proc ::artery::size::response {frequency parts} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set voltages [solve [circuit $omega $parts source closed]]
+    set port [dict get $voltages port_in]
+    set s11 [sub [mul [z 2.0] $port] [z 1.0]]
+    set s21 [mul [z 2.0] [dict get $voltages rf_out]]
+    set source [dict get $parts source]
+    set zin [div [mul [z $source] $port] [sub [z 1.0] $port]]
+    return [dict create zin $zin s11 $s11 s21 $s21]
+}
+
+# Blackman's formula at port_in for M1's gm:
+# Zin = Zin_open * (1 + T_short) / (1 + T_open), each return ratio being
+# -gm times the vgs that a test current of 1 A in gm's place returns.
+proc ::artery::size::blackman_port {frequency parts} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set gm [dict get $parts m1 gm]
+    set open [dict get [solve [circuit $omega $parts drive off]] port_in]
+    set ratio {}
+    foreach port {short open} {
+        set voltages [solve [circuit $omega $parts $port test]]
+        set vgs [sub [dict get $voltages g1] [dict get $voltages src]]
+        lappend ratio [mul [z [expr {-$gm}]] $vgs]
+    }
+    lassign $ratio short_loop open_loop
+
+    # The impedance that gm drives, from d1 to src with the input open.
+    # The test current leaves d1, so the voltage comes out negative.
+    set drain [sub [dict get $voltages src] [dict get $voltages d1]]
+    set zin [div [mul $open [add [z 1.0] $short_loop]] [add [z 1.0] $open_loop]]
+    return [dict create zin $zin zin_open $open loop_short $short_loop loop_open $open_loop z_drain $drain]
+}
+
+# DESIGN
+# Output match: Cout turns the 50 ohm load into load_ohm at ld, and Ld
+# with the supply network tunes ld out at the centre.
+proc ::artery::size::output_match {inputs parts omega} {
+    variable bisection_steps
+    set source [dict get $parts source]
+    set load [dict get $inputs load_ohm]
+    if {$load <= $source} {
+        fail "load_ohm [text $load] must be above the $source ohm load that Cout transforms"
+    }
+    set cout [expr {1.0 / ($omega * $source * sqrt($load / $source - 1.0))}]
+    dict set parts cout $cout
+    set low 0.1e-9
+    set high 50e-9
+    set susceptance {apply {{parts omega ld} {
+        dict set parts ld $ld
+        dict set parts ld_ohm [expr {[dict get $parts ld] * [dict get $parts omega_q]}]
+        return [::artery::size::imag [::artery::size::load_admittance $omega $parts]]
+    }}}
+    if {[{*}$susceptance $parts $omega $low] > 0 || [{*}$susceptance $parts $omega $high] < 0} {
+        fail "no Ld from [text [expr {$low * 1e9}]] to [text [expr {$high * 1e9}]] nH tunes ld out at [format %.3f [expr {$omega / 2 / acos(-1) / 1e9}]] GHz"
+    }
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$susceptance $parts $omega $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [list [expr {0.5 * ($low + $high)}] $cout]
+}
+
+# Lg that cancels the input's reactance at the centre
+# Lg is in series at the port, so its own impedance comes off exactly.
+proc ::artery::size::gate_inductor {parts omega} {
+    set zin [dict get [response [expr {$omega / 2.0 / acos(-1)}] $parts] zin]
+    set zin [sub $zin [inductor $omega [dict get $parts lg] [dict get $parts lg_ohm]]]
+    set lg [expr {-[imag $zin] / $omega}]
+    if {$lg <= 0} {
+        fail "the input is inductive at the centre without Lg ([format %.1f [imag $zin]] ohm), no gate inductor can tune it"
+    }
+    return $lg
+}
+
+# Input match: Cx from g1 to d1 sets Re(Zin) to the source resistance at
+# the centre, with Lg tuning out the reactance each time.
+proc ::artery::size::input_match {parts omega} {
+    variable bisection_steps
+    set source [dict get $parts source]
+    set resistance {apply {{parts omega cx} {
+        dict set parts cx $cx
+        set lg [::artery::size::gate_inductor $parts $omega]
+        dict set parts lg $lg
+        dict set parts lg_ohm [expr {$lg * [dict get $parts omega_q]}]
+        set zin [dict get [::artery::size::response [expr {$omega / 2.0 / acos(-1)}] $parts] zin]
+        return [list [::artery::size::real $zin] $lg]
+    }}}
+    set low [dict get $parts cx_least]
+    set high 2e-12
+    lassign [{*}$resistance $parts $omega $low] top
+    if {$top < $source} {
+        fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below $source ohm, so Cx cannot match; lengthen the bondwire or add gate-source capacitance"
+    }
+    lassign [{*}$resistance $parts $omega $high] bottom
+    if {$bottom > $source} {
+        fail "Re(Zin) is still [format %.1f $bottom] ohm with Cx of 2 pF, so a gate-source cap_cmim would be needed, which the netlist and the layout do not draw yet"
+    }
+    for {set step 0} {$step < $bisection_steps} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[lindex [{*}$resistance $parts $omega $middle] 0] > $source} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# BAND CHECK OF R2
+# S11 and S21 at both band edges at every corner, with every cap_cmim
+# scaled together by 1 - tolerance, 1 and 1 + tolerance. Cases are
+# {edge_hz corner factor s11_db s21_db}.
+proc ::artery::size::band_cases {inputs board corners ops chosen view} {
+    variable cap_tolerance
+    set cases {}
+    foreach edge [list [expr {[dict get $inputs band_low_ghz] * 1e9}] [expr {[dict get $inputs band_high_ghz] * 1e9}]] {
+        foreach corner $corners {
+            foreach factor [list [expr {1.0 - $cap_tolerance}] 1.0 [expr {1.0 + $cap_tolerance}]] {
+                set response [response $edge [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
+                lappend cases [list $edge $corner $factor [decibel [dict get $response s11]] [decibel [dict get $response s21]]]
+            }
+        }
+    }
+    return $cases
+}
+
+# Worst case at each edge: greatest S11, and least S21 beside it
+proc ::artery::size::band_worst {cases} {
+    set worst [dict create]
+    foreach case $cases {
+        lassign $case edge corner factor s11 s21
+        if {![dict exists $worst $edge] || $s11 > [lindex [dict get $worst $edge s11] 0]} {
+            dict set worst $edge s11 [list $s11 $corner $factor]
+        }
+        if {![dict exists $worst $edge s21] || $s21 < [lindex [dict get $worst $edge s21] 0]} {
+            dict set worst $edge s21 [list $s21 $corner $factor]
+        }
+    }
+    return $worst
+}
+
+proc ::artery::size::band_check {cases} {
+    variable band_check_db
+    foreach {edge entry} [band_worst $cases] {
+        lassign [dict get $entry s11] s11 corner factor
+        if {$s11 > $band_check_db} {
+            fail "rejected by the band check of R2: predicted S11 is [format %.2f $s11] dB at [format %.3f [expr {$edge / 1e9}]] GHz at $corner with cap_cmim at [format %+.0f [expr {($factor - 1.0) * 100}]]%, above [text $band_check_db] dB"
+        }
+    }
+}
+
+# Rounding of a chosen value to its step
+proc ::artery::size::snap {value step} {
+    return [expr {round($value / $step) * $step}]
+}
+
+# Input Q from the slope of the reactance at port_in, against the source
+# and the input in series: Q = w0 / (2 * 2 Rs) * dX/dw
+proc ::artery::size::input_q {parts omega} {
+    set step [expr {$omega * 1e-4}]
+    set above [dict get [response [expr {($omega + $step) / 2.0 / acos(-1)}] $parts] zin]
+    set below [dict get [response [expr {($omega - $step) / 2.0 / acos(-1)}] $parts] zin]
+    set slope [expr {([imag $above] - [imag $below]) / (2.0 * $step)}]
+    return [expr {$omega / (4.0 * [dict get $parts source]) * $slope}]
+}
+
+# The design at the nominal corner in the chosen view, then the band check
+proc ::artery::size::design {folder inputs board corners nominal view delta c} {
+    variable inductor_step_nh
+    set omega [expr {2.0 * acos(-1) * sqrt([dict get $inputs band_low_ghz] * [dict get $inputs band_high_ghz]) * 1e9}]
+    set ls [expr {[dict get $inputs bondwire_nh_per_mm] * [dict get $inputs ls_bondwire_mm] / [dict get $inputs ls_bondwires] * 1e-9}]
+    set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cgs_extra 0.0 cout 1e-12]
+
+    # TWO PASSES
+    # The DC drop in Ld's series resistance moves M3's drain, so the
+    # operating point is read again with the Ld of the first pass.
+    foreach pass {1 2} {
+        set ops [dict create]
+        foreach corner $corners {
+            dict set ops $corner [operating_point $folder $inputs $board $corner [dict get $chosen ld]]
+        }
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+        dict set parts cx [dict get $parts cx_least]
+
+        # OUTPUT MATCH
+        lassign [output_match $inputs $parts $omega] ld cout
+        if {$cout * 1e15 > $::artery::netlist::cout_limit_ff} {
+            fail "Cout of [format %.0f [expr {$cout * 1e15}]] fF is above the [format %.0f $::artery::netlist::cout_limit_ff] fF bound of R4; raise load_ohm"
+        }
+        set cout_side [cmim_side $inputs $cout Cout]
+        dict set chosen cout [cmim_farad $inputs $cout_side $cout_side]
+        dict set chosen ld [expr {[snap [expr {$ld * 1e9}] $inductor_step_nh] * 1e-9}]
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+
+        # INPUT MATCH
+        set cx [input_match $parts $omega]
+        set cx_side [cmim_side $inputs $cx Cx]
+        dict set chosen cx [cmim_farad $inputs $cx_side $cx_side]
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+        set lg [gate_inductor $parts $omega]
+        dict set chosen lg [expr {[snap [expr {$lg * 1e9}] $inductor_step_nh] * 1e-9}]
+    }
+    set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+
+    # PREDICTIONS
+    set other [expr {$view eq "schematic" ? "layout" : "schematic"}]
+    set impedances [dict create]
+    foreach corner $corners {
+        foreach each [list $view $other] {
+            set corner_parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $each]
+            foreach frequency {1.99e9 2.1e9} {
+                dict set impedances $each $corner $frequency [dict get [response $frequency $corner_parts] zin]
+            }
+        }
+    }
+    set m1 [dict get $ops $nominal schematic m1]
+    set cgs [expr {[dict get $parts m1 cgs] + [dict get $parts cgs_extra]}]
+    set design_ft [expr {[dict get $m1 gm] / (2.0 * acos(-1) * $cgs)}]
+    set result [dict create omega $omega view $view other $other nominal $nominal ops $ops chosen $chosen \
+        cx_side $cx_side cout_side $cout_side \
+        recipe [recipe $m1 $omega [dict get $inputs source_ohm] $delta $c] \
+        blackman [blackman_port [expr {$omega / 2.0 / acos(-1)}] $parts] \
+        q [input_q $parts $omega] ft $design_ft \
+        fmin_db [fmin $omega $design_ft [dict get $m1 gamma] $delta $c] \
+        impedances $impedances \
+        cases [band_cases $inputs $board $corners $ops $chosen $view] \
+        other_cases [band_cases $inputs $board $corners $ops $chosen $other]]
+    return $result
+}
+
+# SIZING FILE
+# Sections of the written sizing, each with the keys under it
+proc ::artery::size::sections {} {
+    return {
+        "INPUT DEVICE M1" {m1_length_um m1_finger_width_um m1_fingers}
+        "CASCODE M3" {m3_length_um m3_finger_width_um m3_fingers}
+        "OFF-CHIP INDUCTORS" {lg_nh ls_nh ld_nh}
+        "SIGNAL CAPACITORS" {cin_width_um cin_length_um cx_width_um cx_length_um cout_width_um cout_length_um}
+        "DAMPED SUPPLY DECAP" {cdecap_width_um cdecap_length_um rdecap_width_um rdecap_length_um}
+        "OUTPUT SNUBBER" {rsnubber_width_um rsnubber_length_um csnubber_width_um csnubber_length_um}
+        "CASCODE GATE" {rcascode_width_um rcascode_length_um ccascode_width_um ccascode_length_um}
+        "CASCODE GATE REPLICA" {replica_p_length_um replica_p_finger_width_um replica_p_fingers
+            replica_n_length_um replica_n_finger_width_um replica_n_fingers replica_r_width_um replica_r_length_um}
+        "CONSTANT-GM REFERENCE" {ref_n_length_um ref_n_finger_width_um ref_n1_fingers ref_n2_fingers
+            ref_p_length_um ref_p_finger_width_um ref_p_fingers ref_out_fingers ref_r_width_um ref_r_length_um
+            ref_rsil_width_um ref_rsil_length_um}
+        "START-UP" {start_inject_width_um start_inject_length_um start_pullup_width_um start_pullup_length_um
+            start_sense_width_um start_sense_length_um}
+        "MIRROR M2 AND TRIM SEGMENTS" {m2_length_um m2_finger_width_um m2_fingers trim_unit_fingers
+            switch_width_um switch_length_um}
+        "BIAS FILTER AND FEED" {rfilter_width_um rfilter_length_um cfilter_width_um cfilter_length_um
+            rfeed_width_um rfeed_length_um}
+        "PRODUCTION TRIM SEARCH" {search_ceiling_ma}
+    }
+}
+
+proc ::artery::size::sizing_text {inputs result command} {
+    set chosen [dict get $result chosen]
+    set values $inputs
+    dict set values lg_nh [format %.2f [expr {[dict get $chosen lg] * 1e9}]]
+    dict set values ls_nh [format %.4g [expr {[dict get $chosen ls] * 1e9}]]
+    dict set values ld_nh [format %.2f [expr {[dict get $chosen ld] * 1e9}]]
+    foreach name {cx cout} {
+        dict set values ${name}_width_um [dict get $result ${name}_side]
+        dict set values ${name}_length_um [dict get $result ${name}_side]
+    }
+    set lines [list "# Generated by $command; edit the inputs, not this file."]
+    set written {}
+    foreach {title keys} [sections] {
+        lappend lines "" "# $title"
+        foreach key $keys {
+            lappend lines "set $key [dict get $values $key]"
+            lappend written $key
+        }
+    }
+    foreach key [::artery::sizing::keys] {
+        if {$key ni $written} {
+            fail "sizing key $key has no place in the written file"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# A file goes to a temporary first and is renamed when whole
+proc ::artery::size::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    try {
+        ::artery::write_text $temporary $text
+        file rename -force $temporary $path
+    } on error {message} {
+        file delete -force $temporary
+        fail "cannot write $path: $message"
+    }
+}
+
+# Operating point of each corner for the check against the op bench
+proc ::artery::size::points_text {result corners} {
+    set lines [list "corner,m1_vds_v,m1_vgs_v,m1_vsb_v,m3_vds_v,m3_vgs_v,m3_vsb_v"]
+    foreach corner $corners {
+        set m1 [dict get $result ops $corner schematic m1]
+        set m3 [dict get $result ops $corner schematic m3]
+        lappend lines [join [list $corner {*}[lmap value [list [dict get $m1 vds] [dict get $m1 vgs] [dict get $m1 vsb] \
+            [dict get $m3 vds] [dict get $m3 vgs] [dict get $m3 vsb]] {format %.4f $value}]] ,]
+    }
+    return [join $lines \n]\n
+}
+
+# Predicted Zin at port_in, for the comparison with a simulation
+proc ::artery::size::impedances_text {result corners} {
+    set lines [list "view,corner,frequency_hz,re_ohm,im_ohm"]
+    foreach view [list [dict get $result view] [dict get $result other]] {
+        foreach corner $corners {
+            foreach frequency {1.99e9 2.1e9} {
+                set value [dict get $result impedances $view $corner $frequency]
+                lappend lines [join [list $view $corner $frequency [format %.4f [real $value]] [format %.4f [imag $value]]] ,]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# REPORT
+proc ::artery::size::row {widths values} {
+    set cells {}
+    foreach width $widths value $values {
+        lappend cells [format "%-${width}s" $value]
+    }
+    return [string trimright [join $cells "  "]]
+}
+
+proc ::artery::size::ohms {value} {
+    set re [real $value]
+    set im [imag $value]
+    return [format "%.1f %s j%.1f" $re [expr {$im < 0 ? "-" : "+"}] [expr {abs($im)}]]
+}
+
+proc ::artery::size::percent {factor} {
+    return [format %+.0f%% [expr {($factor - 1.0) * 100}]]
+}
+
+proc ::artery::size::report {inputs result corners delta c} {
+    set chosen [dict get $result chosen]
+    set recipe [dict get $result recipe]
+    set nominal [dict get $result nominal]
+    set view [dict get $result view]
+    set other [dict get $result other]
+    set m1 [dict get $result ops $nominal $view m1]
+    set centre [expr {[dict get $result omega] / 2.0 / acos(-1)}]
+    set lines {}
+    lappend lines "size: designed on the $view view at $nominal, centre [format %.3f [expr {$centre / 1e9}]] GHz"
+
+    # OPERATING POINT
+    lappend lines "" "operating point (M1 and M3 read at these VDS and VSB)"
+    set widths {8 8 9 9 8 9 9 9 9}
+    lappend lines [row $widths {corner "ID mA" "VGS1 V" "VDS1 V" gm/ID1 "fT1 GHz" "VGS3 V" "VDS3 V" "VSB3 V"}]
+    foreach corner $corners {
+        set d1 [dict get $result ops $corner schematic m1]
+        set d3 [dict get $result ops $corner schematic m3]
+        lappend lines [row $widths [list $corner [format %.3f [expr {[dict get $d1 id] * 1e3}]] \
+            [format %.4f [dict get $d1 vgs]] [format %.4f [dict get $d1 vds]] [format %.2f [dict get $d1 gm_id]] \
+            [format %.1f [expr {[dict get $d1 ft_cgs] / 1e9}]] [format %.4f [dict get $d3 vgs]] \
+            [format %.4f [dict get $d3 vds]] [format %.4f [dict get $d3 vsb]]]]
+    }
+
+    # CHOSEN VALUES
+    lappend lines "" "values (recipe: LNA Design Project Report, Appendix A, Figures 1 and 7, at $nominal)"
+    set widths {10 14 10 50}
+    lappend lines [row $widths {value chosen recipe from}]
+    set wire "[text [dict get $inputs ls_bondwire_mm]] mm x [dict get $inputs ls_bondwires] at [text [dict get $inputs bondwire_nh_per_mm]] nH/mm"
+    lappend lines [row $widths [list Ls [format "%.3f nH" [expr {[dict get $chosen ls] * 1e9}]] \
+        [format "%.3f nH" [expr {[dict get $recipe ls] * 1e9}]] "bondwire $wire"]]
+    lappend lines [row $widths [list Lg [format "%.2f nH" [expr {[dict get $chosen lg] * 1e9}]] \
+        [format "%.2f nH" [expr {[dict get $recipe lg] * 1e9}]] "no reactance at the centre"]]
+    lappend lines [row $widths [list Cgs [format "%.1f fF" [expr {[dict get $m1 cgs] * 1e15}]] \
+        [format "%.1f fF" [expr {[dict get $recipe cgs] * 1e15}]] "M1, [dict get $m1 fingers] x [text [dict get $inputs m1_finger_width_um]] um at VDS [format %.3f [dict get $m1 vds]] V"]]
+    lappend lines [row $widths [list "Cgs extra" [format "%.1f fF" [expr {[dict get $chosen cgs_extra] * 1e15}]] - \
+        "none, Cx alone sets Re(Zin)"]]
+    lappend lines [row $widths [list Cx [format "%.1f fF" [expr {[dict get $chosen cx] * 1e15}]] - \
+        "Re(Zin) = [text [dict get $inputs source_ohm]] ohm, [dict get $result cx_side] um square"]]
+    lappend lines [row $widths [list Cgd [format "%.1f fF" [expr {[dict get $m1 cgd] * 1e15}]] - "M1's own"]]
+    lappend lines [row $widths [list Cout [format "%.1f fF" [expr {[dict get $chosen cout] * 1e15}]] - \
+        "[text [dict get $inputs load_ohm]] ohm at ld, [dict get $result cout_side] um square"]]
+    lappend lines [row $widths [list Ld [format "%.2f nH" [expr {[dict get $chosen ld] * 1e9}]] - "ld tuned at the centre"]]
+    lappend lines [row $widths [list fT [format "%.1f GHz" [expr {[dict get $result ft] / 1e9}]] \
+        [format "%.1f GHz" [expr {[dict get $recipe ft] / 1e9}]] "gm / (2 pi Cgs), recipe from the table's finger"]]
+    lappend lines [row $widths [list Q [format %.2f [dict get $result q]] [format %.2f [dict get $recipe q]] \
+        "design from the slope of X(w) at port_in"]]
+    lappend lines [row $widths [list Fmin [format "%.2f dB" [dict get $result fmin_db]] [format "%.2f dB" [dict get $recipe fmin_db]] \
+        "gamma [format %.3f [dict get $recipe gamma]], delta [text $delta], c [text $c]"]]
+
+    # BLACKMAN
+    set blackman [dict get $result blackman]
+    lappend lines "" "Blackman at the centre: Zin = Zin_open (1 + T_short) / (1 + T_open)"
+    lappend lines "  Cgd + Cx [format %.1f [expr {([dict get $m1 cgd] + [dict get $chosen cx]) * 1e15}]] fF, impedance at d1 that gm drives [ohms [dict get $blackman z_drain]] ohm"
+    lappend lines "  Zin_open [ohms [dict get $blackman zin_open]] ohm, T_open [format "%.3f %+.3fj" [real [dict get $blackman loop_open]] [imag [dict get $blackman loop_open]]], T_short [format "%.3f %+.3fj" [real [dict get $blackman loop_short]] [imag [dict get $blackman loop_short]]], Zin [ohms [dict get $blackman zin]] ohm"
+
+    # INPUT IMPEDANCE
+    lappend lines "" "predicted Zin at port_in (ohm)"
+    set widths {8 18 18 18 18}
+    lappend lines [row $widths [list corner "$view 1.99 GHz" "$view 2.1 GHz" "$other 1.99 GHz" "$other 2.1 GHz"]]
+    foreach corner $corners {
+        set cells [list $corner]
+        foreach each [list $view $other] {
+            foreach frequency {1.99e9 2.1e9} {
+                lappend cells [ohms [dict get $result impedances $each $corner $frequency]]
+            }
+        }
+        lappend lines [row $widths $cells]
+    }
+
+    # BAND CHECK
+    foreach {name each} [list cases $view other_cases $other] {
+        set title [expr {$name eq "cases" ? "band check of R2 ($each view, binding)" : "band check of R2 ($each view, printed only)"}]
+        lappend lines "" $title
+        set widths {9 10 18 10 18}
+        lappend lines [row $widths {edge "S11 dB" "at" "S21 dB" "at"}]
+        foreach {edge entry} [band_worst [dict get $result $name]] {
+            lassign [dict get $entry s11] s11 s11_corner s11_factor
+            lassign [dict get $entry s21] s21 s21_corner s21_factor
+            lappend lines [row $widths [list "[format %.2f [expr {$edge / 1e9}]] GHz" [format %.2f $s11] \
+                "$s11_corner, cmim [percent $s11_factor]" [format %.2f $s21] "$s21_corner, cmim [percent $s21_factor]"]]
+        }
+    }
+    return [join $lines \n]
+}
+
+# COMMAND
+proc ::artery::size::run {options} {
+    variable default_delta
+    dict with options {}
+    set kit_folder [::artery::gmid::kit_folder $kit]
+    set delta [number $delta "--delta"]
+    set c [number $c "--c"]
+    if {$delta <= 0} {
+        fail "--delta [text $delta] must be positive"
+    }
+    if {abs($c) > 1} {
+        fail "--c [text $c] is a correlation and must lie from -1 to 1"
+    }
+    if {$view ni {schematic layout}} {
+        fail "--view must be schematic or layout, not '$view'"
+    }
+    set corners [dict keys [::artery::gmid::read_corners $spec]]
+    if {$nominal ni $corners} {
+        fail "--nominal $nominal is not a corner of $spec ([join $corners {, }])"
+    }
+    foreach corner $corners {
+        set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
+        set table_kit [dict get $table header kit]
+        if {$table_kit ne $kit} {
+            fail "[dict get $table path] was built for kit $table_kit, not $kit"
+        }
+    }
+    set inputs [read_inputs $inputs_path $corners]
+    set board [board_parameters $spec $corners]
+    set result [design $tables $inputs $board $corners $nominal $view $delta $c]
+    puts [report $inputs $result $corners $delta $c]
+    puts ""
+    flush stdout
+    band_check [dict get $result cases]
+    set command "bin/artery-match size --inputs $inputs_path --tables $tables --view $view"
+    write_file $out [sizing_text $inputs $result $command]
+    write_file $points [points_text $result $corners]
+    write_file $impedances [impedances_text $result $corners]
+    return "wrote $out, $points and $impedances"
+}
+
+proc ::artery::size::main {arguments} {
+    variable default_delta
+    variable default_c
+    if {[lindex $arguments 0] eq "check"} {
+        return [check_main [lrange $arguments 1 end]]
+    }
+    if {[lindex $arguments 0] eq "compare"} {
+        return [compare_main [lrange $arguments 1 end]]
+    }
+    set definitions [list \
+        {inputs.arg designs/lna/inputs.tcl "design inputs"} \
+        {tables.arg tables "folder of the gm/ID tables"} \
+        {spec.arg signoff/lna.limits.toml "specification with the corners"} \
+        {kit.arg ihp-sg13g2 "kit under PDK_ROOT"} \
+        {view.arg schematic "view the match is centred on, schematic or layout"} \
+        {nominal.arg tt "corner of the design"} \
+        [list delta.arg $default_delta "gate noise factor delta of Fmin"] \
+        [list c.arg $default_c "correlation c of gate and drain noise"] \
+        {out.arg designs/lna/sizing_tool.tcl "sizing to write"} \
+        {points.arg build/size/operating_point.csv "operating points to write"} \
+        {impedances.arg build/size/zin.csv "predicted input impedances to write"}]
+    lassign [::artery::options $arguments $definitions "artery-match size \[options\]"] options rest
+    if {[llength $rest] > 0} {
+        fail "unexpected arguments: $rest"
+    }
+    dict set options inputs_path [dict get $options inputs]
+    puts [run $options]
+}
+
+# CHECK AGAINST THE OP BENCH
+# T3: the size step's VDS, VGS and VSB of M1 and M3 must lie within the
+# tolerance of what the op bench prints for the built sizing.
+namespace eval ::artery::size {
+    variable check_tolerance_v 0.05
+    variable check_columns {m1_vds_v vds_m1_v m1_vgs_v vgs_m1_v m3_vds_v vds_m3_v m3_vgs_v vgs_m3_v m3_vsb_v vsb_m3_v}
+}
+
+proc ::artery::size::read_points {path} {
+    set text [::artery::read_text $path "operating-point file (write it with artery-match size)" {ARTERY SIZE}]
+    set lines [split [string trim $text] \n]
+    set header [lindex $lines 0]
+    set names [split $header ,]
+    if {[lindex $names 0] ne "corner"} {
+        fail "$path: line 1: '$header' is not a header that begins with corner"
+    }
+    set points [dict create]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $names]} {
+            fail "$path: line $line_number has [llength $fields] fields, expected [llength $names]"
+        }
+        set corner [lindex $fields 0]
+        foreach name [lrange $names 1 end] value [lrange $fields 1 end] {
+            dict set points $corner $name [number $value "$path: line $line_number, $name"]
+        }
+    }
+    if {[dict size $points] == 0} {
+        fail "$path: no corners below the header"
+    }
+    return $points
+}
+
+# 'name = number' lines of an op bench log, each printed once
+proc ::artery::size::read_op_log {path names} {
+    set text [::artery::read_text $path "op bench log" {ARTERY SIZE}]
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        foreach name $names {
+            if {![regexp "^$name\\M" $line]} {
+                continue
+            }
+            if {![regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+                fail "$path: line $line_number: garbled line '[string trim $line]', expected '$name = NUMBER'"
+            }
+            if {[dict exists $values $name]} {
+                fail "$path: line $line_number: $name is printed a second time"
+            }
+            dict set values $name [number $value "$path: line $line_number, $name"]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path: no '$name = NUMBER' line, the op bench did not print it"
+        }
+    }
+    return $values
+}
+
+# Pairs are {corner log}. Returns the report and the count of misses.
+proc ::artery::size::check {points_path pairs tolerance} {
+    variable check_columns
+    set points [read_points $points_path]
+    set logs [dict create]
+    foreach {corner log} $pairs {
+        if {![dict exists $points $corner]} {
+            fail "$points_path has no corner $corner"
+        }
+        dict set logs $corner $log
+    }
+    set lines [list [format "%-8s %-9s %9s %9s %9s" corner value "size V" "op V" "error mV"]]
+    set misses 0
+    foreach corner [dict keys $points] {
+        if {![dict exists $logs $corner]} {
+            fail "no op bench log for corner $corner of $points_path"
+        }
+        set op [read_op_log [dict get $logs $corner] [dict values $check_columns]]
+        foreach {ours theirs} $check_columns {
+            if {![dict exists $points $corner $ours]} {
+                fail "$points_path has no column $ours"
+            }
+            set size [dict get $points $corner $ours]
+            set bench [dict get $op $theirs]
+            set error [expr {$size - $bench}]
+            set mark ""
+            if {abs($error) > $tolerance} {
+                incr misses
+                set mark "  beyond [format %.0f [expr {$tolerance * 1e3}]] mV"
+            }
+            lappend lines [format "%-8s %-9s %9.4f %9.4f %9.1f%s" $corner $theirs $size $bench [expr {$error * 1e3}] $mark]
+        }
+    }
+    return [list [join $lines \n] $misses]
+}
+
+proc ::artery::size::check_main {arguments} {
+    variable check_tolerance_v
+    set definitions [list \
+        {points.arg build/size/operating_point.csv "operating points that artery-match size wrote"} \
+        [list tolerance.arg $check_tolerance_v "largest difference in V"]]
+    lassign [::artery::options $arguments $definitions "artery-match size check \[options\] CORNER:LOG..."] options rest
+    set tolerance [number [dict get $options tolerance] "--tolerance"]
+    if {[llength $rest] == 0} {
+        fail "usage: artery-match size check \[options\] CORNER:LOG..., with the op bench's log of each corner"
+    }
+    set pairs {}
+    foreach argument $rest {
+        if {![regexp {^([^:]+):(.+)$} $argument -> corner log]} {
+            fail "'$argument' is not CORNER:LOG"
+        }
+        lappend pairs $corner $log
+    }
+    lassign [check [dict get $options points] $pairs $tolerance] text misses
+    puts $text
+    if {$misses > 0} {
+        fail "$misses of the size step's voltages are more than [format %.0f [expr {$tolerance * 1e3}]] mV from the op bench (T3)"
+    }
+    puts "size check: every VDS, VGS and VSB within [format %.0f [expr {$tolerance * 1e3}]] mV of the op bench"
+}
+
+# PREDICTED AGAINST SIMULATED ZIN
+# One point, to show that the prediction has the right units and sense.
+# The simulated Zin comes from the sparam bench's S11 the way the measure
+# step takes it.
+namespace eval ::artery::size {
+    variable compare_limit_ohm 5.0
+}
+
+proc ::artery::size::read_impedances {path} {
+    set text [::artery::read_text $path "impedance file (write it with artery-match size)" {ARTERY SIZE}]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "view,corner,frequency_hz,re_ohm,im_ohm"} {
+        fail "$path: line 1: '[lindex $lines 0]' is not the header view,corner,frequency_hz,re_ohm,im_ohm"
+    }
+    set impedances [dict create]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path: line $line_number has [llength $fields] fields, expected 5"
+        }
+        lassign $fields view corner frequency re im
+        set frequency [number $frequency "$path: line $line_number, frequency_hz"]
+        dict set impedances $view $corner [format %.6g $frequency] \
+            [z [number $re "$path: line $line_number, re_ohm"] [number $im "$path: line $line_number, im_ohm"]]
+    }
+    return $impedances
+}
+
+proc ::artery::size::compare {impedances_path view corner sparam_path frequency limit} {
+    set impedances [read_impedances $impedances_path]
+    set key [format %.6g $frequency]
+    if {![dict exists $impedances $view $corner $key]} {
+        fail "$impedances_path has no prediction for the $view view at $corner and [format %.3f [expr {$frequency / 1e9}]] GHz"
+    }
+    set predicted [dict get $impedances $view $corner $key]
+    set table [::artery::measure::read_sparam $sparam_path]
+    set points [lmap point_frequency [dict get $table frequency] s11 [dict get $table S_1_1] {list $point_frequency $s11}]
+    set simulated [::artery::measure::zin [::artery::measure::interpolate $points $frequency]]
+    set error [sub $predicted $simulated]
+    set size [magnitude $error]
+    set text [format "Zin at %.3f GHz, %s, %s view: predicted %s ohm, simulated %s ohm, error %s ohm (|error| %.2f ohm)" \
+        [expr {$frequency / 1e9}] $corner $view [ohms $predicted] [ohms $simulated] [ohms $error] $size]
+    return [list $text [expr {$size > $limit}]]
+}
+
+proc ::artery::size::compare_main {arguments} {
+    variable compare_limit_ohm
+    set definitions [list \
+        {impedances.arg build/size/zin.csv "predicted impedances that artery-match size wrote"} \
+        {view.arg schematic "view of the prediction"} \
+        {corner.arg tt "corner of the simulation"} \
+        {frequency.arg 1.99e9 "frequency in Hz"} \
+        [list limit.arg $compare_limit_ohm "largest |error| in ohm"]]
+    lassign [::artery::options $arguments $definitions "artery-match size compare \[options\] SPARAM_FILE"] options rest
+    if {[llength $rest] != 1} {
+        fail "usage: artery-match size compare \[options\] SPARAM_FILE, the sparam bench's sparam.txt"
+    }
+    dict with options {}
+    lassign [compare $impedances $view $corner [lindex $rest 0] [number $frequency --frequency] [number $limit --limit]] text beyond
+    puts $text
+    if {$beyond} {
+        fail "the predicted Zin is more than [text $limit] ohm from the simulated one"
+    }
+}

@@ -21,7 +21,7 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 | vss | ground | quiet ground for bias, decaps, snubber and substrate ties |
 | trim[2:0] | input | bias trim code, CMOS levels, static during RF measurement |
 
-Every size, every off-chip value and the search ceiling are in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files.
+Every size, every off-chip value and the search ceiling are in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files. The built sizing is still the hand cut. The tool's own cut, designs/lna/sizing_tool.tcl, is written by the size step and is not built, for the reasons under "The size step" below.
 
 The plan names rppd as the only resistor of the core. We added the rsil because the replica study of the plan left the trim without range at tt and ss_hot, and the plan itself proposes a resistor with another temperature coefficient as the remedy. doc/design_review.rst (C2) gives the runs.
 
@@ -32,7 +32,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do al
     make          # netlist and layout from source, then signoff run signoff/lna.toml
     make test     # the Tcl tests, closing on "N passed, N failed"
 
-`make netlist` and `make layout` build the two views alone, and `make tables` builds the gm/ID tables (below). `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
 
 ## Tools it needs
 
@@ -194,3 +194,88 @@ A table is one finger of 5 um, and M1 is 96 of them. The deck studies/fingers.sp
 - The model's rg covers only each finger's gate poly. The wiring of g1 from M1's gates to the top plate of Cin reads 0.87 ohm with layout/net_resistance.py on the extracted netlist, four times the model's 0.21 ohm.
 
 To scale a table value to N fingers we multiply ID, gm, gds, the noise current and the intrinsic capacitances by N and divide the finger's rg by N. For one instance of ng=N we take about (N - 1) fF off each of Cgs and Cgd. Cdd, the gate wiring resistance and the wiring capacitance depend on the layout and come from the extracted netlist.
+
+## The size step
+
+`artery-match size` reads the design inputs in designs/lna/inputs.tcl and the gm/ID tables, and writes a sizing of the LNA in the format of designs/lna/sizing.tcl. It follows the LNA Design Project Report (the discussion and Appendix A, Figures 1, 4 and 7).
+
+    make size          # designs/lna/sizing_tool.tcl from the inputs and tables/
+    make check-size    # its operating points against the op bench (review T3)
+    make check-zin     # its predicted Zin against a schematic sparam run of its cut
+
+The inputs are hand-written. They give the band, the source resistance, the search ceiling, M1's current and the cascode gate voltage vb3 at each corner, the widths of M1 and M3, the bondwire for Ls, the cap_cmim density, the load resistance at ld, and every size that the step does not choose. The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. The first line of the written sizing names the command.
+
+### Operating point
+
+M1's drain sits at vb3 less VGS3. The step finds VDS of M1 and VGS3 together as a fixed point, reading M3 from the table at its own VSB, which is M1's drain voltage. M1 and M3 are then read at their current density, VDS and VSB at each corner. M1's current and vb3 come from the op bench of the built sizing, as the bias network is not sized by the step.
+
+`make check-size` runs the op bench on the schematic at each corner and compares. On the clean clone of COMMIT the size step was within 6 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
+
+| corner | VDS1 size / op | VGS1 size / op | VGS3 size / op | VSB3 size / op |
+| --- | --- | --- | --- | --- |
+| tt | 0.2958 / 0.2945 V | 0.5374 / 0.5377 V | 0.5925 / 0.5928 V | 0.2958 / 0.2955 V |
+| ss_hot | 0.2757 / 0.2741 V | 0.5724 / 0.5728 V | 0.6266 / 0.6271 V | 0.2757 / 0.2751 V |
+| ff_cold | 0.3185 / 0.3172 V | 0.5088 / 0.5090 V | 0.5670 / 0.5674 V | 0.3185 / 0.3180 V |
+
+### Network model
+
+The step models the whole core in the board model as a small-signal network and solves it by nodal analysis with tcllib's math::complexnumbers. It holds Lg, Cin, M1 with Cx and the explicit capacitances, Ls, M3 with its gate capacitor and resistor, Ld, the supply line with the damped decap, the snubber, Cout with the 50 ohm load, the bias feed, and the quiet ground l_ground on which the bulks and the decaps return.
+
+- Each transistor has gm, gmb, gds, Cgs, Cgd, Cgb and Cdb from the table. Its source junction is taken equal to its drain junction, as the table does not give it.
+- On the schematic view one instance of N fingers carries (N - 1) fringes less on Cgs and Cgd, and its junctions shrink by the shared diffusions (section "Tables and many fingers").
+- On the layout view the devices take the extracted form's ratios per um, and ten wiring capacitances between g1, rf_in, src, d1, ld, vb3 and vss are added. They are inputs, summed per pair of nets from the extracted netlist of the `.ci/run` of bcc4abc.
+- Leaving out l_ground made Re(Zin) read 14 ohm high at 2 GHz at tt in a scratch ngspice deck of the core alone, so the model keeps it.
+
+Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) / (1 + T_open). The return ratios come from the same network with a test current in place of gm, so Cgd, Cx and the impedance at d1 are all inside T. A test holds the formula to the direct nodal solution.
+
+### Design
+
+1. The output match. Cout turns the 50 ohm load into the input load resistance at ld, and Ld, with the supply line and decap behind it, tunes ld out at the centre, 1.99 GHz. Cout above 4.1 pF (R4) is an error.
+2. The input match. Ls comes from the bondwire. Cx is found by bisection so that Re(Zin) at port_in is 50 ohm at the centre, with Lg taken each time as the inductance that cancels the reactance. If Cx alone cannot reach 50 ohm, the step stops and says so. A gate-source cap_cmim would then be needed, and the netlist and layout do not draw one yet.
+3. The band check of R2. S11 and S21 are predicted at 1.8 and 2.2 GHz at each corner's table with every cap_cmim at -10%, 0 and +10%. A predicted S11 above -12 dB is an error that names the edge, the corner and the figure, and nothing is written.
+
+`--view schematic`, the default, centres the match on the schematic view and applies the band check to it. The other view is printed beside it. The recipe's values (Cgs = gm / (2 pi fT), Ls = Rs / wT, Lg = 1 / (w0^2 Cgs) - Ls, Q and Fmin) are printed from the table's finger at M1's point, with gamma from the table and delta and c set by `--delta` and `--c` (defaults 4 and 0, Figure 7).
+
+### The tool's cut against the hand cut
+
+| value | hand cut, built | tool's cut |
+| --- | --- | --- |
+| Ls | 1.025 nH | 1.2 nH, a 1.2 mm bondwire |
+| Lg | 7.2 nH | 7.92 nH |
+| Ld | 6.8 nH | 4.11 nH |
+| Cx | 20.3 fF, 3.625 um square | 56.8 fF, 6.1 um square |
+| Cout | 875 fF, 24.1 um square | 1131 fF, 27.405 um square |
+| load resistance at ld | 217 ohm | 150 ohm, an input |
+| M1, M3, Cin and bias | same | same |
+
+The recipe at tt gives Ls 0.345 nH, Lg 14.08 nH, Cgs 443.5 fF, Q 1.80 and Fmin 0.55 dB. Its Ls is shorter than any bondwire and its Lg is twice what the match needs, as review R1 found.
+
+Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of COMMIT with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`.
+
+| figure | hand, schematic | hand, extracted | tool, schematic | tool, extracted |
+| --- | --- | --- | --- | --- |
+| S11 worst | -11.21 dB (ss_hot) | -11.21 dB (ff_cold) | -13.42 dB (ss_hot) | -8.53 dB (ff_cold) |
+| S21 worst | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 11.67 dB (ss_hot) | 10.09 dB (ss_hot) |
+| mu_min over eight codes | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
+
+The tool's cut is better on the schematic but fails S11 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The causes are the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j13 ohm.
+
+The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. With `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
+
+### Predicted against simulated Zin
+
+Zin at port_in at 1.99 GHz for the tool's cut, from the runs of the table above. `make check-zin` repeats the tt schematic row in CI and fails beyond 5 ohm of error.
+
+| corner | schematic, predicted | schematic, simulated | layout, predicted | extracted, simulated |
+| --- | --- | --- | --- | --- |
+| tt | 50.0 + j0.0 | 50.0 - j1.1 | 37.1 + j13.9 | 37.1 + j13.2 |
+| ss_hot | 51.5 - j3.9 | 51.4 - j3.6 | 37.7 + j11.5 | 38.0 + j11.8 |
+| ff_cold | 48.5 + j5.1 | 48.4 + j1.6 | 36.5 + j16.9 | 36.0 + j14.5 |
+
+The errors are at most 3.5 ohm. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
+
+### Limits
+
+- The inputs repeat the hand cut's M1, M3, Cin, bias sizes and search ceiling while the hand cut is built, and a test holds both files equal.
+- Lg and Ld are rounded to 0.01 nH and the capacitor sides to 5 nm after the solve.
+- The wiring capacitances come from one extraction and must be read again when the layout changes.
