@@ -81,14 +81,16 @@ benchmark-tables:
 	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark/one.txt build/benchmark/all.txt
 
 # SIZE STEP
-# The tool's cut of the LNA from the design inputs and the tables built
-# here. The operating points go to build/size for the check below.
+# The tool's cut of the LNA from the design inputs, the tables built here
+# and the sizes of the built sizing that the step does not choose. The
+# operating points go to build/size for the check below.
 SIZE_INPUTS := designs/lna/inputs.tcl
 TOOL_SIZING := designs/lna/sizing_tool.tcl
 SIZE_CORNERS := tt ss_hot ff_cold
 
 size:
-	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --out $(TOOL_SIZING) --points build/size/operating_point.csv
+	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
+	    --points build/size/operating_point.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
 # on the schematic, at each corner

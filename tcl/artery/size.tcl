@@ -31,49 +31,31 @@ namespace eval ::artery::size {
 
     # DESIGN INPUTS
     # Each key is "name kind". The corner keys, CORNER_m1_ma and
-    # CORNER_vb3_v, are added for every corner of the specification.
+    # CORNER_vb3_v, are added for every corner of the specification, and
+    # the wiring keys wire_A_B_ff for every pair of wiring_pairs.
     variable input_keys {
         band_low_ghz positive band_high_ghz positive source_ohm positive
-        search_ceiling_ma positive
-        m1_length_um positive m1_finger_width_um positive m1_fingers count
-        m3_length_um positive m3_finger_width_um positive m3_fingers count
         bondwire_nh_per_mm positive ls_bondwire_mm positive ls_bondwires count
         cmim_area_ff_per_um2 positive cmim_perimeter_ff_per_um positive cmim_side_least_um positive
         finger_fringe_ff positive shared_junction_ratio positive
         layout_cgs_ratio positive layout_cgd_ratio positive layout_cdd_ratio positive
         rppd_sheet_ohm positive rppd_end_ohm_um positive
         load_ohm positive
-        cin_width_um positive cin_length_um positive
-        cdecap_width_um positive cdecap_length_um positive
-        rdecap_width_um positive rdecap_length_um positive
-        rsnubber_width_um positive rsnubber_length_um positive
-        csnubber_width_um positive csnubber_length_um positive
-        rcascode_width_um positive rcascode_length_um positive
-        ccascode_width_um positive ccascode_length_um positive
-        replica_p_length_um positive replica_p_finger_width_um positive replica_p_fingers count
-        replica_n_length_um positive replica_n_finger_width_um positive replica_n_fingers count
-        replica_r_width_um positive replica_r_length_um positive
-        ref_n_length_um positive ref_n_finger_width_um positive
-        ref_n1_fingers count ref_n2_fingers count
-        ref_p_length_um positive ref_p_finger_width_um positive
-        ref_p_fingers count ref_out_fingers count
-        ref_r_width_um positive ref_r_length_um positive
-        ref_rsil_width_um positive ref_rsil_length_um positive
-        start_inject_width_um positive start_inject_length_um positive
-        start_pullup_width_um positive start_pullup_length_um positive
-        start_sense_width_um positive start_sense_length_um positive
-        m2_length_um positive m2_finger_width_um positive m2_fingers count
-        trim_unit_fingers count
-        switch_width_um positive switch_length_um positive
-        rfilter_width_um positive rfilter_length_um positive
-        cfilter_width_um positive cfilter_length_um positive
-        rfeed_width_um positive rfeed_length_um positive
     }
+
+    # Sizing keys that the step chooses. Every other key of the sizing,
+    # M1, M3, Cin, the bias and the search ceiling, comes from the base
+    # sizing, so that each value is stated once.
+    variable chosen_keys {lg_nh ls_nh ld_nh cx_width_um cx_length_um cout_width_um cout_length_um}
     variable corner_keys {m1_ma positive vb3_v positive}
 
     # Net pairs of the layout's wiring capacitance, each an input
     # wire_A_B_ff
     variable wiring_pairs {g1 vss rf_in vss g1 src g1 d1 d1 src d1 ld d1 vb3 d1 vss src vss ld vss}
+
+    # Files for the checks
+    variable points_header "corner,m1_vds_v,m1_vgs_v,m1_vsb_v,m3_vds_v,m3_vgs_v,m3_vsb_v"
+    variable impedances_header "view,corner,frequency_hz,re_ohm,im_ohm"
 
     # Board parameters that the model reads from each corner
     variable board_keys {q_lg r_bond_per_nh l_supply r_supply l_ground}
@@ -102,10 +84,11 @@ proc ::artery::size::decibel {a} {
 
 # INPUT FILE
 # The file is read line by line, as the sizing is, and never evaluated.
-proc ::artery::size::read_inputs {path corners} {
+proc ::artery::size::read_inputs {path base corners} {
     variable input_keys
     variable corner_keys
     variable wiring_pairs
+    variable chosen_keys
     set keys $input_keys
     foreach {a b} $wiring_pairs {
         lappend keys wire_${a}_${b}_ff positive
@@ -116,6 +99,14 @@ proc ::artery::size::read_inputs {path corners} {
         }
     }
     set inputs [::artery::sizing::parse $path $keys "design inputs"]
+
+    # BASE SIZING
+    set sizing [::artery::sizing::read $base]
+    foreach key [::artery::sizing::keys] {
+        if {$key ni $chosen_keys} {
+            dict set inputs $key [dict get $sizing $key]
+        }
+    }
     if {[dict get $inputs band_low_ghz] >= [dict get $inputs band_high_ghz]} {
         fail "$path: band_low_ghz [text [dict get $inputs band_low_ghz]] is not below band_high_ghz [text [dict get $inputs band_high_ghz]]"
     }
@@ -888,7 +879,8 @@ proc ::artery::size::write_file {path text} {
 
 # Operating point of each corner for the check against the op bench
 proc ::artery::size::points_text {result corners} {
-    set lines [list "corner,m1_vds_v,m1_vgs_v,m1_vsb_v,m3_vds_v,m3_vgs_v,m3_vsb_v"]
+    variable points_header
+    set lines [list $points_header]
     foreach corner $corners {
         set m1 [dict get $result ops $corner schematic m1]
         set m3 [dict get $result ops $corner schematic m3]
@@ -900,7 +892,8 @@ proc ::artery::size::points_text {result corners} {
 
 # Predicted Zin at port_in, for the comparison with a simulation
 proc ::artery::size::impedances_text {result corners} {
-    set lines [list "view,corner,frequency_hz,re_ohm,im_ohm"]
+    variable impedances_header
+    set lines [list $impedances_header]
     foreach view [list [dict get $result view] [dict get $result other]] {
         foreach corner $corners {
             foreach frequency {1.99e9 2.1e9} {
@@ -1044,14 +1037,14 @@ proc ::artery::size::run {options} {
             fail "[dict get $table path] was built for kit $table_kit, not $kit"
         }
     }
-    set inputs [read_inputs $inputs_path $corners]
+    set inputs [read_inputs $inputs_path $base $corners]
     set board [board_parameters $spec $corners]
     set result [design $tables $inputs $board $corners $nominal $view $delta $c]
     puts [report $inputs $result $corners $delta $c]
     puts ""
     flush stdout
     band_check [dict get $result cases]
-    set command "bin/artery-match size --inputs $inputs_path --tables $tables --view $view"
+    set command "bin/artery-match size --inputs $inputs_path --base $base --tables $tables --view $view"
     write_file $out [sizing_text $inputs $result $command]
     write_file $points [points_text $result $corners]
     write_file $impedances [impedances_text $result $corners]
@@ -1069,6 +1062,7 @@ proc ::artery::size::main {arguments} {
     }
     set definitions [list \
         {inputs.arg designs/lna/inputs.tcl "design inputs"} \
+        {base.arg designs/lna/sizing.tcl "sizing that gives the values the step does not choose"} \
         {tables.arg tables "folder of the gm/ID tables"} \
         {spec.arg signoff/lna.limits.toml "specification with the corners"} \
         {kit.arg ihp-sg13g2 "kit under PDK_ROOT"} \
@@ -1095,15 +1089,16 @@ namespace eval ::artery::size {
     variable check_columns {m1_vds_v vds_m1_v m1_vgs_v vgs_m1_v m3_vds_v vds_m3_v m3_vgs_v vgs_m3_v m3_vsb_v vsb_m3_v}
 }
 
-proc ::artery::size::read_points {path} {
-    set text [::artery::read_text $path "operating-point file (write it with artery-match size)" {ARTERY SIZE}]
+# Rows of a CSV file that the size step wrote, each a dict by the header's
+# names, with the leading text columns kept and the rest held to numbers
+proc ::artery::size::read_rows {path what header texts} {
+    set text [::artery::read_text $path "$what (write it with artery-match size)" {ARTERY SIZE}]
     set lines [split [string trim $text] \n]
-    set header [lindex $lines 0]
-    set names [split $header ,]
-    if {[lindex $names 0] ne "corner"} {
-        fail "$path: line 1: '$header' is not a header that begins with corner"
+    if {[lindex $lines 0] ne $header} {
+        fail "$path: line 1: '[lindex $lines 0]' is not the header $header"
     }
-    set points [dict create]
+    set names [split $header ,]
+    set rows {}
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
@@ -1111,13 +1106,26 @@ proc ::artery::size::read_points {path} {
         if {[llength $fields] != [llength $names]} {
             fail "$path: line $line_number has [llength $fields] fields, expected [llength $names]"
         }
-        set corner [lindex $fields 0]
-        foreach name [lrange $names 1 end] value [lrange $fields 1 end] {
-            dict set points $corner $name [number $value "$path: line $line_number, $name"]
+        set row [dict create]
+        foreach name $names value $fields {
+            if {$name ni $texts} {
+                set value [number $value "$path: line $line_number, $name"]
+            }
+            dict set row $name $value
         }
+        lappend rows $row
     }
-    if {[dict size $points] == 0} {
-        fail "$path: no corners below the header"
+    if {[llength $rows] == 0} {
+        fail "$path: no rows below the header"
+    }
+    return $rows
+}
+
+proc ::artery::size::read_points {path} {
+    variable points_header
+    set points [dict create]
+    foreach row [read_rows $path "operating-point file" $points_header corner] {
+        dict set points [dict get $row corner] [dict remove $row corner]
     }
     return $points
 }
@@ -1220,23 +1228,12 @@ namespace eval ::artery::size {
 }
 
 proc ::artery::size::read_impedances {path} {
-    set text [::artery::read_text $path "impedance file (write it with artery-match size)" {ARTERY SIZE}]
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "view,corner,frequency_hz,re_ohm,im_ohm"} {
-        fail "$path: line 1: '[lindex $lines 0]' is not the header view,corner,frequency_hz,re_ohm,im_ohm"
-    }
+    variable impedances_header
     set impedances [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path: line $line_number has [llength $fields] fields, expected 5"
+    foreach row [read_rows $path "impedance file" $impedances_header {view corner}] {
+        dict with row {
+            dict set impedances $view $corner [format %.6g $frequency_hz] [z $re_ohm $im_ohm]
         }
-        lassign $fields view corner frequency re im
-        set frequency [number $frequency "$path: line $line_number, frequency_hz"]
-        dict set impedances $view $corner [format %.6g $frequency] \
-            [z [number $re "$path: line $line_number, re_ohm"] [number $im "$path: line $line_number, im_ohm"]]
     }
     return $impedances
 }

@@ -203,7 +203,7 @@ To scale a table value to N fingers we multiply ID, gm, gds, the noise current a
     make check-size    # its operating points against the op bench (review T3)
     make check-zin     # its predicted Zin against a schematic sparam run of its cut
 
-The inputs are hand-written. They give the band, the source resistance, the search ceiling, M1's current and the cascode gate voltage vb3 at each corner, the widths of M1 and M3, the bondwire for Ls, the cap_cmim density, the load resistance at ld, and every size that the step does not choose. The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. The first line of the written sizing names the command.
+The inputs are hand-written. They give the band, the source resistance, M1's current and the cascode gate voltage vb3 at each corner, the bondwire for Ls, the cap_cmim density, the finger and layout factors of the model and the load resistance at ld. The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. Every other value, the widths of M1 and M3, Cin, the bias sizes and the search ceiling, comes from the base sizing given by `--base`, by default the built designs/lna/sizing.tcl, so that each value is stated once. The first line of the written sizing names the command and its inputs.
 
 ### Operating point
 
@@ -276,6 +276,6 @@ The errors are at most 3.5 ohm. The layout view's wiring was taken from the hand
 
 ### Limits
 
-- The inputs repeat the hand cut's M1, M3, Cin, bias sizes and search ceiling while the hand cut is built, and a test holds both files equal.
+- The base sizing is the hand cut, which the step also reads. If the tool's cut is ever built, the sizes it does not choose must move into the inputs.
 - Lg and Ld are rounded to 0.01 nH and the capacitor sides to 5 nm after the solve.
 - The wiring capacitances come from one extraction and must be read again when the layout changes.
