@@ -88,13 +88,18 @@ SIZE_INPUTS := designs/lna/inputs.tcl
 TOOL_SIZING := designs/lna/sizing_tool.tcl
 SIZE_CORNERS := tt ss_hot ff_cold
 
-size:
+SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/zin.csv
+
+size: $(SIZE_OUTPUTS)
+
+$(SIZE_OUTPUTS) &: $(SIZE_INPUTS) $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
+        bin/artery-match $(wildcard tcl/artery/*.tcl)
 	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
-	    --points build/size/operating_point.csv
+	    --points build/size/operating_point.csv --impedances build/size/zin.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
 # on the schematic, at each corner
-check-size: size netlist
+check-size: $(SIZE_OUTPUTS) netlist
 	rm -rf $(addprefix build/size/op-,$(SIZE_CORNERS))
 	set -e; for corner in $(SIZE_CORNERS); do \
 	    signoff sim signoff/lna.toml op --corner $$corner --schematic --samples 0 -j 1 \
@@ -108,7 +113,7 @@ check-size: size netlist
 # committed netlist stays that of the built sizing.
 TOOL_COPY := build/size/tool
 
-check-zin: size
+check-zin: $(SIZE_OUTPUTS)
 	rm -rf $(TOOL_COPY) build/size/sparam-tt
 	mkdir -p $(TOOL_COPY)
 	cp -r benches bin cells designs signoff tcl $(TOOL_COPY)
