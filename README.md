@@ -209,7 +209,7 @@ The inputs are hand-written. They give the band, the source resistance, M1's cur
 
 M1's drain sits at vb3 less VGS3. The step finds VDS of M1 and VGS3 together as a fixed point, reading M3 from the table at its own VSB, which is M1's drain voltage. M1 and M3 are then read at their current density, VDS and VSB at each corner. M1's current and vb3 come from the op bench of the built sizing, as the bias network is not sized by the step.
 
-`make check-size` runs the op bench on the schematic at each corner and compares. On the clean clone of COMMIT the size step was within 6 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
+`make check-size` runs the op bench on the schematic at each corner and compares. In the `.ci/run` of a clean clone of aaa2ea4 the size step was within 6 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
 
 | corner | VDS1 size / op | VGS1 size / op | VGS3 size / op | VSB3 size / op |
 | --- | --- | --- | --- | --- |
@@ -250,7 +250,7 @@ Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) /
 
 The recipe at tt gives Ls 0.345 nH, Lg 14.08 nH, Cgs 443.5 fF, Q 1.80 and Fmin 0.55 dB. Its Ls is shorter than any bondwire and its Lg is twice what the match needs, as review R1 found.
 
-Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of COMMIT with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`.
+Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of aaa2ea4 with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`. Later commits change only the first line of that file.
 
 | figure | hand, schematic | hand, extracted | tool, schematic | tool, extracted |
 | --- | --- | --- | --- | --- |
