@@ -672,7 +672,7 @@ proc ::artery::size::input_match {parts omega} {
     set high 2e-12
     lassign [{*}$resistance $parts $omega $low] top
     if {$top < $source} {
-        fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below $source ohm, so Cx cannot match; lengthen the bondwire or add gate-source capacitance"
+        fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below $source ohm, so Cx cannot match; lengthen the bondwire or narrow M1"
     }
     lassign [{*}$resistance $parts $omega $high] bottom
     if {$bottom > $source} {

@@ -260,7 +260,7 @@ Worst figures over the three corners, with the corner in brackets. The hand cut'
 
 The tool's cut is better on the schematic but fails S11 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The causes are the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j13 ohm.
 
-The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. With `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
+The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on bc44f44 with `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
 
 ### Predicted against simulated Zin
 
