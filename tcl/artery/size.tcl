@@ -356,7 +356,7 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
         cdecap [cmim_farad $inputs [dict get $inputs cdecap_width_um] [dict get $inputs cdecap_length_um]] \
         csnubber [cmim_farad $inputs [dict get $inputs csnubber_width_um] [dict get $inputs csnubber_length_um]] \
         ccascode [cmim_farad $inputs [dict get $inputs ccascode_width_um] [dict get $inputs ccascode_length_um]] \
-        cx [dict get $chosen cx] cgs_extra [dict get $chosen cgs_extra] cout [dict get $chosen cout]] {
+        cx [dict get $chosen cx] cout [dict get $chosen cout]] {
         dict set parts $name [expr {$farad * $factor}]
     }
     if {$view eq "layout"} {
@@ -553,9 +553,6 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     lappend elements {*}[transistor $omega ld vb3 d1 vss [dict get $parts m3]]
     lappend elements [list admittance rf_in g1 [y_capacitor $omega [dict get $parts cin]]]
     lappend elements [list admittance g1 d1 [y_capacitor $omega [dict get $parts cx]]]
-    if {[dict get $parts cgs_extra] > 0} {
-        lappend elements [list admittance g1 src [y_capacitor $omega [dict get $parts cgs_extra]]]
-    }
     lappend elements [list admittance ld rf_out [y_capacitor $omega [dict get $parts cout]]]
 
     # DAMPING AND BIAS
@@ -752,7 +749,7 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
     variable inductor_step_nh
     set omega [expr {2.0 * acos(-1) * sqrt([dict get $inputs band_low_ghz] * [dict get $inputs band_high_ghz]) * 1e9}]
     set ls [expr {[dict get $inputs bondwire_nh_per_mm] * [dict get $inputs ls_bondwire_mm] / [dict get $inputs ls_bondwires] * 1e-9}]
-    set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cgs_extra 0.0 cout 1e-12]
+    set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cout 1e-12]
 
     # TWO PASSES
     # The DC drop in Ld's series resistance moves M3's drain, so the
@@ -797,8 +794,7 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
         }
     }
     set m1 [dict get $ops $nominal schematic m1]
-    set cgs [expr {[dict get $parts m1 cgs] + [dict get $parts cgs_extra]}]
-    set design_ft [expr {[dict get $m1 gm] / (2.0 * acos(-1) * $cgs)}]
+    set design_ft [expr {[dict get $m1 gm] / (2.0 * acos(-1) * [dict get $parts m1 cgs])}]
     set result [dict create omega $omega view $view other $other nominal $nominal ops $ops chosen $chosen \
         cx_side $cx_side cout_side $cout_side \
         recipe [recipe $m1 $omega [dict get $inputs source_ohm] $delta $c] \
@@ -959,8 +955,8 @@ proc ::artery::size::report {inputs result corners delta c} {
         [format "%.2f nH" [expr {[dict get $recipe lg] * 1e9}]] "no reactance at the centre"]]
     lappend lines [row $widths [list Cgs [format "%.1f fF" [expr {[dict get $m1 cgs] * 1e15}]] \
         [format "%.1f fF" [expr {[dict get $recipe cgs] * 1e15}]] "M1, [dict get $m1 fingers] x [text [dict get $inputs m1_finger_width_um]] um at VDS [format %.3f [dict get $m1 vds]] V"]]
-    lappend lines [row $widths [list "Cgs extra" [format "%.1f fF" [expr {[dict get $chosen cgs_extra] * 1e15}]] - \
-        "none, Cx alone sets Re(Zin)"]]
+    lappend lines [row $widths [list "Cgs extra" none - \
+        "Cx alone sets Re(Zin)"]]
     lappend lines [row $widths [list Cx [format "%.1f fF" [expr {[dict get $chosen cx] * 1e15}]] - \
         "Re(Zin) = [text [dict get $inputs source_ohm]] ohm, [dict get $result cx_side] um square"]]
     lappend lines [row $widths [list Cgd [format "%.1f fF" [expr {[dict get $m1 cgd] * 1e15}]] - "M1's own"]]
