@@ -88,14 +88,14 @@ SIZE_INPUTS := designs/lna/inputs.tcl
 TOOL_SIZING := designs/lna/sizing_tool.tcl
 SIZE_CORNERS := tt ss_hot ff_cold
 
-SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/zin.csv
+SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/predictions.csv
 
 size: $(SIZE_OUTPUTS)
 
 $(SIZE_OUTPUTS) &: $(SIZE_INPUTS) $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
         bin/artery-match $(wildcard tcl/artery/*.tcl)
 	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
-	    --points build/size/operating_point.csv --impedances build/size/zin.csv
+	    --points build/size/operating_point.csv --predictions build/size/predictions.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
 # on the schematic, at each corner
@@ -108,8 +108,8 @@ check-size: $(SIZE_OUTPUTS) netlist
 	$(TCLSH) bin/artery-match size check --points build/size/operating_point.csv \
 	    $(foreach corner,$(SIZE_CORNERS),$(corner):build/size/op-$(corner)/spec/op/$(corner)_vdd_1.2/run.log)
 
-# The tool's predicted Zin against a schematic sparam run of the tool's
-# cut at tt. The cut is netlisted in a copy of the benches, so the
+# The tool's predicted Zin and S21 against a schematic sparam run of the
+# tool's cut at tt, at the centre and at the upper band edge. The cut is netlisted in a copy of the benches, so the
 # committed netlist stays that of the built sizing.
 TOOL_COPY := build/size/tool
 
@@ -120,7 +120,8 @@ check-zin: $(SIZE_OUTPUTS)
 	cd $(TOOL_COPY) && $(TCLSH) bin/artery-match netlist --sizing $(TOOL_SIZING)
 	cd $(TOOL_COPY) && signoff sim signoff/lna.toml sparam --corner tt --schematic --samples 0 -j 1 \
 	    --out $(CURDIR)/build/size/sparam-tt > $(CURDIR)/build/size/sparam-tt.txt
-	$(TCLSH) bin/artery-match size compare --corner tt build/size/sparam-tt/spec/sparam/tt/sparam.txt
+	$(TCLSH) bin/artery-match size compare --corner tt --frequency 1.99e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
+	$(TCLSH) bin/artery-match size compare --corner tt --frequency 2.2e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
 
 signoff: netlist layout
 	signoff run signoff/lna.toml

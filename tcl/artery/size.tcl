@@ -55,7 +55,8 @@ namespace eval ::artery::size {
 
     # Files for the checks
     variable points_header "corner,m1_vds_v,m1_vgs_v,m1_vsb_v,m3_vds_v,m3_vgs_v,m3_vsb_v"
-    variable impedances_header "view,corner,frequency_hz,re_ohm,im_ohm"
+    variable predictions_header "view,corner,frequency_hz,re_ohm,im_ohm,s21_db"
+    variable prediction_frequencies {1.8e9 1.99e9 2.1e9 2.2e9}
 
     # Board parameters that the model reads from each corner
     variable board_keys {q_lg r_bond_per_nh l_supply r_supply l_ground}
@@ -747,6 +748,7 @@ proc ::artery::size::input_q {parts omega} {
 # The design at the nominal corner in the chosen view, then the band check
 proc ::artery::size::design {folder inputs board corners nominal view delta c} {
     variable inductor_step_nh
+    variable prediction_frequencies
     set omega [expr {2.0 * acos(-1) * sqrt([dict get $inputs band_low_ghz] * [dict get $inputs band_high_ghz]) * 1e9}]
     set ls [expr {[dict get $inputs bondwire_nh_per_mm] * [dict get $inputs ls_bondwire_mm] / [dict get $inputs ls_bondwires] * 1e-9}]
     set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cout 1e-12]
@@ -784,12 +786,12 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
 
     # PREDICTIONS
     set other [expr {$view eq "schematic" ? "layout" : "schematic"}]
-    set impedances [dict create]
+    set predictions [dict create]
     foreach corner $corners {
         foreach each [list $view $other] {
             set corner_parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $each]
-            foreach frequency {1.99e9 2.1e9} {
-                dict set impedances $each $corner $frequency [dict get [response $frequency $corner_parts] zin]
+            foreach frequency $prediction_frequencies {
+                dict set predictions $each $corner $frequency [response $frequency $corner_parts]
             }
         }
     }
@@ -801,7 +803,7 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
         blackman [blackman_port [expr {$omega / 2.0 / acos(-1)}] $parts] \
         q [input_q $parts $omega] ft $design_ft \
         fmin_db [fmin $omega $design_ft [dict get $m1 gamma] $delta $c] \
-        impedances $impedances \
+        predictions $predictions \
         cases [band_cases $inputs $board $corners $ops $chosen $view] \
         other_cases [band_cases $inputs $board $corners $ops $chosen $other]]
     return $result
@@ -886,15 +888,18 @@ proc ::artery::size::points_text {result corners} {
     return [join $lines \n]\n
 }
 
-# Predicted Zin at port_in, for the comparison with a simulation
-proc ::artery::size::impedances_text {result corners} {
-    variable impedances_header
-    set lines [list $impedances_header]
+# Predicted Zin at port_in and S21, for the comparison with a simulation
+proc ::artery::size::predictions_text {result corners} {
+    variable predictions_header
+    variable prediction_frequencies
+    set lines [list $predictions_header]
     foreach view [list [dict get $result view] [dict get $result other]] {
         foreach corner $corners {
-            foreach frequency {1.99e9 2.1e9} {
-                set value [dict get $result impedances $view $corner $frequency]
-                lappend lines [join [list $view $corner $frequency [format %.4f [real $value]] [format %.4f [imag $value]]] ,]
+            foreach frequency $prediction_frequencies {
+                set response [dict get $result predictions $view $corner $frequency]
+                set zin [dict get $response zin]
+                lappend lines [join [list $view $corner $frequency [format %.4f [real $zin]] [format %.4f [imag $zin]] \
+                    [format %.4f [decibel [dict get $response s21]]]] ,]
             }
         }
     }
@@ -984,7 +989,7 @@ proc ::artery::size::report {inputs result corners delta c} {
         set cells [list $corner]
         foreach each [list $view $other] {
             foreach frequency {1.99e9 2.1e9} {
-                lappend cells [ohms [dict get $result impedances $each $corner $frequency]]
+                lappend cells [ohms [dict get $result predictions $each $corner $frequency zin]]
             }
         }
         lappend lines [row $widths $cells]
@@ -1043,8 +1048,8 @@ proc ::artery::size::run {options} {
     set command "bin/artery-match size --inputs $inputs_path --base $base --tables $tables --view $view"
     write_file $out [sizing_text $inputs $result $command]
     write_file $points [points_text $result $corners]
-    write_file $impedances [impedances_text $result $corners]
-    return "wrote $out, $points and $impedances"
+    write_file $predictions [predictions_text $result $corners]
+    return "wrote $out, $points and $predictions"
 }
 
 proc ::artery::size::main {arguments} {
@@ -1068,7 +1073,7 @@ proc ::artery::size::main {arguments} {
         [list c.arg $default_c "correlation c of gate and drain noise"] \
         {out.arg designs/lna/sizing_tool.tcl "sizing to write"} \
         {points.arg build/size/operating_point.csv "operating points to write"} \
-        {impedances.arg build/size/zin.csv "predicted input impedances to write"}]
+        {predictions.arg build/size/predictions.csv "predicted Zin and S21 to write"}]
     lassign [::artery::options $arguments $definitions "artery-match size \[options\]"] options rest
     if {[llength $rest] > 0} {
         fail "unexpected arguments: $rest"
@@ -1215,58 +1220,75 @@ proc ::artery::size::check_main {arguments} {
     puts "size check: every VDS, VGS and VSB within [format %.0f [expr {$tolerance * 1e3}]] mV of the op bench"
 }
 
-# PREDICTED AGAINST SIMULATED ZIN
+# PREDICTED AGAINST SIMULATED ZIN AND S21
 # One point, to show that the prediction has the right units and sense.
 # The simulated Zin comes from the sparam bench's S11 the way the measure
 # step takes it.
 namespace eval ::artery::size {
     variable compare_limit_ohm 5.0
+    variable compare_limit_db 1.0
 }
 
-proc ::artery::size::read_impedances {path} {
-    variable impedances_header
-    set impedances [dict create]
-    foreach row [read_rows $path "impedance file" $impedances_header {view corner}] {
+proc ::artery::size::read_predictions {path} {
+    variable predictions_header
+    set predictions [dict create]
+    foreach row [read_rows $path "prediction file" $predictions_header {view corner}] {
         dict with row {
-            dict set impedances $view $corner [format %.6g $frequency_hz] [z $re_ohm $im_ohm]
+            dict set predictions $view $corner [format %.6g $frequency_hz] [list [z $re_ohm $im_ohm] $s21_db]
         }
     }
-    return $impedances
+    return $predictions
 }
 
-proc ::artery::size::compare {impedances_path view corner sparam_path frequency limit} {
-    set impedances [read_impedances $impedances_path]
+proc ::artery::size::compare {predictions_path view corner sparam_path frequency limit_ohm limit_db} {
+    set predictions [read_predictions $predictions_path]
     set key [format %.6g $frequency]
-    if {![dict exists $impedances $view $corner $key]} {
-        fail "$impedances_path has no prediction for the $view view at $corner and [format %.3f [expr {$frequency / 1e9}]] GHz"
+    if {![dict exists $predictions $view $corner $key]} {
+        fail "$predictions_path has no prediction for the $view view at $corner and [format %.3f [expr {$frequency / 1e9}]] GHz"
     }
-    set predicted [dict get $impedances $view $corner $key]
+    lassign [dict get $predictions $view $corner $key] predicted predicted_s21
     set table [::artery::measure::read_sparam $sparam_path]
-    set points [lmap point_frequency [dict get $table frequency] s11 [dict get $table S_1_1] {list $point_frequency $s11}]
-    set simulated [::artery::measure::zin [::artery::measure::interpolate $points $frequency]]
+    set s11 [lmap point_frequency [dict get $table frequency] value [dict get $table S_1_1] {list $point_frequency $value}]
+    set s21 [lmap point_frequency [dict get $table frequency] value [dict get $table S_2_1] {list $point_frequency $value}]
+    set simulated [::artery::measure::zin [::artery::measure::interpolate $s11 $frequency]]
+    set simulated_s21 [decibel [::artery::measure::interpolate $s21 $frequency]]
     set error [sub $predicted $simulated]
     set size [magnitude $error]
-    set text [format "Zin at %.3f GHz, %s, %s view: predicted %s ohm, simulated %s ohm, error %s ohm (|error| %.2f ohm)" \
+    set gain_error [expr {$predicted_s21 - $simulated_s21}]
+    set lines {}
+    lappend lines [format "Zin at %.3f GHz, %s, %s view: predicted %s ohm, simulated %s ohm, error %s ohm (|error| %.2f ohm)" \
         [expr {$frequency / 1e9}] $corner $view [ohms $predicted] [ohms $simulated] [ohms $error] $size]
-    return [list $text [expr {$size > $limit}]]
+    lappend lines [format "S21 at %.3f GHz, %s, %s view: predicted %.2f dB, simulated %.2f dB, error %+.2f dB" \
+        [expr {$frequency / 1e9}] $corner $view $predicted_s21 $simulated_s21 $gain_error]
+    set misses {}
+    if {$size > $limit_ohm} {
+        lappend misses "Zin is [format %.2f $size] ohm from the simulated one, more than [text $limit_ohm] ohm"
+    }
+    if {abs($gain_error) > $limit_db} {
+        lappend misses "S21 is [format %.2f [expr {abs($gain_error)}]] dB from the simulated one, more than [text $limit_db] dB"
+    }
+    return [list [join $lines \n] $misses]
 }
 
 proc ::artery::size::compare_main {arguments} {
     variable compare_limit_ohm
+    variable compare_limit_db
     set definitions [list \
-        {impedances.arg build/size/zin.csv "predicted impedances that artery-match size wrote"} \
+        {predictions.arg build/size/predictions.csv "predictions that artery-match size wrote"} \
         {view.arg schematic "view of the prediction"} \
         {corner.arg tt "corner of the simulation"} \
         {frequency.arg 1.99e9 "frequency in Hz"} \
-        [list limit.arg $compare_limit_ohm "largest |error| in ohm"]]
+        [list limit-ohm.arg $compare_limit_ohm "largest |error| of Zin in ohm"] \
+        [list limit-db.arg $compare_limit_db "largest error of S21 in dB"]]
     lassign [::artery::options $arguments $definitions "artery-match size compare \[options\] SPARAM_FILE"] options rest
     if {[llength $rest] != 1} {
         fail "usage: artery-match size compare \[options\] SPARAM_FILE, the sparam bench's sparam.txt"
     }
-    dict with options {}
-    lassign [compare $impedances $view $corner [lindex $rest 0] [number $frequency --frequency] [number $limit --limit]] text beyond
+    lassign [compare [dict get $options predictions] [dict get $options view] [dict get $options corner] [lindex $rest 0] \
+        [number [dict get $options frequency] --frequency] [number [dict get $options limit-ohm] --limit-ohm] \
+        [number [dict get $options limit-db] --limit-db]] text misses
     puts $text
-    if {$beyond} {
-        fail "the predicted Zin is more than [text $limit] ohm from the simulated one"
+    if {[llength $misses] > 0} {
+        fail "the prediction misses the simulation: [join $misses {, and }]"
     }
 }

@@ -262,17 +262,20 @@ The tool's cut is better on the schematic but fails S11 after extraction, so the
 
 The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on bc44f44 with `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
 
-### Predicted against simulated Zin
+### Predicted against simulated Zin and S21
 
-Zin at port_in at 1.99 GHz for the tool's cut, from the runs of the table above. `make check-zin` repeats the tt schematic row in CI and fails beyond 5 ohm of error.
+Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 34c64b1, whose cut is the same. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
 
-| corner | schematic, predicted | schematic, simulated | layout, predicted | extracted, simulated |
+| corner, view | Zin predicted | Zin simulated | S21 predicted | S21 simulated |
 | --- | --- | --- | --- | --- |
-| tt | 50.0 + j0.0 | 50.0 - j1.1 | 37.1 + j13.9 | 37.1 + j13.2 |
-| ss_hot | 51.5 - j3.9 | 51.4 - j3.6 | 37.7 + j11.5 | 38.0 + j11.8 |
-| ff_cold | 48.5 + j5.1 | 48.4 + j1.6 | 36.5 + j16.9 | 36.0 + j14.5 |
+| tt, schematic | 50.0 + j0.0 | 50.0 - j1.1 | 13.42 dB | 13.21 dB |
+| ss_hot, schematic | 51.5 - j3.9 | 51.4 - j3.6 | 13.54 dB | 13.06 dB |
+| ff_cold, schematic | 48.5 + j5.1 | 48.4 + j1.6 | 13.26 dB | 13.43 dB |
+| tt, layout against extracted | 37.1 + j13.9 | 37.1 + j13.2 | 12.69 dB | 11.95 dB |
+| ss_hot, layout against extracted | 37.7 + j11.5 | 38.0 + j11.8 | 12.81 dB | 11.83 dB |
+| ff_cold, layout against extracted | 36.5 + j16.9 | 36.0 + j14.5 | 12.58 dB | 12.20 dB |
 
-The errors are at most 3.5 ohm. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
+Zin is within 3.5 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 1 dB high on the layout view, which leaves out the wiring resistance. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
 
 ### Limits
 
