@@ -264,7 +264,7 @@ The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, c
 
 ### Predicted against simulated Zin and S21
 
-Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 34c64b1, whose cut is the same. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
+Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 6b7cbec, whose cut is the same. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
 
 | corner, view | Zin predicted | Zin simulated | S21 predicted | S21 simulated |
 | --- | --- | --- | --- | --- |
