@@ -201,7 +201,7 @@ To scale a table value to N fingers we multiply ID, gm, gds, the noise current a
 
     make size          # designs/lna/sizing_tool.tcl from the inputs and tables/
     make check-size    # its operating points against the op bench (review T3)
-    make check-zin     # its predicted Zin against a schematic sparam run of its cut
+    make check-zin     # its predicted Zin and S21 against a schematic sparam run of its cut
 
 The inputs are hand-written. They give the band, the source resistance, M1's current and the cascode gate voltage vb3 at each corner, the bondwire for Ls, the cap_cmim density, the finger and layout factors of the model and the load resistance at ld. The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. Every other value, the widths of M1 and M3, Cin, the bias sizes and the search ceiling, comes from the base sizing given by `--base`, by default the built designs/lna/sizing.tcl, so that each value is stated once. The first line of the written sizing names the command and its inputs.
 
@@ -258,7 +258,7 @@ Worst figures over the three corners, with the corner in brackets. The hand cut'
 | S21 worst | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 11.67 dB (ss_hot) | 10.09 dB (ss_hot) |
 | mu_min over eight codes | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
 
-The tool's cut is better on the schematic but fails S11 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The causes are the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j13 ohm.
+The tool's cut has the better S11 on the schematic but fails S11 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The layout view, which reproduces that shift, adds the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. We did not take these out one at a time. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j13 ohm.
 
 The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on bc44f44 with `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
 
@@ -275,7 +275,7 @@ Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are 
 | ss_hot, layout against extracted | 37.7 + j11.5 | 38.0 + j11.8 | 12.81 dB | 11.83 dB |
 | ff_cold, layout against extracted | 36.5 + j16.9 | 36.0 + j14.5 | 12.58 dB | 12.20 dB |
 
-Zin is within 3.5 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 1 dB high on the layout view, which leaves out the wiring resistance. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
+Zin is within 3.5 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 1 dB high on the layout view. We have not traced that difference. The layout view leaves out the wiring resistance, which is one candidate. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
 
 ### Limits
 
