@@ -75,14 +75,6 @@ proc ::artery::size::inductor {omega henry {ohm 0.0}} {
     return [z $ohm [expr {$omega * $henry}]]
 }
 
-proc ::artery::size::decibel {a} {
-    set size [magnitude $a]
-    if {$size == 0.0} {
-        fail "a level of zero has no value in dB"
-    }
-    return [expr {20.0 * log10($size)}]
-}
-
 # INPUT FILE
 # The file is read line by line, as the sizing is, and never evaluated.
 proc ::artery::size::read_inputs {path base corners} {
@@ -698,7 +690,9 @@ proc ::artery::size::band_cases {inputs board corners ops chosen view} {
         foreach corner $corners {
             foreach factor [list [expr {1.0 - $cap_tolerance}] 1.0 [expr {1.0 + $cap_tolerance}]] {
                 set response [response $edge [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
-                lappend cases [list $edge $corner $factor [decibel [dict get $response s11]] [decibel [dict get $response s21]]]
+                set where "at [format %.3f [expr {$edge / 1e9}]] GHz, $corner"
+                lappend cases [list $edge $corner $factor [::artery::measure::decibel [dict get $response s11] "S11 $where"] \
+                    [::artery::measure::decibel [dict get $response s21] "S21 $where"]]
             }
         }
     }
@@ -899,7 +893,7 @@ proc ::artery::size::predictions_text {result corners} {
                 set response [dict get $result predictions $view $corner $frequency]
                 set zin [dict get $response zin]
                 lappend lines [join [list $view $corner $frequency [format %.4f [real $zin]] [format %.4f [imag $zin]] \
-                    [format %.4f [decibel [dict get $response s21]]]] ,]
+                    [format %.4f [::artery::measure::decibel [dict get $response s21] "S21 at $frequency Hz, $corner"]]] ,]
             }
         }
     }
@@ -1251,7 +1245,7 @@ proc ::artery::size::compare {predictions_path view corner sparam_path frequency
     set s11 [lmap point_frequency [dict get $table frequency] value [dict get $table S_1_1] {list $point_frequency $value}]
     set s21 [lmap point_frequency [dict get $table frequency] value [dict get $table S_2_1] {list $point_frequency $value}]
     set simulated [::artery::measure::zin [::artery::measure::interpolate $s11 $frequency]]
-    set simulated_s21 [decibel [::artery::measure::interpolate $s21 $frequency]]
+    set simulated_s21 [::artery::measure::decibel [::artery::measure::interpolate $s21 $frequency] "simulated S21"]
     set error [sub $predicted $simulated]
     set size [magnitude $error]
     set gain_error [expr {$predicted_s21 - $simulated_s21}]
