@@ -1,7 +1,7 @@
 namespace eval ::artery::measure {
     namespace import ::artery::number
     namespace import ::artery::complex::*
-    namespace export main worst_in_band mu zin interpolate read_sparam sparam read_trim trim
+    namespace export main worst_in_band mu zin interpolate read_sparam sparam read_trim trim named_figure
 
     # BAND AND SWEEP
     variable band_low_hz 1.8e9
@@ -330,20 +330,27 @@ proc ::artery::measure::read_trim {path} {
             dict lappend log steps $step
             continue
         }
-        foreach name {trim_code search_ceiling_ma} {
-            if {![regexp "^$name\\M" $line]} {
-                continue
-            }
-            if {![regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-                fail "$where: garbled line '[string trim $line]', expected '$name = NUMBER'"
-            }
-            if {[dict exists $log $name]} {
-                fail "$where: $name is printed a second time"
-            }
-            dict set log $name [number $value "$where, $name"]
-        }
+        set log [named_figure $line $where {trim_code search_ceiling_ma} $log]
     }
     return $log
+}
+
+# A line 'name = number' for one of the names goes into the dict of
+# figures, each name once.
+proc ::artery::measure::named_figure {line where names figures} {
+    foreach name $names {
+        if {![regexp "^$name\\M" $line]} {
+            continue
+        }
+        if {![regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            fail "$where: garbled line '[string trim $line]', expected '$name = NUMBER'"
+        }
+        if {[dict exists $figures $name]} {
+            fail "$where: $name is printed a second time"
+        }
+        dict set figures $name [number $value "$where, $name"]
+    }
+    return $figures
 }
 
 # The ceiling is read from the sizing, where it is stated once, and the

@@ -1132,18 +1132,7 @@ proc ::artery::size::read_op_log {path names} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        foreach name $names {
-            if {![regexp "^$name\\M" $line]} {
-                continue
-            }
-            if {![regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-                fail "$path: line $line_number: garbled line '[string trim $line]', expected '$name = NUMBER'"
-            }
-            if {[dict exists $values $name]} {
-                fail "$path: line $line_number: $name is printed a second time"
-            }
-            dict set values $name [number $value "$path: line $line_number, $name"]
-        }
+        set values [::artery::measure::named_figure $line "$path: line $line_number" $names $values]
     }
     foreach name $names {
         if {![dict exists $values $name]} {
