@@ -45,6 +45,8 @@ Findings of the first review
        with each corner's table and cap_cmim at plus and minus 10%. Its own
        cut, centred at 50 ohm on the schematic, reads -8.53 dB after
        extraction, so the hand cut stays built (README, "The size step").
+       The hand cut's -11.21 dB meets the specification but not the band
+       check's -12 dB.
      - sparam bench at three corners (now). The size step's band check with
        cases just inside and past -12 dB at both edges (now).
    * - R3
