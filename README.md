@@ -32,7 +32,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do al
     make          # netlist and layout from source, then signoff run signoff/lna.toml
     make test     # the Tcl tests, closing on "N passed, N failed"
 
-`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 931 s on a clean clone of commit 4b89792 pinned by taskset to 2 cores of this machine, and 404 s on 8 cores. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1460 s on a clean clone of commit bb63f3c pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
 
 ## Tools it needs
 
