@@ -58,4 +58,4 @@ set rppd_end_ohm_um 35
 
 # OUTPUT MATCH
 # Resistance that Cout and the 50 ohm load present at ld at the centre
-set load_ohm 150
+set load_ohm 100

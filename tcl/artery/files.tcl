@@ -1,3 +1,4 @@
+package require cmdline
 package require math::complexnumbers
 
 namespace eval ::artery {
@@ -73,7 +74,7 @@ proc ::artery::options {arguments definitions usage} {
 
 # COMPLEX NUMBERS
 namespace eval ::artery::complex {
-    namespace export z add sub mul div inverse parallel real imag magnitude conjugate
+    namespace export z add sub mul div inverse real imag magnitude conjugate
 }
 
 # tcllib's division is integer division when both parts are whole numbers,
@@ -111,14 +112,6 @@ proc ::artery::complex::div {a b} {
 
 proc ::artery::complex::inverse {a} {
     return [div [z 1.0] $a]
-}
-
-proc ::artery::complex::parallel {args} {
-    set admittance [z 0.0]
-    foreach value $args {
-        set admittance [add $admittance [inverse $value]]
-    }
-    return [inverse $admittance]
 }
 
 proc ::artery::complex::real {a} {

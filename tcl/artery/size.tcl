@@ -95,9 +95,19 @@ proc ::artery::size::read_inputs {path base corners} {
 
     # BASE SIZING
     set sizing [::artery::sizing::read $base]
-    foreach key [::artery::sizing::keys] {
+    foreach {key kind} $::artery::sizing::keys {
         if {$key ni $chosen_keys} {
             dict set inputs $key [dict get $sizing $key]
+            lappend keys $key $kind
+        }
+    }
+
+    # Every value but a count becomes a double here, because expr divides
+    # whole numbers as integers: a load_ohm of 217 over a source_ohm of 50
+    # read 4, not 4.34.
+    foreach {key kind} $keys {
+        if {$kind ne "count"} {
+            dict set inputs $key [expr {double([dict get $inputs $key])}]
         }
     }
     if {[dict get $inputs band_low_ghz] >= [dict get $inputs band_high_ghz]} {
@@ -306,24 +316,6 @@ proc ::artery::size::recipe {m1 omega source delta c} {
         fmin_db [fmin $omega $ft [dict get $m1 gamma] $delta $c]]
 }
 
-# NETWORK MODEL
-# parts: the corner's devices and every element value, in SI units
-proc ::artery::size::supply_impedance {omega parts} {
-    set line [inductor $omega [dict get $parts l_supply] [dict get $parts r_supply]]
-    set decap [add [z [dict get $parts rdecap]] [capacitor $omega [dict get $parts cdecap]]]
-    return [parallel $line $decap]
-}
-
-# Admittance at ld without M3's channel
-proc ::artery::size::load_admittance {omega parts} {
-    set m3 [dict get $parts m3]
-    set load [add [inductor $omega [dict get $parts ld] [dict get $parts ld_ohm]] [supply_impedance $omega $parts]]
-    set snubber [add [z [dict get $parts rsnubber]] [capacitor $omega [dict get $parts csnubber]]]
-    set output [add [capacitor $omega [dict get $parts cout]] [z [dict get $parts source]]]
-    set drain [z 0.0 [expr {$omega * ([dict get $m3 cgd] + [dict get $m3 cdb])}]]
-    return [add [inverse $load] [inverse $snubber] [inverse $output] $drain]
-}
-
 # Every element of the model at one corner, in SI units. Each cap_cmim is
 # scaled by factor, the wiring is not.
 proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
@@ -500,8 +492,8 @@ proc ::artery::size::transistor {omega d g s b device {with_gm 1}} {
 }
 
 # The core in the board model at one frequency. port says what is at
-# port_in: the 50 ohm source of 1 V, a test current of 1 A, nothing, or a
-# short. m1_gm is closed, off, or test (1 A from d1 to src in its place).
+# port_in: the 50 ohm source of 1 V, a test current of 1 A, the source
+# resistance alone, nothing, or a short. m1_gm is closed, off, or test (1 A from d1 to src in its place).
 proc ::artery::size::circuit {omega parts port m1_gm} {
     set source [dict get $parts source]
     set elements {}
@@ -514,6 +506,9 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
         }
         drive {
             lappend elements [list current port_in [z 1.0]]
+        }
+        terminated {
+            lappend elements [list admittance port_in 0 [z [expr {1.0 / $source}]]]
         }
         open {}
         short {
@@ -608,7 +603,7 @@ proc ::artery::size::output_match {inputs parts omega} {
     set source [dict get $parts source]
     set load [dict get $inputs load_ohm]
     if {$load <= $source} {
-        fail "load_ohm [text $load] must be above the $source ohm load that Cout transforms"
+        fail "load_ohm [text $load] must be above the [text $source] ohm load that Cout transforms"
     }
     set cout [expr {1.0 / ($omega * $source * sqrt($load / $source - 1.0))}]
     dict set parts cout $cout
@@ -617,7 +612,7 @@ proc ::artery::size::output_match {inputs parts omega} {
     set susceptance {apply {{parts omega ld} {
         dict set parts ld $ld
         dict set parts ld_ohm [expr {[dict get $parts ld] * [dict get $parts omega_q]}]
-        return [::artery::size::imag [::artery::size::load_admittance $omega $parts]]
+        return [::artery::size::imag [::artery::size::ld_admittance $omega $parts]]
     }}}
     if {[{*}$susceptance $parts $omega $low] > 0 || [{*}$susceptance $parts $omega $high] < 0} {
         fail "no Ld from [text [expr {$low * 1e9}]] to [text [expr {$high * 1e9}]] nH tunes ld out at [format %.3f [expr {$omega / 2 / acos(-1) / 1e9}]] GHz"
@@ -634,6 +629,14 @@ proc ::artery::size::output_match {inputs parts omega} {
 }
 
 # Lg that cancels the input's reactance at the centre
+# Admittance of the whole network at ld, from a test current of 1 A
+# into ld with the input terminated in the source resistance
+proc ::artery::size::ld_admittance {omega parts} {
+    set elements [circuit $omega $parts terminated closed]
+    lappend elements [list current ld [z 1.0]]
+    return [inverse [dict get [solve $elements] ld]]
+}
+
 # Lg is in series at the port, so its own impedance comes off exactly.
 proc ::artery::size::gate_inductor {parts omega} {
     set zin [dict get [response [expr {$omega / 2.0 / acos(-1)}] $parts] zin]
@@ -662,7 +665,7 @@ proc ::artery::size::input_match {parts omega} {
     set high 2e-12
     lassign [{*}$resistance $parts $omega $low] top
     if {$top < $source} {
-        fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below $source ohm, so Cx cannot match; lengthen the bondwire or narrow M1"
+        fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below [text $source] ohm, so Cx cannot match; lengthen the bondwire or narrow M1"
     }
     lassign [{*}$resistance $parts $omega $high] bottom
     if {$bottom > $source} {
@@ -756,7 +759,6 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
             dict set ops $corner [operating_point $folder $inputs $board $corner [dict get $chosen ld]]
         }
         set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
-        dict set parts cx [dict get $parts cx_least]
 
         # OUTPUT MATCH
         lassign [output_match $inputs $parts $omega] ld cout
@@ -844,7 +846,11 @@ proc ::artery::size::sizing_text {inputs result command} {
     foreach {title keys} [sections] {
         lappend lines "" "# $title"
         foreach key $keys {
-            lappend lines "set $key [dict get $values $key]"
+            set value [dict get $values $key]
+            if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                set value [format %.10g $value]
+            }
+            lappend lines "set $key $value"
             lappend written $key
         }
     }
