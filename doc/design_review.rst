@@ -43,7 +43,7 @@ Findings of the first review
        schematic -11.21 dB and 12.69 dB, both at ss_hot. The size step
        rejects a sizing whose predicted S11 at either edge is above -12 dB
        with each corner's table and cap_cmim at plus and minus 10%. Its own
-       cut, centred at 50 ohm on the schematic, reads -8.53 dB after
+       cut, centred at 50 ohm on the schematic, reads -8.20 dB after
        extraction, so the hand cut stays built (README, "The size step").
        The hand cut's -11.21 dB meets the specification but not the band
        check's -12 dB.

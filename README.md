@@ -209,12 +209,12 @@ The inputs are hand-written. They give the band, the source resistance, M1's cur
 
 M1's drain sits at vb3 less VGS3. The step finds VDS of M1 and VGS3 together as a fixed point, reading M3 from the table at its own VSB, which is M1's drain voltage. M1 and M3 are then read at their current density, VDS and VSB at each corner. M1's current and vb3 come from the op bench of the built sizing, as the bias network is not sized by the step.
 
-`make check-size` runs the op bench on the schematic at each corner and compares. In the `.ci/run` of a clean clone of aaa2ea4 the size step was within 6 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
+`make check-size` runs the op bench on the schematic at each corner and compares. In `make check-size` on 4ef2768 the size step was within 8 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
 
 | corner | VDS1 size / op | VGS1 size / op | VGS3 size / op | VSB3 size / op |
 | --- | --- | --- | --- | --- |
-| tt | 0.2958 / 0.2945 V | 0.5374 / 0.5377 V | 0.5925 / 0.5928 V | 0.2958 / 0.2955 V |
-| ss_hot | 0.2757 / 0.2741 V | 0.5724 / 0.5728 V | 0.6266 / 0.6271 V | 0.2757 / 0.2751 V |
+| tt | 0.2959 / 0.2945 V | 0.5374 / 0.5377 V | 0.5924 / 0.5928 V | 0.2959 / 0.2955 V |
+| ss_hot | 0.2758 / 0.2741 V | 0.5724 / 0.5728 V | 0.6265 / 0.6271 V | 0.2758 / 0.2751 V |
 | ff_cold | 0.3185 / 0.3172 V | 0.5088 / 0.5090 V | 0.5670 / 0.5674 V | 0.3185 / 0.3180 V |
 
 ### Network model
@@ -230,7 +230,7 @@ Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) /
 
 ### Design
 
-1. The output match. Cout turns the 50 ohm load into the input load resistance at ld, and Ld, with the supply line and decap behind it, tunes ld out at the centre, 1.99 GHz. Cout above 4.1 pF (R4) is an error.
+1. The output match. Cout turns the 50 ohm load into the input load resistance at ld, and Ld is found by bisection so that the admittance of the whole network at ld has no imaginary part at the centre, 1.99 GHz. Cout above 4.1 pF (R4) is an error.
 2. The input match. Ls comes from the bondwire. Cx is found by bisection so that Re(Zin) at port_in is 50 ohm at the centre, with Lg taken each time as the inductance that cancels the reactance. If Cx alone cannot reach 50 ohm, the step stops and says so. A gate-source cap_cmim would then be needed, and the netlist and layout do not draw one yet.
 3. The band check of R2. S11 and S21 are predicted at 1.8 and 2.2 GHz at each corner's table with every cap_cmim at -10%, 0 and +10%. A predicted S11 above -12 dB is an error that names the edge, the corner and the figure, and nothing is written.
 
@@ -241,41 +241,41 @@ Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) /
 | value | hand cut, built | tool's cut |
 | --- | --- | --- |
 | Ls | 1.025 nH | 1.2 nH, a 1.2 mm bondwire |
-| Lg | 7.2 nH | 7.92 nH |
-| Ld | 6.8 nH | 4.11 nH |
-| Cx | 20.3 fF, 3.625 um square | 56.8 fF, 6.1 um square |
-| Cout | 875 fF, 24.1 um square | 1131 fF, 27.405 um square |
-| load resistance at ld | 217 ohm | 150 ohm, an input |
+| Lg | 7.2 nH | 8.28 nH |
+| Ld | 6.8 nH | 3.00 nH |
+| Cx | 20.3 fF, 3.625 um square | 60.9 fF, 6.32 um square |
+| Cout | 875 fF, 24.1 um square | 1599 fF, 32.6 um square |
+| load resistance at ld | 217 ohm | 100 ohm, an input |
 | M1, M3, Cin and bias | same | same |
 
 The recipe at tt gives Ls 0.345 nH, Lg 14.08 nH, Cgs 443.5 fF, Q 1.80 and Fmin 0.55 dB. Its Ls is shorter than any bondwire and its Lg is twice what the match needs, as review R1 found.
 
-Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of aaa2ea4 with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`. Later commits change only the first line of that file.
+Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of 4ef2768 with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`.
 
 | figure | hand, schematic | hand, extracted | tool, schematic | tool, extracted |
 | --- | --- | --- | --- | --- |
-| S11 worst | -11.21 dB (ss_hot) | -11.21 dB (ff_cold) | -13.42 dB (ss_hot) | -8.53 dB (ff_cold) |
-| S21 worst | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 11.67 dB (ss_hot) | 10.09 dB (ss_hot) |
-| mu_min over eight codes | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
+| S11 worst | -11.21 dB (ss_hot) | -11.21 dB (ff_cold) | -13.49 dB (ss_hot) | -8.20 dB (ff_cold) |
+| S21 worst | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 10.86 dB (ss_hot) | 9.38 dB (ss_hot) |
+| mu_min over eight codes | 1.0001 | 1.0001 | 1.0001 | 1.0002 |
 
-The tool's cut has the better S11 on the schematic but fails S11 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The layout view, which reproduces that shift, adds the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. We did not take these out one at a time. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j13 ohm.
+The tool's cut has the better S11 on the schematic but fails S11 and S21 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The layout view, which reproduces that shift, adds the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. We did not take these out one at a time. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j14 ohm.
 
-The step foresaw this. Its layout view predicted -8.23 dB at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on bc44f44 with `--view layout` and the committed inputs it stops, because Re(Zin) is 39.6 ohm at the least Cx. With the bondwire lengthened to 2.0 mm it matches, but predicts S21 of 9.33 dB on the layout view and S11 of -8.40 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
+The step foresaw this. Its layout view predicted -7.62 dB of S11 and 9.79 dB of S21 at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on 4ef2768 with `--view layout` and the committed inputs it stops, because Re(Zin) is 40.0 ohm at the least Cx, and with a 1.7 mm bondwire at 49.3 ohm. With a 2.0 mm bondwire it matches, but predicts S21 of 8.55 dB on the layout view and S11 of -7.75 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
 
 ### Predicted against simulated Zin and S21
 
-Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 6b7cbec, whose cut is the same. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
+Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 4ef2768. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
 
 | corner, view | Zin predicted | Zin simulated | S21 predicted | S21 simulated |
 | --- | --- | --- | --- | --- |
-| tt, schematic | 50.0 + j0.0 | 50.0 - j1.1 | 13.42 dB | 13.21 dB |
-| ss_hot, schematic | 51.5 - j3.9 | 51.4 - j3.6 | 13.54 dB | 13.06 dB |
-| ff_cold, schematic | 48.5 + j5.1 | 48.4 + j1.6 | 13.26 dB | 13.43 dB |
-| tt, layout against extracted | 37.1 + j13.9 | 37.1 + j13.2 | 12.69 dB | 11.95 dB |
-| ss_hot, layout against extracted | 37.7 + j11.5 | 38.0 + j11.8 | 12.81 dB | 11.83 dB |
-| ff_cold, layout against extracted | 36.5 + j16.9 | 36.0 + j14.5 | 12.58 dB | 12.20 dB |
+| tt, schematic | 50.0 + j0.1 | 50.0 - j1.0 | 12.32 dB | 12.13 dB |
+| ss_hot, schematic | 51.5 - j3.9 | 50.8 - j2.7 | 12.46 dB | 12.03 dB |
+| ff_cold, schematic | 48.6 + j5.3 | 49.3 + j1.0 | 12.14 dB | 12.32 dB |
+| tt, layout against extracted | 36.7 + j14.3 | 36.9 + j13.8 | 11.74 dB | 11.05 dB |
+| ss_hot, layout against extracted | 37.3 + j11.9 | 37.4 + j13.1 | 11.88 dB | 10.96 dB |
+| ff_cold, layout against extracted | 36.3 + j17.4 | 36.2 + j14.3 | 11.59 dB | 11.31 dB |
 
-Zin is within 3.5 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 1 dB high on the layout view. We have not traced that difference. The layout view leaves out the wiring resistance, which is one candidate. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
+Zin is within 4.4 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 0.92 dB high on the layout view. We have not traced that difference. The layout view leaves out the wiring resistance, which is one candidate. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
 
 ### Limits
 
