@@ -9,37 +9,44 @@ NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
 PICTURE := doc/lna_core.png
 
-.PHONY: all netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff test clean
+.PHONY: all setup netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff test clean
 
-all: netlist layout tables charts check-tables size check-size check-zin signoff
+all: setup netlist layout tables charts check-tables size check-size check-zin signoff
+
+# SET-UP
+# Every target below waits for it (order-only), so that a fresh machine
+# gets the project's Debian packages before anything runs. It installs
+# only what its probes find missing.
+setup:
+	bin/setup
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl)
+$(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
 	$(TCLSH) bin/artery-match netlist --sizing $(SIZING)
 
 layout: $(GDS)
 
 LAYOUT_SOURCES := $(addprefix layout/,lna_core.py drawing.py blocks.py rf.py bias.py channels.py capacitors.py sizing_reader.py)
 
-$(GDS): $(SIZING) cells/lna_core.spice $(LAYOUT_SOURCES) tcl/artery/sizing.tcl
+$(GDS): $(SIZING) cells/lna_core.spice $(LAYOUT_SOURCES) tcl/artery/sizing.tcl | setup
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd netlist=cells/lna_core.spice -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)
 
 picture: $(PICTURE)
 
-$(PICTURE): $(GDS) layout/picture.py
+$(PICTURE): $(GDS) layout/picture.py | setup
 	$(KLAYOUT) -zz -rd gds=$(GDS) -rd output=$(PICTURE) -r layout/picture.py
 	test -s $(PICTURE)
 
 # GM/ID TABLES
 # Build output under tables/, never committed. The worker count defaults
 # to what nproc gives.
-tables:
+tables: | setup
 	$(TCLSH) bin/artery-match gmid --device all --corner all
 
-charts:
+charts: | setup
 	$(TCLSH) bin/artery-match gmid chart --corner tt --vds 0.3 --vsb 0
 
 # The README's chart, committed, from tables built here
@@ -54,7 +61,7 @@ readme-chart: charts
 # inversion, and at a pmos of the bias's length.
 M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5728:0.2741:0.0011 ff_cold:0.5090:0.3172:0.0008
 
-check-tables:
+check-tables: | setup
 	set -e; for point in $(M1_POINTS); do \
 	    set -- $$(echo $$point | tr : ' '); \
 	    $(TCLSH) bin/artery-match gmid check --device sg13_lv_nmos --corner $$1 --l 0.13 \
@@ -67,7 +74,7 @@ check-tables:
 
 # Both builds run back to back, so that the ratio compares like with like.
 # Each last line reads "... N points in T s on W workers".
-benchmark-tables:
+benchmark-tables: | setup
 	rm -rf build/benchmark
 	mkdir -p build/benchmark
 	$(TCLSH) bin/artery-match gmid --device all --corner all --workers 1 \
@@ -93,13 +100,13 @@ SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/predict
 size: $(SIZE_OUTPUTS)
 
 $(SIZE_OUTPUTS) &: $(SIZE_INPUTS) $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
-        bin/artery-match $(wildcard tcl/artery/*.tcl)
+        bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
 	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
 	    --points build/size/operating_point.csv --predictions build/size/predictions.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
 # on the schematic, at each corner
-check-size: $(SIZE_OUTPUTS) netlist
+check-size: $(SIZE_OUTPUTS) netlist | setup
 	rm -rf $(addprefix build/size/op-,$(SIZE_CORNERS))
 	set -e; for corner in $(SIZE_CORNERS); do \
 	    signoff sim signoff/lna.toml op --corner $$corner --schematic --samples 0 -j 1 \
@@ -113,7 +120,7 @@ check-size: $(SIZE_OUTPUTS) netlist
 # committed netlist stays that of the built sizing.
 TOOL_COPY := build/size/tool
 
-check-zin: $(SIZE_OUTPUTS)
+check-zin: $(SIZE_OUTPUTS) | setup
 	rm -rf $(TOOL_COPY) build/size/sparam-tt
 	mkdir -p $(TOOL_COPY)
 	cp -r benches bin cells designs signoff tcl $(TOOL_COPY)
@@ -123,10 +130,10 @@ check-zin: $(SIZE_OUTPUTS)
 	$(TCLSH) bin/artery-match size compare --corner tt --frequency 1.99e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
 	$(TCLSH) bin/artery-match size compare --corner tt --frequency 2.2e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
 
-signoff: netlist layout
+signoff: netlist layout | setup
 	signoff run signoff/lna.toml
 
-test:
+test: | setup
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -153,6 +153,21 @@ test chart-short-row {a table row cut short is an error naming file and line} -s
         [string match "error: [file join $tables sg13_lv_pmos_tt.csv] line 31: not 20 plain numbers: *" [dict get $result stderr]]
 } -result {1 1}
 
+# BAD REQUESTS WITHOUT GNUPLOT
+# The inputs are read before gnuplot is looked for, so each keeps its own
+# error on a machine without gnuplot.
+test chart-vds-off-grid-no-gnuplot {a VDS off the grid is the grid error when gnuplot is not on PATH} {
+    set result [artery_with_path [bare_path] gmid chart --tables $gmid_cases --device sg13_lv_nmos --vds 0.31 --out [scratch]]
+    set expected "error: VDS 0.31 V is not on the grid of [file join $gmid_cases sg13_lv_nmos_tt.csv], which has VDS = 0.05, 0.3, 0.6 V; charts are drawn on grid curves only\n"
+    list [dict get $result status] [expr {[dict get $result stderr] eq $expected ? "named" : [dict get $result stderr]}]
+} {1 named}
+
+test chart-missing-table-no-gnuplot {a missing table is its own error when gnuplot is not on PATH} {
+    set tables [scratch]
+    set result [artery_with_path [bare_path] gmid chart --tables $tables --device sg13_lv_nmos --out [scratch]]
+    list [dict get $result status] [string match "error: * no such gm/ID table *" [dict get $result stderr]]
+} {1 1}
+
 # GNUPLOT
 test chart-no-gnuplot {gnuplot missing from PATH is an error} {
     set result [artery_with_path [bare_path] gmid chart --tables $gmid_cases --device sg13_lv_nmos --out [scratch]]

@@ -64,6 +64,30 @@ proc run {args} {
     return [dict create status $status stdout [slurp $out] stderr [slurp $err]]
 }
 
+# NARROWED PATH
+# A folder of links to every command on PATH, the first of each name,
+# with HIDDEN left out and each name of REPLACED linked to its path
+# instead, for tests of what a machine without a tool does.
+proc narrowed_path {hidden {replaced {}}} {
+    set folder [scratch]
+    foreach {name path} $replaced {
+        file link -symbolic [file join $folder $name] $path
+    }
+    foreach directory [split $::env(PATH) :] {
+        foreach path [glob -nocomplain -directory $directory *] {
+            set name [file tail $path]
+            set link [file join $folder $name]
+            if {$name in $hidden || ![catch {file lstat $link stat}]} {
+                continue
+            }
+            if {[file isfile $path] && [file executable $path]} {
+                file link -symbolic $link $path
+            }
+        }
+    }
+    return $folder
+}
+
 proc artery {args} {
     return [run [info nameofexecutable] [file join $::root bin artery-match] {*}$args]
 }

@@ -191,13 +191,6 @@ proc ::artery::gmid::chart_main {arguments} {
     }
     set device_names [device_names $device]
 
-    # gnuplot on PATH
-    set gnuplot [auto_execok gnuplot]
-    if {$gnuplot eq ""} {
-        fail "gnuplot is not on PATH, so no chart can be drawn (install gnuplot with the pngcairo terminal, Debian package gnuplot-nox)"
-    }
-    set gnuplot [lindex $gnuplot 0]
-
     # Tables and grid values
     # Every table is loaded and checked before the first chart is drawn.
     set jobs {}
@@ -209,6 +202,15 @@ proc ::artery::gmid::chart_main {arguments} {
             lappend jobs [list $table $name $corner_name $vds_grid $vsb_grid]
         }
     }
+
+    # gnuplot on PATH
+    # Looked for only after the inputs, so that a bad input gets its own
+    # error on a machine without gnuplot.
+    set gnuplot [auto_execok gnuplot]
+    if {$gnuplot eq ""} {
+        fail "gnuplot is not on PATH, so no chart can be drawn (bin/setup installs it, Debian package gnuplot-nox)"
+    }
+    set gnuplot [lindex $gnuplot 0]
 
     # Charts
     file mkdir $out

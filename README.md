@@ -29,19 +29,29 @@ The plan names rppd as the only resistor of the core. We added the rsil because 
 
 On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do all the set-up and all the work:
 
-    make          # netlist and layout from source, then signoff run signoff/lna.toml
-    make test     # the Tcl tests, closing on "N passed, N failed"
+    make          # set-up, gm/ID tables, netlist, layout and size step, then signoff run signoff/lna.toml
+    make test     # set-up, then the Tcl tests, closing on "N passed, N failed"
 
-`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1460 s on a clean clone of commit bb63f3c pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` installs what CI needs, runs both commands and prints signoff/pending.
+Both start with the install step, `bin/setup` (`make setup` runs it alone). It holds the one list of what the project takes from Debian, each package with a probe of what we use from it, and installs with apt-get what the probes find missing. A probe decides, not dpkg, so a tool built on the machine counts as well. The step then checks the machine's own tools and the kit, which Debian does not provide. As a user other than root, or on a machine without apt-get, it prints the one command to run and fails.
+
+`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1460 s on a clean clone of commit bb63f3c pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` runs the same install step, the tests, each build target in turn and `signoff run`, and prints signoff/pending.
 
 ## Tools it needs
 
-- tclsh 8.6 with tcllib and tcltest
-- ngspice 45 with the kit's OSDI models
-- KLayout with the kit's PCells, Magic and Netgen
-- python3 with numpy, for layout/net_resistance.py
-- gnuplot (Debian's gnuplot-nox) for the gm/ID charts, and awk
-- `signoff`, the sign-off command of this machine. It judges the layout, the extracted netlist and every row of signoff/lna.limits.toml, the locked specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+`bin/setup` installs the Debian packages and checks the rest.
+
+| what | from | for |
+| --- | --- | --- |
+| tclsh 8.6 with tcltest, tcllib | Debian tcl, tcllib | the tool and its tests |
+| make, git, awk, nproc | Debian make, git, mawk, coreutils | the Makefile, CI and the gm/ID build |
+| patch, rsync | Debian | the planted faults in signoff's fault stage, and the copy of the lock |
+| gnuplot with the pngcairo terminal | Debian gnuplot-nox | the gm/ID charts |
+| python3 with numpy | Debian python3, python3-numpy | layout/net_resistance.py and its tests |
+| ngspice 45 with the kit's OSDI models | the machine | every simulation |
+| KLayout with the kit's PCells, Magic and Netgen | the machine | the layout, its extraction and LVS |
+| `signoff` | the machine | sign-off |
+
+`signoff` is the sign-off command of this machine. It judges the layout, the extracted netlist and every row of signoff/lna.limits.toml, the locked specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ## Benches
 
