@@ -14,9 +14,9 @@ PICTURE := doc/lna_core.png
 all: setup netlist layout tables charts check-tables size check-size check-zin signoff
 
 # SET-UP
-# Every target below waits for it (order-only), so that a fresh machine
-# gets the project's Debian packages before anything runs. It installs
-# only what its probes find missing.
+# Each target that runs a tool waits for it (order-only), so that a
+# fresh machine gets the project's Debian packages before anything runs.
+# It installs only what its probes find missing.
 setup:
 	bin/setup
 
