@@ -37,14 +37,6 @@ proc bare_path {} {
     return $folder
 }
 
-# A stand-in gnuplot in front of the real PATH
-proc fake_gnuplot {body} {
-    set folder [scratch]
-    spill [file join $folder gnuplot] "#!/bin/sh\n$body\n"
-    file attributes [file join $folder gnuplot] -permissions 0755
-    return $folder
-}
-
 proc artery_with_path {path args} {
     return [run env PATH=$path [info nameofexecutable] [file join $::root bin artery-match] {*}$args]
 }
@@ -176,7 +168,7 @@ test chart-no-gnuplot {gnuplot missing from PATH is an error} {
 
 test chart-gnuplot-fails {a gnuplot that exits non-zero is an error with its last line, and leaves no chart} -setup {
     set out [scratch]
-    set folder [fake_gnuplot {echo "line 12: unknown terminal" >&2; exit 3}]
+    set folder [stand_in gnuplot {echo "line 12: unknown terminal" >&2; exit 3}]
 } -body {
     set result [artery_with_path $folder:$::env(PATH) gmid chart --tables $gmid_cases --device sg13_lv_nmos --out $out]
     list [dict get $result status] \
@@ -186,7 +178,7 @@ test chart-gnuplot-fails {a gnuplot that exits non-zero is an error with its las
 
 test chart-gnuplot-no-picture {a gnuplot that exits 0 without a PNG is an error} -setup {
     set out [scratch]
-    set folder [fake_gnuplot {exit 0}]
+    set folder [stand_in gnuplot {exit 0}]
 } -body {
     set result [artery_with_path $folder:$::env(PATH) gmid chart --tables $gmid_cases --device sg13_lv_nmos --out $out]
     list [dict get $result status] [string match "error: gnuplot left no chart *" [dict get $result stderr]] \

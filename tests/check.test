@@ -46,15 +46,6 @@ proc fixture_variant {script} {
     return $folder
 }
 
-# A folder holding an ngspice stand-in made of the shell script given.
-proc fake_ngspice {script} {
-    set folder [scratch]
-    set path [file join $folder ngspice]
-    spill $path "#!/bin/sh\n$script\n"
-    file attributes $path -permissions 0755
-    return $folder
-}
-
 set all_pass {{ID pass} {gm pass} {gds pass} {gmb pass} {fT pass} {Cgs pass} {Cgd pass} {Cgb pass} {Cdd pass} {Cgg pass} {gamma pass}}
 
 # COMPARISON RULE
@@ -176,7 +167,7 @@ test check-missing-ngspice {without ngspice on PATH the check fails saying so} {
 }}
 
 test check-ngspice-fails {an ngspice that exits with an error fails naming the run folder} {
-    set simulator [fake_ngspice {echo "stand-in failure" >&2; exit 1}]
+    set simulator [stand_in ngspice {echo "stand-in failure" >&2; exit 1}]
     set work [scratch]
     set result [run env PATH=$simulator:$::env(PATH) [info nameofexecutable] [file join $::root bin artery-match] gmid check \
         --device sg13_lv_nmos --corner tt --l 0.13 --vds 0.3 --vsb 0 --vgs 0.6 \
@@ -186,7 +177,7 @@ test check-ngspice-fails {an ngspice that exits with an error fails naming the r
 } {1 named}
 
 test check-ngspice-nan {a nan in the output fails naming the value and the run folder} {
-    set simulator [fake_ngspice {printf 'id = nan\ngm = 1e-3\ngds = 1e-4\n' > op.txt}]
+    set simulator [stand_in ngspice {printf 'id = nan\ngm = 1e-3\ngds = 1e-4\n' > op.txt}]
     set work [scratch]
     set result [run env PATH=$simulator:$::env(PATH) [info nameofexecutable] [file join $::root bin artery-match] gmid check \
         --device sg13_lv_nmos --corner tt --l 0.13 --vds 0.3 --vsb 0 --vgs 0.6 \
@@ -196,7 +187,7 @@ test check-ngspice-nan {a nan in the output fails naming the value and the run f
 } {1 named}
 
 test check-ngspice-silent {an ngspice that writes nothing fails naming the run folder} {
-    set simulator [fake_ngspice {exit 0}]
+    set simulator [stand_in ngspice {exit 0}]
     set work [scratch]
     set result [run env PATH=$simulator:$::env(PATH) [info nameofexecutable] [file join $::root bin artery-match] gmid check \
         --device sg13_lv_nmos --corner tt --l 0.13 --vds 0.3 --vsb 0 --vgs 0.6 \

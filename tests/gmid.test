@@ -15,9 +15,7 @@ proc tiny {tables args} {
 # the way a real one can. SCRIPT is the body of a shell script run in the
 # worker's folder.
 proc with_simulator {script body} {
-    set folder [scratch]
-    set path [spill [file join $folder ngspice] "#!/bin/sh\n$script\n"]
-    file attributes $path -permissions 0755
+    set folder [stand_in ngspice $script]
     set saved $::env(PATH)
     set ::env(PATH) $folder:$saved
     unset -nocomplain ::auto_execs

@@ -3,14 +3,6 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 set setup [file join $::root bin setup]
 set in_place "setup: 11 Debian packages, 5 machine tools and the IHP SG13G2 kit are in place\n"
 
-# A shell script in a scratch folder, to stand in for a command
-proc stand_in {body} {
-    set path [file join [scratch] command]
-    spill $path "#!/bin/sh\n$body\n"
-    file attributes $path -permissions 0755
-    return $path
-}
-
 proc setup_with {path args} {
     return [run env PATH=$path {*}$args $::setup]
 }
@@ -32,7 +24,7 @@ test setup-no-apt {without apt-get a missing package fails with the Debian comma
 
 test setup-not-root {a user other than root is given the one command to run} -setup {
     set log [file join [scratch] apt.log]
-    set path [narrowed_path {gnuplot} [list id [stand_in "echo 1000"] apt-get [stand_in "echo \"\$*\" >> $log"]]]
+    set path [narrowed_path {gnuplot} [list [stand_in id "echo 1000"] [stand_in apt-get "echo \"\$*\" >> $log"]]]
 } -body {
     set result [setup_with $path]
     list [dict get $result status] [dict get $result stdout] [dict get $result stderr] [file exists $log]
@@ -41,7 +33,7 @@ test setup-not-root {a user other than root is given the one command to run} -se
 
 test setup-installs {as root the missing packages go to apt-get, and are probed again} -setup {
     set log [file join [scratch] apt.log]
-    set path [narrowed_path {gnuplot} [list id [stand_in "echo 0"] apt-get [stand_in "echo \"\$*\" >> $log"]]]
+    set path [narrowed_path {gnuplot} [list [stand_in id "echo 0"] [stand_in apt-get "echo \"\$*\" >> $log"]]]
 } -body {
     set result [setup_with $path]
     list [dict get $result status] [dict get $result stdout] [dict get $result stderr] [slurp $log]
@@ -52,7 +44,7 @@ install -y -q gnuplot-nox
 }}
 
 test setup-apt-fails {an apt-get that fails is an error} -setup {
-    set path [narrowed_path {gnuplot} [list id [stand_in "echo 0"] apt-get [stand_in "exit 100"]]]
+    set path [narrowed_path {gnuplot} [list [stand_in id "echo 0"] [stand_in apt-get "exit 100"]]]
 } -body {
     set result [setup_with $path]
     list [dict get $result status] [dict get $result stderr]
@@ -60,7 +52,7 @@ test setup-apt-fails {an apt-get that fails is an error} -setup {
 }}
 
 test setup-gnuplot-without-png {a gnuplot without the pngcairo terminal counts as missing} -setup {
-    set path [narrowed_path {gnuplot apt-get} [list gnuplot [stand_in {echo "unknown or ambiguous terminal type" >&2; exit 1}]]]
+    set path [narrowed_path {gnuplot apt-get} [list [stand_in gnuplot {echo "unknown or ambiguous terminal type" >&2; exit 1}]]]
 } -body {
     set result [setup_with $path]
     list [dict get $result status] [string match "*Debian packages gnuplot-nox cannot*" [dict get $result stderr]]
@@ -79,7 +71,7 @@ test setup-no-netgen {a missing machine tool is named and not installed} {
 }}
 
 test setup-ngspice-version {an ngspice other than 45 is an error} -setup {
-    set path [narrowed_path {ngspice} [list ngspice [stand_in {echo "** ngspice-44 : Circuit level simulation program"}]]]
+    set path [narrowed_path {ngspice} [list [stand_in ngspice {echo "** ngspice-44 : Circuit level simulation program"}]]]
 } -body {
     set result [setup_with $path]
     list [dict get $result status] [dict get $result stderr]

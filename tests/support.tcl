@@ -64,20 +64,28 @@ proc run {args} {
     return [dict create status $status stdout [slurp $out] stderr [slurp $err]]
 }
 
-# NARROWED PATH
-# A folder of links to every command on PATH, the first of each name,
-# with HIDDEN left out and each name of REPLACED linked to its path
-# instead, for tests of what a machine without a tool does.
-proc narrowed_path {hidden {replaced {}}} {
+# STAND-INS
+# A folder holding one shell script named NAME, to go in front of PATH
+# in place of the real command
+proc stand_in {name body} {
     set folder [scratch]
-    foreach {name path} $replaced {
-        file link -symbolic [file join $folder $name] $path
-    }
-    foreach directory [split $::env(PATH) :] {
+    set path [spill [file join $folder $name] "#!/bin/sh\n$body\n"]
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+# NARROWED PATH
+# A folder of links to the commands of the FRONT folders and then to every
+# command on PATH, the first of each name, with the PATH commands named in
+# HIDDEN left out, for tests of what a machine without a tool does.
+proc narrowed_path {hidden {front {}}} {
+    set folder [scratch]
+    foreach directory [concat $front [split $::env(PATH) :]] {
+        set from_path [expr {$directory ni $front}]
         foreach path [glob -nocomplain -directory $directory *] {
             set name [file tail $path]
             set link [file join $folder $name]
-            if {$name in $hidden || ![catch {file lstat $link stat}]} {
+            if {($from_path && $name in $hidden) || ![catch {file lstat $link stat}]} {
                 continue
             }
             if {[file isfile $path] && [file executable $path]} {
