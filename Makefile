@@ -22,14 +22,14 @@ setup:
 
 netlist: $(NETLIST)
 
-$(NETLIST) &: $(SIZING) bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
+$(NETLIST) &: $(SIZING) signoff/lna.limits.toml bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
 	$(TCLSH) bin/artery-match netlist --sizing $(SIZING)
 
 layout: $(GDS)
 
 LAYOUT_SOURCES := $(addprefix layout/,lna_core.py drawing.py blocks.py rf.py bias.py channels.py capacitors.py sizing_reader.py)
 
-$(GDS): $(SIZING) cells/lna_core.spice $(LAYOUT_SOURCES) tcl/artery/sizing.tcl | setup
+$(GDS): $(SIZING) cells/lna_core.spice $(LAYOUT_SOURCES) signoff/lna.limits.toml bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -rd sizing=$(SIZING) -rd netlist=cells/lna_core.spice -rd output=$(GDS) -r layout/lna_core.py
 	test -s $(GDS)

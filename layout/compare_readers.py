@@ -55,8 +55,52 @@ def variants(base):
     for value in ["30", "030", "30.0", "030.5", ".5", "5.", "1e1", "1E+1", "3e-1", "0", "0.0", "-1", "+2", "1e", "e1", "1.2.3"]:
         yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
     finger = next(index for index, line in enumerate(lines) if line.startswith("set m1_finger_width_um "))
-    for value in ["5", "5.0", "5.000001", "4.99", "05"]:
+    for value in ["5", "5.0", "5.000001", "4.99", "05", "5.005", "6"]:
         yield f"m1_finger_width_um {value}", replaced(finger, f"set m1_finger_width_um {value}")
+
+    # CUT AND OVERFLOW
+    yield "cut inside the last number", base[:-2]
+    yield "cut after the last number", base[:-1]
+    yield "cut inside the first line", lines[0][:5]
+    for value in ["1e400", "-1e400", "1e-400", "1.8e308", "1.7976931348623157e308", "1e308"]:
+        yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
+    for value in ["1e400", "18446744073709551615", "18446744073709551616", "-18446744073709551615", "9223372036854775808"]:
+        yield f"m1_fingers {value}", replaced(first, f"set m1_fingers {value}")
+    for value in ["-18446744073709551606", "18446744073709551626", "99999999999999999999"]:
+        yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
+
+    # KIT LIMITS
+    # Each bound of each kind, just inside and just past
+    for key, values in [("m1_length_um", ["0.13", "0.125", "10", "10.005", "0.130", "1.3e-1", "010"]),
+                        ("m3_finger_width_um", ["0.15", "0.145", "10", "10.005", "10.0"]),
+                        ("m1_fingers", ["1", "0", "100", "101", "0100", "0101"]),
+                        ("rsnubber_length_um", ["0.5", "0.495", "1000", "1000.005", "1e3"]),
+                        ("ref_rsil_width_um", ["0.5", "0.495"]),
+                        ("cin_width_um", ["1.14", "1.135", "1000", "1000.005", "1000.0"]),
+                        ("trim_unit_fingers", ["25", "26", "0", "101", "4294967295"]),
+                        ("m3_fingers", ["4294967295", "4294967296"])]:
+        index = next(index for index, line in enumerate(lines) if line.startswith(f"set {key} "))
+        for value in values:
+            yield f"{key} {value}", replaced(index, f"set {key} {value}")
+
+    # GRID
+    for key, value in [("m1_length_um", "0.1301"), ("m1_length_um", "0.1325"), ("m1_length_um", "0.13000001"),
+                       ("m1_length_um", "0.135"), ("cout_width_um", "24.1001"), ("cout_width_um", "24.1025"),
+                       ("rfeed_length_um", "20.0000001"), ("ref_r_length_um", "2.6049"), ("lg_nh", "7.2001")]:
+        index = next(index for index, line in enumerate(lines) if line.startswith(f"set {key} "))
+        yield f"{key} {value}", replaced(index, f"set {key} {value}")
+
+    # TCL TEXT
+    # Spaces that Tcl and Python class differently, and bytes that are no
+    # UTF-8, written as such through surrogateescape
+    yield "byte order mark", "\ufeff" + base
+    yield "zero width space", replaced(first, "set\u200bm1_fingers 64")
+    yield "word joiner at the end", replaced(first, "set m1_fingers 64\u2060")
+    yield "file separator at the end", replaced(first, "set m1_fingers 64\x1c")
+    yield "NUL at the end", replaced(first, "set m1_fingers 64\x00")
+    yield "Latin-1 byte", replaced(first, "set m1_fingers 64\udce9")
+    yield "Latin-1 byte in a comment", replaced(first, "set m1_fingers 64 # \udce9")
+    yield "C0 80 at the end", replaced(first, "set m1_fingers 64\udcc0\udc80")
 
 
 def python_result(path):
@@ -80,7 +124,7 @@ def main():
         cases = []
         for number, (name, text) in enumerate(variants(base)):
             path = os.path.join(folder, f"case{number}.tcl")
-            with open(path, "w", encoding="utf-8", newline="") as channel:
+            with open(path, "w", encoding="utf-8", errors="surrogateescape", newline="") as channel:
                 channel.write(text)
             cases.append((name, path))
         script = os.path.join(folder, "read.tcl")

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import shutil
@@ -59,10 +60,19 @@ def operating_point(netlist, folder, name):
         raise CheckError(f"ngspice failed on {netlist}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     values = {}
     with open(result) as handle:
-        for line in handle:
-            found = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
-            if found:
-                values[found.group(1).lower()] = float(found.group(2))
+        text = handle.read()
+    if text and not text.endswith("\n"):
+        raise CheckError(f"{result}: the last line has no newline at its end, so the file may be cut there")
+    for number, line in enumerate(text.split("\n"), 1):
+        found = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)
+        if found:
+            try:
+                value = float(found.group(2))
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise CheckError(f"{result} line {number}: {found.group(1)} = {found.group(2)} is not a plain number")
+            values[found.group(1).lower()] = value
     total = values["-i(vdd)"]
     device = (1.2 - values["v(ld)"]) / 1.0
     point = {"total_ma": total * 1e3, "m1_ma": device * 1e3, "bias_ma": (total - device) * 1e3}

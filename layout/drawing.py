@@ -45,12 +45,27 @@ class ColumnError(LayoutError):
     pass
 
 
+class CoordinateError(LayoutError):
+    pass
+
+
+# KLayout keeps coordinates in 32 bits and wraps a larger integer without
+# a message, so every snapped coordinate is held to them.
+COORDINATE_GREATEST = 2**31 - 1
+
+
+def coordinate(value):
+    if abs(value) > COORDINATE_GREATEST:
+        raise CoordinateError(f"coordinate {value} nm is beyond the 32 bits of KLayout's database")
+    return value
+
+
 def nm(microns):
     return int(round(microns * 1000))
 
 
 def snap(value):
-    return int(round(value / GRID)) * GRID
+    return coordinate(int(round(value / GRID)) * GRID)
 
 
 def up(value, step=GRID):
@@ -158,15 +173,55 @@ def l_strap(drawing, metal, point, plate, half):
         drawing.box(metal, plate.right - 500, y - half, point.x + half, y + half)
 
 
-def write(layout, output):
-    """The GDS to a temporary file beside the target, renamed when complete."""
-    folder = os.path.dirname(os.path.abspath(output))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=".lna_core.", suffix=".gds", dir=folder)
+# OUTPUT
+# Each problem of the output names its path. KLayout's own message on a
+# failed write names the temporary file, so it follows the output path.
+
+def output_folder(output):
+    """The folder of output, or LayoutError when output is a folder or the folder is missing."""
+    folder, shown = os.path.dirname(os.path.abspath(output)), os.path.dirname(output) or "."
+    if os.path.isdir(output):
+        raise LayoutError(f"{output}: the output is a folder, not a GDS file")
+    if os.path.exists(folder) and not os.path.isdir(folder):
+        raise LayoutError(f"{output}: {shown} is no folder")
+    if not os.path.isdir(folder):
+        raise LayoutError(f"{output}: no such output folder {shown}")
+    return folder
+
+
+def temporary_beside(output):
+    """A new empty file in the folder of output, or LayoutError when the folder takes none."""
+    folder = output_folder(output)
+    try:
+        handle, temporary = tempfile.mkstemp(prefix=".lna_core.", suffix=".gds", dir=folder)
+    except OSError as error:
+        raise LayoutError(f"{output}: cannot write into the output folder {os.path.dirname(output) or '.'}: {error.strerror}") from None
     os.close(handle)
+    return temporary
+
+
+def remove(path):
+    try:
+        os.unlink(path)
+    except OSError:
+        pass
+
+
+def check_output(output):
+    """The GDS can be written at output, tried with an empty file that is removed at once."""
+    remove(temporary_beside(output))
+
+
+def write(layout, output):
+    """The GDS to a temporary file beside the target, renamed when complete, so a failed write leaves an earlier GDS as it was."""
+    temporary = temporary_beside(output)
     try:
         layout.write(temporary)
         os.replace(temporary, output)
+    except (OSError, RuntimeError) as error:
+        remove(temporary)
+        reason = error.strerror if isinstance(error, OSError) and error.strerror else str(error)
+        raise LayoutError(f"{output}: cannot write the GDS: {reason}") from None
     except BaseException:
-        os.unlink(temporary)
+        remove(temporary)
         raise

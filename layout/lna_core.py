@@ -1,5 +1,8 @@
 import os
+import subprocess
 import sys
+import tempfile
+import traceback
 
 import pya
 
@@ -9,9 +12,11 @@ import sizing_reader  # noqa: E402
 from bias import bias_block  # noqa: E402
 from blocks import resistor_block  # noqa: E402
 from capacitors import DECAP_GAP, damped_decap, input_side, output_side, put, size_of  # noqa: E402
-from drawing import DRAWN, Drawing, LayoutError, new_layout, write  # noqa: E402
+from drawing import DRAWN, CoordinateError, Drawing, LayoutError, check_output, new_layout, write  # noqa: E402
 from rf import cascode_pair  # noqa: E402
 from sizing_reader import SizingError, number  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 RISER = 600
 COLUMN, COLUMN_GAP = 25000, 2000
@@ -95,8 +100,20 @@ def right_side(row, places, cfilter):
 # The supply row lies at the bottom, and the signal row stands above it across a
 # gap that holds the wires between them.
 
-def build(values, netlist, output):
+def build(values, sizing, netlist, output):
+    """The layout drawn, held against the netlist's instances and written to output."""
     layout = new_layout()
+    try:
+        box = draw(layout, values)
+    except (CoordinateError, OverflowError, RuntimeError) as error:
+        raise LayoutError(f"{output} not written, as KLayout cannot take a value drawn from {sizing}: {error} "
+                          f"({raised_at(error)})") from None
+    check_devices(netlist)
+    write(layout, output)
+    return box
+
+
+def draw(layout, values):
     top = Drawing(layout, "lna_core")
     supply = supply_row(layout, values)
     signal = signal_row(layout, values)
@@ -120,8 +137,6 @@ def build(values, netlist, output):
     for bit in range(3):
         point = supply["ends"][f"trim[{bit}]", "track"]
         top.label("Metal2", f"trim[{bit}]", point.x + 150, point.y)
-    check_devices(netlist)
-    write(layout, output)
     return top.cell.dbbox()
 
 
@@ -179,53 +194,121 @@ def vss_plane(top, supply, signal, shift):
         if not joint.empty() and joint.width() >= 2000 and joint.height() >= 2000:
             top.stack(joint, "Metal5", "TopMetal1")
 
+
+# CHECKS
 FINGER_KEYS = ("m1_finger_width_um", "ref_n_finger_width_um", "ref_p_finger_width_um", "start_inject_width_um",
                "start_pullup_width_um", "start_sense_width_um", "m2_finger_width_um", "switch_width_um",
                "m3_finger_width_um", "replica_p_finger_width_um", "replica_n_finger_width_um")
 
 
 def check_drawable(path, values):
-    """Sizes that the kit's PCells can draw: every length on the 5 nm grid, and a
-    finger under 0.3 um a multiple of 10 nm, as the PCells draw no contacts otherwise."""
-    for name, kind in sizing_reader.KEYS:
-        if kind != "length":
-            continue
+    """A finger under 0.3 um a multiple of 10 nm, as the kit's PCells draw no contacts otherwise.
+    The reader has held every size to the kit's limits and 5 nm grid."""
+    for name in FINGER_KEYS:
         value = values[name]
-        if abs(value * 200 - round(value * 200)) > 1e-6:
-            raise LayoutError(f"{path}: {name} = {number(value)} is off the kit's 5 nm grid")
-        if name in FINGER_KEYS and value < 0.3 and abs(value * 100 - round(value * 100)) > 1e-6:
+        if value < 0.3 and abs(value * 100 - round(value * 100)) > 1e-6:
             raise LayoutError(f"{path}: {name} = {number(value)} is a finger under 0.3 um that is no multiple of 10 nm")
 
 
-def instances_of(path):
-    """Instance names of the subcircuit lna_core in the netlist at path."""
+def subcircuit_lines(path):
+    """[(instance, line)] of the element lines of the subcircuit lna_core in the netlist at path, continuations joined."""
     try:
         with open(path, "r", encoding="utf-8", errors="replace") as channel:
-            lines = channel.read().split("\n")
+            text = channel.read()
     except OSError:
         raise LayoutError(f"{path}: no such netlist; make netlist writes it") from None
-    names, inside = set(), False
+    try:
+        sizing_reader.check_end(path, text)
+    except SizingError as error:
+        raise LayoutError(str(error)) from None
+    lines = text.split("\n")
+    elements, inside = [], False
     for line in lines:
         words = line.lower().split()
         if words[:2] == [".subckt", "lna_core"]:
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0].startswith("x"):
-            names.add(line.split()[0])
+        elif not inside or not words or words[0].startswith("*"):
+            continue
+        elif words[0].startswith("+") and elements:
+            elements[-1] = (elements[-1][0], elements[-1][1] + " " + line.strip()[1:])
+        elif not words[0].startswith("."):
+            elements.append((line.split()[0], line.strip()))
+    return elements
+
+
+def instances_of(path):
+    """Instance names of the subcircuit lna_core in the netlist at path."""
+    names = {name for name, _ in subcircuit_lines(path) if name.lower().startswith("x")}
     if not names:
         raise LayoutError(f"{path}: no instances in a subcircuit lna_core")
     return names
 
 
 def check_devices(path):
-    """The layout draws each instance of the netlist, and no other."""
-    wanted = instances_of(path)
+    """The layout draws each instance of the netlist, and no other. SPICE names take any case."""
+    wanted = {name.upper() for name in instances_of(path)}
     missing, extra = sorted(wanted - DRAWN), sorted(DRAWN - wanted)
     if missing or extra:
         parts = [f"{path} has {', '.join(missing)}, which the layout does not draw"] if missing else []
         parts += [f"the layout draws {', '.join(extra)}, which {path} lacks"] if extra else []
         raise LayoutError("; ".join(parts) + "; a device added or removed needs code in layout/")
+
+
+# SIZES OF THE NETLIST
+# The Tcl netlist writer is the one source of the netlist's sizes, so the
+# layout runs it on the sizing and holds the given netlist to its lines.
+# It runs from the repository root, where its default inputs lie.
+
+def written_netlist(sizing, folder):
+    """The path of the core netlist that bin/artery-match netlist writes from sizing into folder."""
+    cell, bench = os.path.join(folder, "lna_core.spice"), os.path.join(folder, "sizing.sp")
+    command = [os.environ.get("TCLSH", "tclsh"), os.path.join("bin", "artery-match"), "netlist",
+               "--sizing", os.path.abspath(sizing), "--cell", cell, "--bench", bench]
+    try:
+        run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, errors="replace")
+    except OSError as error:
+        raise LayoutError(f"{sizing}: cannot run {command[0]} for the netlist of this sizing: {error.strerror}") from None
+    if run.returncode != 0:
+        raise LayoutError(f"{sizing}: bin/artery-match netlist failed on this sizing: {' '.join(run.stderr.split())}")
+    return cell
+
+
+def normal(line):
+    """An element line without differences of case and spacing."""
+    return " ".join(line.lower().replace("=", " = ").split())
+
+
+def check_sizes(netlist, sizing):
+    """Each instance of the netlist that the sizing's own netlist holds as well has the same line there."""
+    given = subcircuit_lines(netlist)
+    try:
+        with tempfile.TemporaryDirectory(prefix="lna_core.") as folder:
+            fresh = {name.lower(): line for name, line in subcircuit_lines(written_netlist(sizing, folder))}
+    except OSError as error:
+        raise LayoutError(f"{sizing}: no temporary folder for the netlist of this sizing: {error.strerror or error}") from None
+    for name, line in given:
+        if name.lower() in fresh and normal(line) != normal(fresh[name.lower()]):
+            raise LayoutError(f"{netlist}: {name} reads '{line}' where the sizing {sizing} gives '{fresh[name.lower()]}', "
+                              f"so {netlist} was not written from this sizing; make netlist writes it")
+
+
+# MAIN
+
+def raised_at(error):
+    """file:line where error was raised, the file relative to the repository root"""
+    frames = traceback.extract_tb(error.__traceback__)
+    if not frames:
+        return "an unknown place"
+    path = frames[-1].filename
+    if os.path.isabs(path) and os.path.commonpath([path, ROOT]) == ROOT:
+        path = os.path.relpath(path, ROOT)
+    return f"{path}:{frames[-1].lineno}"
+
+
+def one_line(text):
+    return " ".join(str(text).split())
 
 
 def main():
@@ -234,14 +317,22 @@ def main():
     if missing:
         raise LayoutError(f"give {' and '.join(missing)} with -rd, as in klayout -zz -rd sizing=FILE -rd netlist=FILE.spice "
                           "-rd output=FILE.gds -r layout/lna_core.py")
-    values = sizing_reader.read(arguments["sizing"])
-    check_drawable(arguments["sizing"], values)
-    box = build(values, arguments["netlist"], arguments["output"])
-    print(f"wrote {arguments['output']} from {arguments['sizing']}: {box.width():.1f} x {box.height():.1f} um")
+    sizing, netlist, output = arguments["sizing"], arguments["netlist"], arguments["output"]
+    values = sizing_reader.read(sizing)
+    check_drawable(sizing, values)
+    check_output(output)
+    check_sizes(netlist, sizing)
+    box = build(values, sizing, netlist, output)
+    print(f"wrote {output} from {sizing}: {box.width():.1f} x {box.height():.1f} um")
 
 
+# KLayout prints a traceback for any exception that leaves the script, so
+# every one ends here in a single line.
 try:
     main()
 except (SizingError, LayoutError) as error:
-    print(f"error: {error}", file=sys.stderr)
+    print(f"error: {one_line(error)}", file=sys.stderr)
+    raise SystemExit(1)
+except Exception as error:
+    print(f"error: unexpected {type(error).__name__}: {one_line(error)} at {raised_at(error)}", file=sys.stderr)
     raise SystemExit(1)

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 
@@ -30,7 +31,10 @@ def value_of(text):
     if not match:
         raise ValueError(text)
     scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    value = float(match.group(1)) * scale
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
 
 
 def net_of(node):
@@ -49,6 +53,9 @@ def lines_of(path):
         raise ResistanceError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ResistanceError(f"{path}: cannot read it as text: {error}") from None
+    if text and not text.endswith("\n"):
+        lines = text.split("\n")
+        raise ResistanceError(f"{path}: line {len(lines)} has no newline at its end, so the file may be cut there: '{lines[-1][:61]}'")
     joined = []
     for number, line in enumerate(text.split("\n"), 1):
         stripped = line.strip()

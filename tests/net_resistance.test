@@ -102,4 +102,18 @@ test net-resistance-binary-file {a file that is not text fails} -body {
     list [expr {$status != 0}] [string match "*cannot read it as text*" $text]
 } -result {1 1}
 
+test net-resistance-cut-file {a netlist cut inside its last line fails and names the line} -body {
+    set text [slurp $network]
+    set path [spill [file join [scratch] cut.spice] [string range $text 0 end-2]]
+    lassign [resistance $path a a__t3] status text
+    list [expr {$status != 0}] [string match "*cut.spice: line * has no newline at its end*" $text]
+} -result {1 1}
+
+test net-resistance-overflow {a resistance that overflows fails and names the line} -body {
+    set text [slurp [file join $::cases net_resistance garbled_value.spice]]
+    set path [spill [file join [scratch] overflow.spice] [string map {ten 1e400} $text]]
+    lassign [resistance $path a a__n1] status text
+    list [expr {$status != 0}] [string match "*line 3: '1e400' is no resistance*" $text]
+} -result {1 1}
+
 finish

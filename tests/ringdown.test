@@ -96,7 +96,7 @@ test ringdown-sparse {a window of fewer than 100 samples is an error, kick kept 
             lappend kept $line
         }
     }
-    ::artery::measure::decay [spill [file join [scratch] sparse.txt] [join $kept \n]]
+    ::artery::measure::decay [spill [file join [scratch] sparse.txt] [join $kept \n]\n]
 } -returnCodes error -match glob -result {*sparse.txt: 50 samples from 2.0125 to 7.0125 ns, at least 100 are needed}
 
 test ringdown-missing-column {a file without the kick column is an error} -body {

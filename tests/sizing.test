@@ -90,4 +90,14 @@ test sizing-leading-zero {a count with a leading zero reads as decimal or fails}
     expr {$outcome in {refused decimal} ? "ok" : $outcome}
 } ok
 
+# SIZING ABOUT TO BE WRITTEN
+test sizing-text-held {a text about to be written is held to the kit limits and named by its label} -body {
+    set text [slurp [sizing_variant written cx_width_um "set cx_width_um 1.135"]]
+    ::artery::sizing::check_text "build/out.tcl (as the step would write it)" $text
+} -returnCodes error -result {build/out.tcl (as the step would write it): cx_width_um = 1.135 is below the kit's least of 1.14}
+
+test sizing-text-good {the committed sizing as text passes} {
+    dict get [::artery::sizing::check_text label [slurp [file join $::root designs lna sizing.tcl]]] m1_fingers
+} 96
+
 finish

@@ -271,12 +271,12 @@ foreach {case message} {
 
 test main-usage {a missing file argument gives an error line and exit 1} {
     set result [artery measure sparam]
-    list [dict get $result status] [string match "error: usage: *\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: artery-match measure sparam takes 1 operand, not 0 usage: *\n" [dict get $result stdout]]
 } {1 1}
 
 test main-unknown-kind {an unknown measurement gives an error line and exit 1} {
     set result [artery measure nokind]
-    list [dict get $result status] [string match "error: usage: *\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: unknown measurement 'nokind' usage: *\n" [dict get $result stdout]]
 } {1 1}
 
 test main-in-process {main prints the error line on stdout and raises} -body {

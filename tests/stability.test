@@ -103,7 +103,7 @@ test stability-code-twice {the same code twice is an error} -body {
 
 test stability-usage {no file gives an error line and exit 1} {
     set result [artery measure stability]
-    list [dict get $result status] [string match "error: usage: *\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: artery-match measure stability takes 1 or more operands, not 0 usage: *\n" [dict get $result stdout]]
 } {1 1}
 
 # BENCH DECK

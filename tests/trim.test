@@ -135,17 +135,17 @@ test trim-sizing-missing {a missing sizing file fails, naming it} {
 
 test trim-old-ceiling-option {the old --ceiling option gives a usage error and exit 1} {
     set result [artery measure trim [file join $trim_cases good.txt] --ceiling 7]
-    list [dict get $result status] [string match "error: usage: *--sizing FILE*\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: unknown option --ceiling usage: *--sizing FILE*\n" [dict get $result stdout]]
 } {1 1}
 
 test trim-unknown-option {an unknown option gives a usage error and exit 1} {
     set result [artery measure trim [file join $trim_cases good.txt] --limit 7]
-    list [dict get $result status] [string match "error: usage: *\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: unknown option --limit usage: *\n" [dict get $result stdout]]
 } {1 1}
 
 test trim-extra-argument {an argument after the sizing gives a usage error and exit 1} {
     set result [artery measure trim [file join $trim_cases good.txt] --sizing $sizing_7 7]
-    list [dict get $result status] [string match "error: usage: *\n" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: artery-match measure trim takes 1 operand, not 2 usage: *\n" [dict get $result stdout]]
 } {1 1}
 
 # STEP LINES
@@ -289,7 +289,7 @@ test trim-deck-reset-hot {the search deck without option temp = 27 fails at 85 C
 
 test trim-no-sizing {the check needs the sizing} {
     set result [artery measure trim [file join $trim_cases good.txt]]
-    list [dict get $result status] [string match "error: usage:*--sizing FILE*" [dict get $result stdout]]
+    list [dict get $result status] [string match "error: measure trim: --sizing is required usage:*--sizing FILE*" [dict get $result stdout]]
 } {1 1}
 
 # LOG FILE

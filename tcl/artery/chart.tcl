@@ -140,21 +140,15 @@ proc ::artery::gmid::draw_charts {gnuplot table device corner vds vsb out} {
         fail "gnuplot failed on [file join $out $script] with $reason: [last_line [file join $out $log]]"
     }
 
-    set written {}
+    set pairs {}
     dict for {name temporary} $temporaries {
         set path [file join $out $temporary]
         if {![file isfile $path] || [file size $path] == 0} {
             fail "gnuplot left no chart [file join $out $temporary] from [file join $out $script] (see [file join $out $log])"
         }
+        lappend pairs $path [file join $out [dict get $finals $name]] [dict get $charts $name title]
     }
-    dict for {name temporary} $temporaries {
-        set path [file join $out [dict get $finals $name]]
-        file rename -force [file join $out $temporary] $path
-        lappend written $path
-        puts "gmid chart: wrote $path, [dict get $charts $name title], [llength [dict get $table l]] L"
-        flush stdout
-    }
-    return $written
+    return $pairs
 }
 
 proc ::artery::gmid::last_line {path} {
@@ -197,6 +191,7 @@ proc ::artery::gmid::chart_main {arguments} {
     foreach name $device_names {
         foreach corner_name [split $corner ,] {
             set table [::artery::table::load [::artery::table::path $tables $name $corner_name]]
+            ::artery::table::labelled $table $name $corner_name
             set vds_grid [grid_value $table VDS $vds V]
             set vsb_grid [grid_value $table VSB $vsb V]
             lappend jobs [list $table $name $corner_name $vds_grid $vsb_grid]
@@ -213,10 +208,26 @@ proc ::artery::gmid::chart_main {arguments} {
     set gnuplot [lindex $gnuplot 0]
 
     # Charts
+    # Every chart is drawn to a temporary, and all are renamed only when
+    # the last is drawn, so a failed run leaves the earlier charts whole.
     file mkdir $out
+    set pairs {}
+    try {
+        foreach job $jobs {
+            lappend pairs {*}[draw_charts $gnuplot {*}$job $out]
+        }
+    } on error {message options} {
+        foreach {temporary path title} $pairs {
+            file delete $temporary
+        }
+        return -options $options $message
+    }
     set written {}
-    foreach job $jobs {
-        lappend written {*}[draw_charts $gnuplot {*}$job $out]
+    foreach {temporary path title} $pairs {
+        file rename -force $temporary $path
+        lappend written $path
+        puts "gmid chart: wrote $path, $title"
+        flush stdout
     }
     return $written
 }

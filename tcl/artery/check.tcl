@@ -227,7 +227,8 @@ proc ::artery::gmid::check {options} {
     variable boltzmann
     dict with options {}
     set numbers {}
-    foreach key {l vds vsb vgs} {
+    lappend numbers [::artery::positive [dict get $options l] "--l"]
+    foreach key {vds vsb vgs} {
         lappend numbers [number [dict get $options $key] "--$key"]
     }
     lassign $numbers l vds vsb vgs
@@ -242,7 +243,7 @@ proc ::artery::gmid::check {options} {
     set temp [dict get $corners $corner temp]
     set path [::artery::table::path $tables $device $corner]
     set header [dict get [::artery::table::load $path] header]
-    foreach {key expected} [list device $device library mos_$process temperature_c [text $temp]] {
+    foreach {key expected} [list device $device corner $corner kit $kit library mos_$process temperature_c [text $temp]] {
         if {![dict exists $header $key] || [dict get $header $key] ne $expected} {
             fail "$path: the header has no '$key: $expected' line, so it is not the table of $device at $corner in $spec"
         }

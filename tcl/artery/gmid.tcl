@@ -76,7 +76,7 @@ proc ::artery::gmid::read_corners {spec} {
             }
             continue
         }
-        if {!$inside || ![regexp {^(name|process|temp)\s*=\s*(.+)$} $line -> key value]} {
+        if {!$inside || ![regexp {^(name|process|temp|vdd)\s*=\s*(.+)$} $line -> key value]} {
             continue
         }
         set value [string trim [string trim [lindex [split $value #] 0]] \"]
@@ -92,6 +92,9 @@ proc ::artery::gmid::read_corners {spec} {
         }
         set temp [number [dict get $entry temp] "$where, temp"]
         dict set corners [dict get $entry name] [dict create process [dict get $entry process] temp $temp]
+        if {[dict exists $entry vdd]} {
+            dict set corners [dict get $entry name] vdd [number [dict get $entry vdd] "$where, vdd"]
+        }
     }
     if {[dict size $corners] == 0} {
         fail "$spec: no \[\[corner\]\] tables"
@@ -215,6 +218,7 @@ proc ::artery::gmid::read_run {job folder} {
     if {![file isfile [file join $folder data.txt]]} {
         fail "$name wrote no data.txt (see ngspice.log there)"
     }
+    ::artery::read_text [file join $folder data.txt] "data.txt of the $name" {ARTERY GMID}
     set channel [open [file join $folder rows.csv] r]
     set text [string trim [read $channel]]
     close $channel
@@ -356,19 +360,11 @@ proc ::artery::gmid::stop_all {} {
 # TABLE FILE
 # The table goes to a temporary file beside its place and is renamed, so a
 # failed build never leaves a partial table.
-proc ::artery::gmid::write_table {path header rows_by_l} {
+proc ::artery::gmid::table_text {header rows_by_l} {
     variable columns
-    set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    foreach line $header {
-        puts $channel "# $line"
-    }
-    puts $channel [join $columns ,]
-    foreach text $rows_by_l {
-        puts $channel $text
-    }
-    close $channel
-    file rename -force $temporary $path
+    set lines [lmap line $header {string cat "# " $line}]
+    lappend lines [join $columns ,] {*}$rows_by_l
+    return [join $lines \n]\n
 }
 
 proc ::artery::gmid::table_path {folder device corner} {
@@ -424,6 +420,7 @@ proc ::artery::gmid::build {options} {
 
     # One table per device and corner
     set written {}
+    set outputs {}
     foreach name $device_names {
         foreach corner_name $corner_names {
             set entry [dict get $corners $corner_name]
@@ -439,10 +436,11 @@ proc ::artery::gmid::build {options} {
                 "per width: id_w A/um, gm_w gds_w gmb_w S/um, capacitances F/um" \
                 "gamma: Sid / (4 k T gm), Sid the model's white drain-current noise"]
             set path [table_path $tables $name $corner_name]
-            write_table $path $header $rows_by_l
+            lappend outputs "--tables, $name at $corner_name," $path [table_text $header $rows_by_l]
             lappend written $path
         }
     }
+    ::artery::write_files $outputs {} {ARTERY GMID}
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set points [expr {[llength $jobs] * [llength $vsb_list] * [llength $vds_list] * [vgs_count $vgs_step]}]
     {*}$progress [format "gmid: wrote %s, %d points in %.1f s on %d workers" [join $written {, }] $points $seconds $workers]

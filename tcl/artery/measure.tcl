@@ -457,41 +457,65 @@ proc ::artery::measure::run {arguments} {
     set arguments [lassign $arguments kind]
     switch -- $kind {
         sparam {
-            if {[llength $arguments] != 1} {
-                fail $usage
-            }
-            return [sparam [lindex $arguments 0]]
+            set paths [operands $arguments {} "artery-match measure sparam FILE" 1 1]
+            return [sparam [lindex $paths 0]]
         }
         stability {
-            if {[llength $arguments] == 0} {
-                fail $usage
-            }
-            return [stability $arguments]
+            set paths [operands $arguments {} "artery-match measure stability FOLDER | FILE..." 1 -1]
+            return [stability $paths]
         }
         ringdown {
-            if {[llength $arguments] != 1} {
-                fail $usage
-            }
-            return [ringdown [lindex $arguments 0]]
+            set paths [operands $arguments {} "artery-match measure ringdown FOLDER" 1 1]
+            return [ringdown [lindex $paths 0]]
         }
         trim {
-            set arguments [lassign $arguments path]
-            if {$path eq "" || [string match --* $path]} {
-                fail $usage
+            set definitions {{sizing.arg "" "sizing that states the search ceiling"}}
+            set paths [operands $arguments $definitions "artery-match measure trim LOG --sizing FILE" 1 1 options]
+            if {[dict get $options sizing] eq ""} {
+                fail "measure trim: --sizing is required\nusage: artery-match measure trim LOG --sizing FILE"
             }
-            if {[llength $arguments] != 2} {
-                fail $usage
-            }
-            lassign $arguments flag sizing
-            if {$flag ne "--sizing" || $sizing eq ""} {
-                fail $usage
-            }
-            return [trim $path $sizing]
+            return [trim [lindex $paths 0] [dict get $options sizing]]
+        }
+        "" {
+            fail "name what to measure\n$usage"
         }
         default {
-            fail $usage
+            fail "unknown measurement '$kind'\n$usage"
         }
     }
+}
+
+# Options anywhere among the operands, each operand a file or folder.
+# An operand that looks like an option is refused, never read as a path.
+proc ::artery::measure::operands {arguments definitions usage least greatest {options_name ""}} {
+    set options [dict create]
+    set paths {}
+    set pending {}
+    foreach argument $arguments {
+        if {[string match -* $argument] && $argument ne "-"} {
+            lappend pending $argument
+            continue
+        }
+        if {[llength $pending] > 0 && [lsearch -glob $definitions "[string range [lindex $pending end] 2 end].arg *"] >= 0} {
+            lappend pending $argument
+            continue
+        }
+        lappend paths $argument
+    }
+    lassign [::artery::options $pending $definitions $usage] options rest
+    if {[llength $rest] > 0} {
+        fail "unexpected argument [lindex $rest 0]\nusage: $usage"
+    }
+    set count [llength $paths]
+    if {$count < $least || ($greatest >= 0 && $count > $greatest)} {
+        set wanted [expr {$greatest < 0 ? "$least or more" : ($least == $greatest ? $least : "$least to $greatest")}]
+        fail "[lindex $usage 0] [lindex $usage 1] [lindex $usage 2] takes $wanted [expr {$wanted eq "1" ? "operand" : "operands"}], not $count\nusage: $usage"
+    }
+    if {$options_name ne ""} {
+        upvar 1 $options_name result
+        set result $options
+    }
+    return $paths
 }
 
 # Signoff reads the post's stdout, so an error is printed there too

@@ -7,6 +7,10 @@ namespace eval ::artery::netlist {
 
     # R4: Cout at most 4.1 pF nominal keeps 3 dB of supply rejection margin at cap wcs
     variable cout_limit_ff 4100.0
+
+    # Largest cap_cmim of the kit (cmim_maxC of its sg13g2_tech.json)
+    variable cmim_greatest_ff 8000.0
+    variable capacitors {cin cx cout csnubber cdecap ccascode cfilter}
 }
 
 proc ::artery::netlist::capacitance_ff {width length} {
@@ -110,35 +114,43 @@ proc ::artery::netlist::bench_parameters {sizing source} {
     return [join $lines \n]\n
 }
 
-# Both files go to temporaries first and are renamed only when both are
-# written, so a failed run leaves the previous outputs as they were.
-proc ::artery::netlist::write {sizing_path cell_path bench_path} {
+# SIZING AGAINST THE KIT AND THE SPECIFICATION
+proc ::artery::netlist::check {sizing path spec} {
     variable cout_limit_ff
-    set sizing [::artery::sizing::read $sizing_path]
+    variable cmim_greatest_ff
+    variable capacitors
+    dict for {key value} $sizing {
+        if {[string match *e* [format %.6g $value]]} {
+            return -code error -errorcode {ARTERY SIZING} "$path: $key = $value does not print as a plain number in the netlist"
+        }
+    }
+    foreach name $capacitors {
+        set farad_ff [capacitance_ff [dict get $sizing ${name}_width_um] [dict get $sizing ${name}_length_um]]
+        if {$farad_ff > $cmim_greatest_ff} {
+            return -code error -errorcode {ARTERY SIZING} \
+                "$path: ${name}_width_um and ${name}_length_um make [format %.0f $farad_ff] fF, above the kit's greatest cap_cmim of [format %.0f $cmim_greatest_ff] fF"
+        }
+    }
     set cout_ff [capacitance_ff [dict get $sizing cout_width_um] [dict get $sizing cout_length_um]]
     if {$cout_ff > $cout_limit_ff} {
         return -code error -errorcode {ARTERY SIZING} \
-            "$sizing_path: Cout of [format %.0f $cout_ff] fF is above the [format %.0f $cout_limit_ff] fF bound of R4"
+            "$path: Cout of [format %.0f $cout_ff] fF is above the [format %.0f $cout_limit_ff] fF bound of R4"
     }
-    set outputs [list $cell_path [core $sizing $sizing_path] $bench_path [bench_parameters $sizing $sizing_path]]
-    set written {}
-    try {
-        foreach {path text} $outputs {
-            file mkdir [file dirname $path]
-            set temporary $path.tmp[pid]
-            lappend written $temporary
-            set channel [open $temporary w]
-            puts -nonewline $channel $text
-            close $channel
-        }
-        foreach {path text} $outputs {
-            file rename -force $path.tmp[pid] $path
-        }
-    } on error {message options} {
-        foreach temporary $written {
-            file delete -force $temporary
-        }
-        return -code error -errorcode {ARTERY NETLIST} "cannot write the netlist: $message"
+    set supply_ma [::artery::spec_limit $spec supply_current max]
+    set ceiling [dict get $sizing search_ceiling_ma]
+    if {$ceiling > $supply_ma} {
+        return -code error -errorcode {ARTERY SIZING} \
+            "$path: search_ceiling_ma = $ceiling is above the supply_current limit of [::artery::text $supply_ma] mA in $spec"
     }
+    return $cout_ff
+}
+
+# Both files are written together, so a failed run leaves the previous
+# outputs as they were.
+proc ::artery::netlist::write {sizing_path cell_path bench_path {spec signoff/lna.limits.toml}} {
+    set sizing [::artery::sizing::read $sizing_path]
+    set cout_ff [check $sizing $sizing_path $spec]
+    set outputs [list --cell $cell_path [core $sizing $sizing_path] --bench $bench_path [bench_parameters $sizing $sizing_path]]
+    ::artery::write_files $outputs [list --sizing $sizing_path --spec $spec] {ARTERY NETLIST}
     return [list cout_ff $cout_ff]
 }

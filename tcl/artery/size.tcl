@@ -77,7 +77,7 @@ proc ::artery::size::inductor {omega henry {ohm 0.0}} {
 
 # INPUT FILE
 # The file is read line by line, as the sizing is, and never evaluated.
-proc ::artery::size::read_inputs {path base corners} {
+proc ::artery::size::read_inputs {path base corners {spec ""}} {
     variable input_keys
     variable corner_keys
     variable wiring_pairs
@@ -106,7 +106,7 @@ proc ::artery::size::read_inputs {path base corners} {
     # whole numbers as integers: a load_ohm of 217 over a source_ohm of 50
     # read 4, not 4.34.
     foreach {key kind} $keys {
-        if {$kind ne "count"} {
+        if {$kind ni {count fingers}} {
             dict set inputs $key [expr {double([dict get $inputs $key])}]
         }
     }
@@ -115,7 +115,25 @@ proc ::artery::size::read_inputs {path base corners} {
     }
     foreach corner $corners {
         if {[dict get $inputs ${corner}_m1_ma] > [dict get $inputs search_ceiling_ma]} {
-            fail "$path: ${corner}_m1_ma [text [dict get $inputs ${corner}_m1_ma]] is above the search ceiling of [text [dict get $inputs search_ceiling_ma]] mA"
+            fail "$path: ${corner}_m1_ma [text [dict get $inputs ${corner}_m1_ma]] is above the search ceiling of [text [dict get $inputs search_ceiling_ma]] mA set in $base"
+        }
+    }
+
+    # AGAINST THE SPECIFICATION
+    if {$spec ne ""} {
+        set supply_ma [::artery::spec_limit $spec supply_current max]
+        if {[dict get $inputs search_ceiling_ma] > $supply_ma} {
+            fail "$base: search_ceiling_ma [text [dict get $inputs search_ceiling_ma]] is above the supply_current limit of [text $supply_ma] mA in $spec"
+        }
+        set supplies [::artery::gmid::read_corners $spec]
+        foreach corner $corners {
+            if {![dict exists $supplies $corner vdd]} {
+                fail "$spec: corner $corner has no vdd"
+            }
+            set vdd [dict get $supplies $corner vdd]
+            if {[dict get $inputs ${corner}_vb3_v] >= $vdd} {
+                fail "$path: ${corner}_vb3_v [text [dict get $inputs ${corner}_vb3_v]] is not below the corner's supply of [text $vdd] V in $spec"
+            }
         }
     }
     return $inputs
@@ -862,19 +880,6 @@ proc ::artery::size::sizing_text {inputs result command} {
     return [join $lines \n]\n
 }
 
-# A file goes to a temporary first and is renamed when whole
-proc ::artery::size::write_file {path text} {
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    try {
-        ::artery::write_text $temporary $text
-        file rename -force $temporary $path
-    } on error {message} {
-        file delete -force $temporary
-        fail "cannot write $path: $message"
-    }
-}
-
 # Operating point of each corner for the check against the op bench
 proc ::artery::size::points_text {result corners} {
     variable points_header
@@ -1027,18 +1032,17 @@ proc ::artery::size::run {options} {
     if {$view ni {schematic layout}} {
         fail "--view must be schematic or layout, not '$view'"
     }
+    ::artery::distinct_paths [list --out $out --points $points --predictions $predictions] \
+        [list --inputs $inputs_path --spec $spec] {ARTERY SIZE}
     set corners [dict keys [::artery::gmid::read_corners $spec]]
     if {$nominal ni $corners} {
         fail "--nominal $nominal is not a corner of $spec ([join $corners {, }])"
     }
     foreach corner $corners {
         set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
-        set table_kit [dict get $table header kit]
-        if {$table_kit ne $kit} {
-            fail "[dict get $table path] was built for kit $table_kit, not $kit"
-        }
+        ::artery::table::labelled $table sg13_lv_nmos $corner $kit
     }
-    set inputs [read_inputs $inputs_path $base $corners]
+    set inputs [read_inputs $inputs_path $base $corners $spec]
     set board [board_parameters $spec $corners]
     set result [design $tables $inputs $board $corners $nominal $view $delta $c]
     puts [report $inputs $result $corners $delta $c]
@@ -1046,9 +1050,11 @@ proc ::artery::size::run {options} {
     flush stdout
     band_check [dict get $result cases]
     set command "bin/artery-match size --inputs $inputs_path --base $base --tables $tables --view $view"
-    write_file $out [sizing_text $inputs $result $command]
-    write_file $points [points_text $result $corners]
-    write_file $predictions [predictions_text $result $corners]
+    set sizing [sizing_text $inputs $result $command]
+    ::artery::sizing::check_text "$out (as the step would write it)" $sizing
+    ::artery::write_files [list --out $out $sizing \
+        --points $points [points_text $result $corners] --predictions $predictions [predictions_text $result $corners]] \
+        [list --inputs $inputs_path --spec $spec] {ARTERY SIZE}
     return "wrote $out, $points and $predictions"
 }
 
@@ -1190,7 +1196,7 @@ proc ::artery::size::check_main {arguments} {
         {points.arg build/size/operating_point.csv "operating points that artery-match size wrote"} \
         [list tolerance.arg $check_tolerance_v "largest difference in V"]]
     lassign [::artery::options $arguments $definitions "artery-match size check \[options\] CORNER:LOG..."] options rest
-    set tolerance [number [dict get $options tolerance] "--tolerance"]
+    set tolerance [::artery::positive [dict get $options tolerance] "--tolerance"]
     if {[llength $rest] == 0} {
         fail "usage: artery-match size check \[options\] CORNER:LOG..., with the op bench's log of each corner"
     }
@@ -1274,8 +1280,8 @@ proc ::artery::size::compare_main {arguments} {
         fail "usage: artery-match size compare \[options\] SPARAM_FILE, the sparam bench's sparam.txt"
     }
     lassign [compare [dict get $options predictions] [dict get $options view] [dict get $options corner] [lindex $rest 0] \
-        [number [dict get $options frequency] --frequency] [number [dict get $options limit-ohm] --limit-ohm] \
-        [number [dict get $options limit-db] --limit-db]] text misses
+        [::artery::positive [dict get $options frequency] --frequency] [::artery::positive [dict get $options limit-ohm] --limit-ohm] \
+        [::artery::positive [dict get $options limit-db] --limit-db]] text misses
     puts $text
     if {[llength $misses] > 0} {
         fail "the prediction misses the simulation: [join $misses {, and }]"

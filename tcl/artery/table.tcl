@@ -65,6 +65,11 @@ proc ::artery::table::load {path} {
             fail "$path line $line_number: not $width plain numbers: '[string range $line 0 80]'"
         }
         set values [lrange $values 0 end-1]
+        foreach value $values column $columns {
+            if {abs($value) > 1.7976931348623157e308} {
+                fail "$path line $line_number: $column overflows: '[string range $line 0 80]'"
+            }
+        }
         set key [lrange $values 0 2]
         if {$previous ne "" && [compare_keys [lrange $previous 0 3] [lrange $values 0 3]] >= 0} {
             fail "$path line $line_number: rows must rise in L, VSB, VDS and VGS"
@@ -107,6 +112,23 @@ proc ::artery::table::load {path} {
         l $l_list vsb $vsb_list vds $vds_list vgs $vgs_list]
     set loaded($path) $table
     return $table
+}
+
+# A table copied or renamed holds another device or corner than its name
+# says, and its header tells which.
+proc ::artery::table::labelled {table device corner {kit ""}} {
+    set header [dict get $table header]
+    foreach {key expected} [list device $device corner $corner kit $kit] {
+        if {$expected eq ""} {
+            continue
+        }
+        if {![dict exists $header $key]} {
+            fail "[dict get $table path]: the header has no '$key:' line"
+        }
+        if {[dict get $header $key] ne $expected} {
+            fail "[dict get $table path]: the header says $key [dict get $header $key], not $expected"
+        }
+    }
 }
 
 proc ::artery::table::compare_keys {first second} {
@@ -255,6 +277,7 @@ proc ::artery::table::lookup {folder device corner column l vds vsb against valu
         fail "lookups are against vgs or gm_id, not $against"
     }
     set table [load [path $folder $device $corner]]
+    labelled $table $device $corner
     column_index $column
     set l [exact_length $table $l]
     lassign [bracket [dict get $table vsb] $vsb VSB V $table] vsb0 vsb1 wsb
@@ -327,7 +350,8 @@ proc ::artery::table::main {arguments} {
     set against [expr {$by_gm_id ? "gm_id" : "vgs"}]
     set x [::artery::number [dict get $options [expr {$by_gm_id ? "gm-id" : "vgs"}]] "--$against"]
     set numbers {}
-    foreach key {l vds vsb} {
+    lappend numbers [::artery::positive [dict get $options l] "--l"]
+    foreach key {vds vsb} {
         lappend numbers [::artery::number [dict get $options $key] "--$key"]
     }
     lassign $numbers l vds vsb

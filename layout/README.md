@@ -88,7 +88,11 @@ Every port is a label on metal in the top cell. d1 is labelled as well, so that 
 
 It takes about 3 s. The rule depends on the netlist too, so `make layout` after a change of sizing writes the netlist first.
 
-The sizing file is read line by line by `layout/sizing_reader.py`, which follows the grammar and the key list of `tcl/artery/sizing.tcl`. A missing file, a garbled line, an unknown, repeated or missing key, or a size the PCells cannot draw stops the script with one message that names the file and the line or key. The script then holds the instances it has drawn against those of `lna_core` in the netlist, and stops with a message naming each instance that one has and the other lacks. In either case KLayout exits with code 1. The GDS is written to a temporary file in the output folder and renamed only when complete, so a failed run leaves no partial GDS.
+The sizing file is read line by line by `layout/sizing_reader.py`, which follows the grammar, the key list and the kit limits of `tcl/artery/sizing.tcl`. A missing file, a file without a final newline, a garbled line, an unknown, repeated or missing key, a number out of range, or a size outside the kit's limits or off its 5 nm grid stops the script with one message that names the file and the line or key. The limits are in the main README under "Reliability".
+
+The script then holds the netlist to the sizing. It names each instance that the layout draws and the netlist lacks, or the other way round. It also runs `bin/artery-match netlist` on the sizing into a temporary folder and compares the element lines of `lna_core` with those of the netlist it was given, so a netlist written from another sizing stops the script with the instance and both lines.
+
+The output folder must exist and be writable, and the output path must not be a folder. The GDS is written to a temporary file in the output folder and renamed only when complete, so a failed run leaves no partial GDS and an earlier GDS whole. Every error is one line `error: ...` with KLayout's exit code 1, without a Python traceback.
 
 `python3 layout/compare_readers.py` runs both readers on variants of the sizing file and reports any text that they read differently. It ends with a line of the form `N passed, N failed`.
 
