@@ -294,3 +294,39 @@ Zin is within 4.4 ohm everywhere. S21 is within 0.5 dB on the schematic and read
 - The base sizing is the hand cut, which the step also reads. If the tool's cut is ever built, the sizes it does not choose must move into the inputs.
 - Lg and Ld are rounded to 0.01 nH and the capacitor sides to 5 nm after the solve.
 - The wiring capacitances come from one extraction and must be read again when the layout changes.
+
+## Reliability
+
+Every command of bin/artery-match and the layout generator refuses a bad input with one line `error: ...` that names the file and the line or key, or the option, and exits with 1. A refused run leaves the earlier outputs as they were.
+
+- Every file that the tool reads must end with a newline. A file without one may have been cut inside its last number, which would then read short.
+- Numbers are plain decimals. A value beyond the range of a double, or a whole number beyond 64 bits, is out of range. An option that is a tolerance, a limit, a length or a frequency must be positive.
+- Each size of the sizing is held to the kit's limits below and every size in um to the kit's 5 nm grid. The netlist writer also holds each cap_cmim to the kit's 8 pF, and the search ceiling to the supply_current row of the specification. The size step holds the inputs' vb3 under each corner's supply, and checks the sizing it is about to write against the same rules as one it reads.
+- Outputs go to temporary files beside their paths and are renamed only when all are written. This holds for the netlist writer's two files, the size step's three, the gm/ID tables of one build and the charts of one run. Two outputs on one path, an output on an input, or an output that is a folder are refused before any work.
+- A gm/ID table must carry the device, corner and kit that its file name and the command ask for.
+- The layout runs the netlist writer on its sizing and compares the element lines with the netlist it is given, so a netlist written from another sizing is refused.
+
+| kind | keys | least | greatest | kit entry |
+| --- | --- | --- | --- | --- |
+| MOS length | `*_length_um` of transistors | 0.13 um | 10 um | nmos and pmos minL, maxL |
+| MOS finger width | `*_finger_width_um`, start-up and switch widths | 0.15 um | 10 um | nmos and pmos minW, maxW |
+| fingers | `*_fingers`, and 4 times `trim_unit_fingers` | 1 | 100 | nmos and pmos maxNG |
+| rppd and rsil side | resistor widths and lengths | 0.5 um | 1000 um | rppd and rsil minW, minL, maxW, maxL |
+| cap_cmim side | capacitor widths and lengths | 1.14 um | 1000 um | cmim minLW, maxLW |
+
+The limits are in tcl/artery/sizing.tcl, which the layout's Python reader also reads. `python3 layout/compare_readers.py` holds the two readers to the same verdict and message on 134 variants of the sizing.
+
+We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on a clean clone of commit 9b0370d, on 8 cores, all 62 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 111 s there.
+
+| class | commands, refused | commands, inside | layout, refused | layout, inside |
+| --- | --- | --- | --- | --- |
+| file cut inside its last number | 13 | 0 | 2 | 0 |
+| number out of range | 6 | 0 | 1 | 0 |
+| size outside the kit | 15 | 11 | 5 | 2 |
+| current or voltage against the specification | 6 | 1 | 0 | 0 |
+| one path for two files | 5 | 0 | 1 | 0 |
+| outputs written together | 2 | 0 | 2 | 0 |
+| table of another kit, device or corner | 5 | 0 | 0 | 0 |
+| netlist from another sizing | 0 | 0 | 2 | 0 |
+| unclear messages | 10 | 0 | 0 | 0 |
+| misses | 0 | 0 | 0 | 0 |
