@@ -9,7 +9,7 @@ NETLIST := cells/lna_core.spice benches/sizing.sp
 GDS := build/gds/lna_core.gds
 PICTURE := doc/lna_core.png
 
-.PHONY: all setup netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff test clean
+.PHONY: all setup netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff parasitics test clean
 
 all: setup netlist layout tables charts check-tables size check-size check-zin signoff
 
@@ -56,10 +56,10 @@ readme-chart: charts
 	cp tables/charts/sg13_lv_nmos_tt_gmid_ft.png $(README_CHART)
 
 # SECOND SIMULATION OF THE TABLES
-# At M1's operating point in the op bench on the schematic at each corner
-# (VGS, VDS and VSB printed by benches/op.sp), at a long nmos in strong
-# inversion, and at a pmos of the bias's length.
-M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5728:0.2741:0.0011 ff_cold:0.5090:0.3172:0.0008
+# At M1's operating point in the op bench on the schematic at each corner's
+# own supply (VGS, VDS and VSB of designs/lna/parasitics.tcl), at a long
+# nmos in strong inversion, and at a pmos of the bias's length.
+M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5688:0.2534:0.0010 ff_cold:0.5120:0.3348:0.0009
 
 check-tables: | setup
 	set -e; for point in $(M1_POINTS); do \
@@ -93,27 +93,26 @@ benchmark-tables: | setup
 # operating points go to build/size for the check below.
 SIZE_INPUTS := designs/lna/inputs.tcl
 TOOL_SIZING := designs/lna/sizing_tool.tcl
-SIZE_CORNERS := tt ss_hot ff_cold
 
 SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/predictions.csv
 
 size: $(SIZE_OUTPUTS)
 
-$(SIZE_OUTPUTS) &: $(SIZE_INPUTS) $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
+$(SIZE_OUTPUTS) &: $(SIZE_INPUTS) designs/lna/parasitics.tcl $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
         bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
 	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
 	    --points build/size/operating_point.csv --predictions build/size/predictions.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
-# on the schematic, at each corner
+# on the schematic, at each corner's own supply
 check-size: $(SIZE_OUTPUTS) netlist | setup
-	rm -rf $(addprefix build/size/op-,$(SIZE_CORNERS))
-	set -e; for corner in $(SIZE_CORNERS); do \
-	    signoff sim signoff/lna.toml op --corner $$corner --schematic --samples 0 -j 1 \
+	rm -rf build/size/op-*
+	set -e; pairs=; while read corner vdd; do \
+	    signoff sim signoff/lna.toml op --corner $$corner --at vdd=$$vdd --schematic --samples 0 -j 1 \
 	        --out build/size/op-$$corner > build/size/op-$$corner.txt; \
-	done
-	$(TCLSH) bin/artery-match size check --points build/size/operating_point.csv \
-	    $(foreach corner,$(SIZE_CORNERS),$(corner):build/size/op-$(corner)/spec/op/$(corner)_vdd_1.2/run.log)
+	    pairs="$$pairs $$corner:build/size/op-$$corner/spec/op/$${corner}_vdd_$$vdd/run.log"; \
+	done < <($(TCLSH) bin/artery-match parasitics supplies); \
+	$(TCLSH) bin/artery-match size check --points build/size/operating_point.csv $$pairs
 
 # The tool's predicted Zin and S21 against a schematic sparam run of the
 # tool's cut at tt, at the centre and at the upper band edge. The cut is netlisted in a copy of the benches, so the
@@ -132,6 +131,29 @@ check-zin: $(SIZE_OUTPUTS) | setup
 
 signoff: netlist layout | setup
 	signoff run signoff/lna.toml
+
+# PARASITICS
+# The wiring, the extracted M1 and the operating points of both views for
+# the size step, from the netlist of the last signoff run. The op bench runs
+# at each corner's own supply, as `parasitics supplies` reads it from the
+# specification, one view and corner after another.
+EXTRACTED := build/signoff/lna/netlists/lna_core.spice
+PARASITICS := designs/lna/parasitics.tcl
+
+parasitics: | setup
+	@test -f $(EXTRACTED) || { echo "error: $(EXTRACTED) is missing; run make signoff first, whose extraction it is" >&2; exit 1; }
+	rm -rf build/parasitics
+	mkdir -p build/parasitics
+	set -eo pipefail; $(TCLSH) bin/artery-match parasitics supplies | while read corner vdd; do \
+	    for view in schematic layout; do \
+	        flag=$$([ $$view = schematic ] && echo --schematic || true); \
+	        echo "op bench, $$view at $$corner and $$vdd V"; \
+	        signoff sim signoff/lna.toml op --corner $$corner --at vdd=$$vdd --samples 0 -j 1 $$flag \
+	            --out build/parasitics/sim_$${view}_$$corner > build/parasitics/sim_$${view}_$$corner.txt; \
+	        cp build/parasitics/sim_$${view}_$$corner/spec/op/$${corner}_vdd_$$vdd/run.log build/parasitics/op_$${view}_$$corner.log; \
+	    done; \
+	done
+	$(TCLSH) bin/artery-match parasitics --netlist $(EXTRACTED) --logs build/parasitics --work build/parasitics --out $(PARASITICS)
 
 test: | setup
 	$(TCLSH) tests/all.tcl

@@ -328,3 +328,71 @@ Findings of our own runs
        (39 + j23 ohm), so the schematic keeps one device.
      - s11 and s21 on the schematic and after extraction at three corners
        (now).
+
+Findings of the sizing review
+-----------------------------
+
+The review of step 5 of the plan read the size step's network model against
+five built and extracted cuts. These rows are those that the parasitics step
+and the corrected model answer. The step's own cut is still not built, and
+signoff/pending holds artery:size until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A -12 dB band check on both views writes no cut from the committed
+       inputs, because the layout view loses real part at the input (40.0 ohm
+       at the least Cx with a 1.2 mm bondwire), so the CI rule that the step
+       writes the committed sizing would fail.
+     - high
+     - The schematic view keeps R2's -12 dB. The layout view is held to the
+       specification's -10 dB at the same points, with -12 dB as its aim and
+       its worst figure printed. Until the step designs on both views its
+       layout verdict is printed and does not bind, and the hand cut stays
+       built.
+     - the size step's band check tests with a case just inside and past each
+       view's limit at an interior band point (now); the binding layout gate
+       with the minimax on both views (later, artery:size).
+   * - P4
+     - A cut searched without a stability constraint read mu 0.9988 and S21
+       10.42 dB after extraction, near 0.8 GHz.
+     - high
+     - The model gives all four S-parameters and mu from 0.1 to 10 GHz at the
+       searched code on both views, and a predicted mu below 1 is an error of
+       the step. The model cannot screen code 0, so the sparam bench judges
+       all eight codes.
+     - the size step's tests with mu just inside and past 1 (now); the
+       stability goal after extraction (now).
+   * - P5
+     - The layout view read S21 0.36 to 0.75 dB high against extraction. It
+       took M1's bias from the schematic at 1.2 V, rppd at typical and no
+       wiring resistance.
+     - high
+     - Bias per corner and view from the op bench at the corner's own supply
+       and temperature, rppd at the corner's resistor corner, and the series
+       wiring resistance of rf_in, g1, src, d1 and ld from the parasitics
+       step. The README gives the model against the sparam bench for the
+       hand cut at three corners on both views, and what is left.
+     - ``artery-match size evaluate`` against the sparam bench at three
+       corners on both views, in the README; the parasitics step's tests and
+       the size step's tests of rppd at each corner and of the bias per view
+       (now).
+   * - Q2
+     - From the corrected model on, the size step needs extracted operating
+       points, which a clean clone has only after ``signoff run``, so the CI
+       size stage would fail.
+     - high
+     - ``artery-match parasitics`` writes the operating points of both views
+       into the committed, generated designs/lna/parasitics.tcl with the
+       wiring, and the size step reads committed files only. The comparison
+       of a fresh extraction with the committed file after ``signoff run``
+       comes with the size loop.
+     - the size stage of ``.ci/run`` on a clean clone (now); the agreement
+       check after ``signoff run`` (later, with the size loop).

@@ -116,9 +116,11 @@ def node_of(term, instances):
 
 # RESISTANCE
 
-def resistances(resistors, nodes):
-    """Resistance between every pair of nodes through the wiring resistors of their net, as (first, second, ohms) by position."""
-    nets = {net_of(node) for node in nodes}
+def network(resistors, groups):
+    """The wiring of the net of groups: root, the grounded node and (index, inverse) of its conductance matrix.
+    The nodes of each group are shorted together."""
+    every = [node for group in groups for node in group]
+    nets = {net_of(node) for node in every}
     if len(nets) != 1:
         raise ResistanceError(f"the nodes lie on several nets ({', '.join(sorted(nets))}); give nodes of one net")
     net = nets.pop()
@@ -140,9 +142,14 @@ def resistances(resistors, nodes):
         root(a), root(b)
         if ohms == 0:
             parent[root(a)] = root(b)
-    for node in nodes:
+    for node in every:
         if node not in parent:
             raise ResistanceError(f"net {net} has no node {node}")
+
+    # The nodes of a group are joined as a resistor of zero ohms would join them.
+    for group in groups:
+        for node in group[1:]:
+            parent[root(node)] = root(group[0])
 
     # Connected pieces, by the resistors of the net only.
     links = {}
@@ -150,16 +157,16 @@ def resistances(resistors, nodes):
         if ohms > 0 and root(a) != root(b):
             links.setdefault(root(a), set()).add(root(b))
             links.setdefault(root(b), set()).add(root(a))
-    start = root(nodes[0])
+    start = root(groups[0][0])
     piece, todo = {start}, [start]
     while todo:
         for other in links.get(todo.pop(), ()):
             if other not in piece:
                 piece.add(other)
                 todo.append(other)
-    apart = [node for node in nodes if root(node) not in piece]
+    apart = [node for node in every if root(node) not in piece]
     if apart:
-        raise ResistanceError(f"{', '.join(apart)} not connected to {nodes[0]} through the wiring of net {net}")
+        raise ResistanceError(f"{', '.join(apart)} not connected to {groups[0][0]} through the wiring of net {net}")
 
     # Conductance matrix of the piece, grounded at the first node.
     index = {node: position for position, node in enumerate(sorted(piece - {start}))}
@@ -174,6 +181,16 @@ def resistances(resistors, nodes):
                 if other in index:
                     conductance[index[one], index[other]] -= 1 / ohms
     inverse = numpy.linalg.inv(conductance) if index else numpy.zeros((0, 0))
+    return root, start, index, inverse
+
+
+def resistances(resistors, nodes):
+    """Resistance between every pair of nodes through the wiring resistors of their net, as (first, second, ohms) by position.
+
+    A node may also be a list of nodes, which are then shorted together and count as one.
+    """
+    groups = [[node] if isinstance(node, str) else list(node) for node in nodes]
+    root, start, index, inverse = network(resistors, groups)
 
     def entry(a, b):
         if a == start or b == start:
@@ -181,27 +198,77 @@ def resistances(resistors, nodes):
         return inverse[index[a], index[b]]
 
     result = []
-    for first, a in enumerate(nodes):
-        for second in range(first + 1, len(nodes)):
-            one, other = root(a), root(nodes[second])
+    for first, group in enumerate(groups):
+        for second in range(first + 1, len(groups)):
+            one, other = root(group[0]), root(groups[second][0])
             result.append((first, second, entry(one, one) + entry(other, other) - 2 * entry(one, other)))
     return result
+
+
+# SPREAD ENDS
+# The current of a device end splits evenly over its terminals, as over
+# the fingers of M1, and the resistance is the one that dissipates the same
+# power, i Z i over the current squared. Shorting the terminals instead
+# gives the least path only and reads low.
+def spread(resistors, first, second):
+    """Resistance from the nodes of first to those of second, each end's current split evenly over its nodes."""
+    root, start, index, inverse = network(resistors, [[node] for node in first + second])
+    currents = {}
+    for nodes, sign in ((first, 1.0), (second, -1.0)):
+        for node in nodes:
+            key = root(node)
+            currents[key] = currents.get(key, 0.0) + sign / len(nodes)
+    vector = numpy.zeros(len(index))
+    for node, value in currents.items():
+        if node != start:
+            vector[index[node]] += value
+    return float(vector @ inverse @ vector)
+
+
+def count(nodes):
+    return "1 node" if len(nodes) == 1 else f"{len(nodes)} nodes"
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(prog="net_resistance.py", description="DC resistance between nodes of one net of an extracted netlist, through its wiring resistors (Rw) only.")
     parser.add_argument("netlist")
-    parser.add_argument("node", nargs="+", help="a node name, or INSTANCE:PIN, such as X154:top")
+    parser.add_argument("node", nargs="*", help="a node name, or INSTANCE:PIN, such as X154:top")
+    parser.add_argument("--from", dest="first", nargs="+", action="append", metavar="NODE", help="nodes shorted together at one end, with --to; give both again for each further path")
+    parser.add_argument("--to", dest="second", nargs="+", action="append", metavar="NODE", help="nodes shorted together at the other end")
+    parser.add_argument("--spread", action="store_true", help="with --from and --to, split each end's current evenly over its nodes instead of shorting them")
     options = parser.parse_args(arguments)
-    if len(options.node) < 2:
+    joined = options.first is not None or options.second is not None
+    if joined and (options.first is None or options.second is None or len(options.first) != len(options.second) or options.node):
+        parser.error("give each --from with its --to, and no other nodes")
+    if options.spread and not joined:
+        parser.error("--spread needs --from and --to")
+    if not joined and len(options.node) < 2:
         parser.error("give at least two nodes")
     try:
         resistors, instances = read(options.netlist)
-        nodes = [node_of(term, instances) for term in options.node]
-        found = resistances(resistors, nodes)
+        if joined:
+            paths = []
+            for first, second in zip(options.first, options.second):
+                first = [node_of(term, instances) for term in first]
+                second = [node_of(term, instances) for term in second]
+                shared = sorted(set(first) & set(second))
+                if shared:
+                    raise ResistanceError(f"the ends share {', '.join(shared)}")
+                ohms = spread(resistors, first, second) if options.spread else resistances(resistors, [first, second])[0][2]
+                paths.append((first, second, ohms))
+        else:
+            nodes = [node_of(term, instances) for term in options.node]
+            found = resistances(resistors, nodes)
     except ResistanceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # Joined ends print six significant digits, as the wiring of a pin can be
+    # a few milliohm.
+    if joined:
+        for first, second, ohms in paths:
+            print(f"from {count(first)} to {count(second)} {ohms:.6g} ohm")
+        return 0
     for first, second, ohms in found:
         print(f"{options.node[first]} {options.node[second]} {ohms:.4f} ohm")
     return 0

@@ -102,6 +102,30 @@ test net-resistance-binary-file {a file that is not text fails} -body {
     list [expr {$status != 0}] [string match "*cannot read it as text*" $text]
 } -result {1 1}
 
+# SPREAD ENDS
+# 10 ohm from a to the first finger and 20 ohm on to the second. Half the
+# current runs through the 20 ohm, so the power is I^2 (10 + 20 / 4) and
+# the resistance 15 ohm, where shorting the fingers gives 10 ohm.
+set ladder {* two fingers on a line
+.subckt ladder a
+Rw0 a a__n1 10
+Rw1 a__n1 a__n2 20
+X1 a__n1 g s s sg13_lv_nmos w=1u l=0.13u
+X2 a__n2 g s s sg13_lv_nmos w=1u l=0.13u
+.ends ladder
+}
+
+test net-resistance-spread {a current split over two fingers sees 15 ohm, shorted ends 10 ohm} -body {
+    set path [spill [file join [scratch] ladder.spice] $ladder]
+    list [lindex [resistance $path --spread --from a --to a__n1 a__n2] 1] [lindex [resistance $path --from a --to a__n1 a__n2] 1]
+} -result {{{from 1 node to 2 nodes 15 ohm}} {{from 1 node to 2 nodes 10 ohm}}}
+
+test net-resistance-spread-alone {--spread without --from and --to fails} -body {
+    set path [spill [file join [scratch] ladder.spice] $ladder]
+    lassign [resistance $path a a__n1 --spread] status text
+    list [expr {$status != 0}] [string match "*--spread needs --from and --to*" $text]
+} -result {1 1}
+
 test net-resistance-cut-file {a netlist cut inside its last line fails and names the line} -body {
     set text [slurp $network]
     set path [spill [file join [scratch] cut.spice] [string range $text 0 end-2]]

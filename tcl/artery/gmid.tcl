@@ -76,7 +76,7 @@ proc ::artery::gmid::read_corners {spec} {
             }
             continue
         }
-        if {!$inside || ![regexp {^(name|process|temp|vdd)\s*=\s*(.+)$} $line -> key value]} {
+        if {!$inside || ![regexp {^(name|process|temp|vdd|res|cap)\s*=\s*(.+)$} $line -> key value]} {
             continue
         }
         set value [string trim [string trim [lindex [split $value #] 0]] \"]
@@ -94,6 +94,9 @@ proc ::artery::gmid::read_corners {spec} {
         dict set corners [dict get $entry name] [dict create process [dict get $entry process] temp $temp]
         if {[dict exists $entry vdd]} {
             dict set corners [dict get $entry name] vdd [number [dict get $entry vdd] "$where, vdd"]
+        }
+        foreach key {res cap} {
+            dict set corners [dict get $entry name] $key [expr {[dict exists $entry $key] ? [dict get $entry $key] : "typ"}]
         }
     }
     if {[dict size $corners] == 0} {

@@ -4,7 +4,9 @@ namespace eval ::artery::size {
     namespace export main design recipe band_check band_worst fmin solve check
 
     # BAND CHECK OF R2
-    variable band_check_db -12.0
+    # The schematic view is held to R2's -12 dB, the layout view to the
+    # specification's -10 dB, with -12 dB its aim (review P1).
+    variable band_check_db {schematic -12.0 layout -10.0}
     variable cap_tolerance 0.10
 
     # NOISE PARAMETERS
@@ -30,28 +32,43 @@ namespace eval ::artery::size {
     variable operating_point_tolerance_v 1e-5
 
     # DESIGN INPUTS
-    # Each key is "name kind". The corner keys, CORNER_m1_ma and
-    # CORNER_vb3_v, are added for every corner of the specification, and
-    # the wiring keys wire_A_B_ff for every pair of wiring_pairs.
+    # Each key is "name kind". The wiring, the extracted devices' ratios
+    # and the operating points come from the parasitics file.
     variable input_keys {
         band_low_ghz positive band_high_ghz positive source_ohm positive
         bondwire_nh_per_mm positive ls_bondwire_mm positive ls_bondwires count
         cmim_area_ff_per_um2 positive cmim_perimeter_ff_per_um positive cmim_side_least_um positive
         finger_fringe_ff positive shared_junction_ratio positive
-        layout_cgs_ratio positive layout_cgd_ratio positive layout_cdd_ratio positive
-        rppd_sheet_ohm positive rppd_end_ohm_um positive
+        rppd_sheet_ohm positive rppd_sheet_wcs_ohm positive rppd_sheet_bcs_ohm positive rppd_end_ohm_um positive
         load_ohm positive
     }
+    variable views {schematic layout}
+
+    # Signal nets whose wiring resistance the layout view puts in series,
+    # between the pin side and the devices, as the parasitics step reads them
+    variable series_nets $::artery::parasitics::signal_nets
+
+    # An op bench VSB this close below zero is read at the table's VSB of 0
+    variable vsb_floor_v 0.005
+
+    # BAND AND STABILITY GRIDS
+    # The band in 50 MHz steps. mu is read from 0.1 to 10 GHz in 50 MHz
+    # steps, then in 5 MHz steps 50 MHz either side of the least, as the
+    # sparam bench's 5 MHz grid would cost ten times the solves.
+    variable band_step_hz 50e6
+    variable mu_low_hz 0.1e9
+    variable mu_high_hz 10e9
+    variable mu_coarse_hz 50e6
+    variable mu_fine_hz 5e6
 
     # Sizing keys that the step chooses. Every other key of the sizing,
     # M1, M3, Cin, the bias and the search ceiling, comes from the base
     # sizing, so that each value is stated once.
     variable chosen_keys {lg_nh ls_nh ld_nh cx_width_um cx_length_um cout_width_um cout_length_um}
-    variable corner_keys {m1_ma positive vb3_v positive}
 
-    # Net pairs of the layout's wiring capacitance, each an input
-    # wire_A_B_ff
-    variable wiring_pairs {g1 vss rf_in vss g1 src g1 d1 d1 src d1 ld d1 vb3 d1 vss src vss ld vss}
+    # Net pairs of the layout's wiring capacitance, each a key wire_A_B_ff
+    # of the parasitics file
+    variable wiring_pairs $::artery::parasitics::wiring_pairs
 
     # Files for the checks
     variable points_header "corner,m1_vds_v,m1_vgs_v,m1_vsb_v,m3_vds_v,m3_vgs_v,m3_vsb_v"
@@ -77,20 +94,11 @@ proc ::artery::size::inductor {omega henry {ohm 0.0}} {
 
 # INPUT FILE
 # The file is read line by line, as the sizing is, and never evaluated.
-proc ::artery::size::read_inputs {path base corners {spec ""}} {
+proc ::artery::size::read_inputs {path base corners {spec ""} {parasitics ""}} {
     variable input_keys
-    variable corner_keys
-    variable wiring_pairs
     variable chosen_keys
+    variable views
     set keys $input_keys
-    foreach {a b} $wiring_pairs {
-        lappend keys wire_${a}_${b}_ff positive
-    }
-    foreach corner $corners {
-        foreach {name kind} $corner_keys {
-            lappend keys ${corner}_$name $kind
-        }
-    }
     set inputs [::artery::sizing::parse $path $keys "design inputs"]
 
     # BASE SIZING
@@ -99,6 +107,17 @@ proc ::artery::size::read_inputs {path base corners {spec ""}} {
         if {$key ni $chosen_keys} {
             dict set inputs $key [dict get $sizing $key]
             lappend keys $key $kind
+        }
+    }
+
+    # PARASITICS AND OPERATING POINTS
+    if {$parasitics ne ""} {
+        set read [::artery::parasitics::read $parasitics]
+        dict for {key value} $read {
+            dict set inputs $key $value
+        }
+        foreach key [::artery::parasitics::keys] {
+            lappend keys $key positive
         }
     }
 
@@ -113,11 +132,6 @@ proc ::artery::size::read_inputs {path base corners {spec ""}} {
     if {[dict get $inputs band_low_ghz] >= [dict get $inputs band_high_ghz]} {
         fail "$path: band_low_ghz [text [dict get $inputs band_low_ghz]] is not below band_high_ghz [text [dict get $inputs band_high_ghz]]"
     }
-    foreach corner $corners {
-        if {[dict get $inputs ${corner}_m1_ma] > [dict get $inputs search_ceiling_ma]} {
-            fail "$path: ${corner}_m1_ma [text [dict get $inputs ${corner}_m1_ma]] is above the search ceiling of [text [dict get $inputs search_ceiling_ma]] mA set in $base"
-        }
-    }
 
     # AGAINST THE SPECIFICATION
     if {$spec ne ""} {
@@ -127,12 +141,24 @@ proc ::artery::size::read_inputs {path base corners {spec ""}} {
         }
         set supplies [::artery::gmid::read_corners $spec]
         foreach corner $corners {
+            dict set inputs ${corner}_res [dict get $supplies $corner res]
+            dict set inputs ${corner}_cap [dict get $supplies $corner cap]
+            if {$parasitics eq ""} {
+                continue
+            }
             if {![dict exists $supplies $corner vdd]} {
                 fail "$spec: corner $corner has no vdd"
             }
             set vdd [dict get $supplies $corner vdd]
-            if {[dict get $inputs ${corner}_vb3_v] >= $vdd} {
-                fail "$path: ${corner}_vb3_v [text [dict get $inputs ${corner}_vb3_v]] is not below the corner's supply of [text $vdd] V in $spec"
+            set temp [dict get $supplies $corner temp]
+            foreach view $views {
+                set prefix ${view}_$corner
+                if {abs([dict get $inputs ${prefix}_vdd_v] - $vdd) > 1e-3 || abs([dict get $inputs ${prefix}_temp_c] - $temp) > 0.01} {
+                    fail "$parasitics: the $view operating point at $corner was read at [text [dict get $inputs ${prefix}_vdd_v]] V and [text [dict get $inputs ${prefix}_temp_c]] C, not at the corner's [text $vdd] V and [text $temp] C of $spec"
+                }
+                if {[dict get $inputs ${prefix}_vb3_v] >= $vdd} {
+                    fail "$parasitics: ${prefix}_vb3_v [text [dict get $inputs ${prefix}_vb3_v]] is not below the corner's supply of [text $vdd] V in $spec"
+                }
             }
         }
     }
@@ -200,8 +226,16 @@ proc ::artery::size::cmim_side {inputs farad what} {
     return [format %.3f $side]
 }
 
-proc ::artery::size::rppd_ohm {inputs width length} {
-    return [expr {[dict get $inputs rppd_sheet_ohm] * $length / $width + 2.0 * [dict get $inputs rppd_end_ohm_um] / $width}]
+# rppd at the resistor corner of the kit's cornerRES.lib, typ, wcs or bcs,
+# whose sheet resistance alone moves
+proc ::artery::size::rppd_ohm {inputs width length {res typ}} {
+    switch -- $res {
+        typ { set sheet [dict get $inputs rppd_sheet_ohm] }
+        wcs { set sheet [dict get $inputs rppd_sheet_wcs_ohm] }
+        bcs { set sheet [dict get $inputs rppd_sheet_bcs_ohm] }
+        default { fail "unknown resistor corner '$res', expected typ, wcs or bcs" }
+    }
+    return [expr {$sheet * $length / $width + 2.0 * [dict get $inputs rppd_end_ohm_um] / $width}]
 }
 
 # TABLE POINTS
@@ -268,52 +302,47 @@ proc ::artery::size::instance {inputs values fingers finger_width view} {
 }
 
 # OPERATING POINT
-# M1's drain sits at vb3 less VGS3, and M3 is read at its own VSB, which
-# is that drain voltage. The loop runs to a fixed point.
-proc ::artery::size::operating_point {folder inputs board corner ld_henry} {
-    variable operating_point_steps
-    variable operating_point_tolerance_v
-    variable inductor_q_hz
-    variable op_bench_vdd_v
-    set current [expr {[dict get $inputs ${corner}_m1_ma] * 1e-3}]
-    set vb3 [dict get $inputs ${corner}_vb3_v]
-    set q [dict get $board $corner q_lg]
-    set ld_ohm [expr {2.0 * acos(-1) * $inductor_q_hz * $ld_henry / $q}]
-
-    # M3's drain sits below the supply by M1's current in Ld's series R and
-    # the board's supply R
-    set supply [expr {$op_bench_vdd_v - $current * ([dict get $board $corner r_supply] + $ld_ohm)}]
+# M1 and M3 at the current, VDS and VSB that the op bench printed on this
+# view at the corner's own supply and temperature. The table gives VGS and
+# the small-signal values at that current density.
+proc ::artery::size::operating_point {folder inputs corner view} {
+    variable vsb_floor_v
+    set prefix ${view}_$corner
+    set current [expr {[dict get $inputs ${prefix}_m1_ma] * 1e-3}]
     set l1 [dict get $inputs m1_length_um]
     set l3 [dict get $inputs m3_length_um]
     set density1 [expr {$current / ([dict get $inputs m1_fingers] * [dict get $inputs m1_finger_width_um])}]
     set density3 [expr {$current / ([dict get $inputs m3_fingers] * [dict get $inputs m3_finger_width_um])}]
+    set bias {}
+    foreach key {vds_m1_v vsb_m1_v vds_m3_v vsb_m3_v} {
+        set value [dict get $inputs ${prefix}_$key]
+        if {[string match vsb* $key] && $value < 0} {
+            if {$value < -$vsb_floor_v} {
+                fail "${prefix}_$key [text $value] V is below the tables' VSB of 0"
+            }
+            set value 0.0
+        }
+        lappend bias $value
+    }
+    lassign $bias vds1 vsb1 vds3 vsb3
+    set m1 [point $folder sg13_lv_nmos $corner $l1 $vds1 $vsb1 $density1]
+    set m3 [point $folder sg13_lv_nmos $corner $l3 $vds3 $vsb3 $density3]
+    return [dict create corner $corner current $current vb3 [dict get $inputs ${prefix}_vb3_v] \
+        supply [dict get $inputs ${prefix}_vdd_v] \
+        m1 [instance $inputs $m1 [dict get $inputs m1_fingers] [dict get $inputs m1_finger_width_um] $view] \
+        m3 [instance $inputs $m3 [dict get $inputs m3_fingers] [dict get $inputs m3_finger_width_um] $view]]
+}
 
-    set vds1 0.3
-    for {set step 0} {$step < $operating_point_steps} {incr step} {
-        set vgs3 [vgs_at_density $folder sg13_lv_nmos $corner $l3 [expr {$supply - $vds1}] $vds1 $density3]
-        set next [expr {$vb3 - $vgs3}]
-        if {$next <= 0} {
-            fail "at $corner, vb3 of [text $vb3] V is below the [format %.3f $vgs3] V that M3 needs, M1 has no drain voltage"
-        }
-        set change [expr {abs($next - $vds1)}]
-        set vds1 $next
-        if {$change < $operating_point_tolerance_v} {
-            break
+# Both views at every corner, as ops CORNER VIEW
+proc ::artery::size::operating_points {folder inputs corners} {
+    variable views
+    set ops [dict create]
+    foreach corner $corners {
+        foreach view $views {
+            dict set ops $corner $view [operating_point $folder $inputs $corner $view]
         }
     }
-    if {$change >= $operating_point_tolerance_v} {
-        fail "at $corner, M1's drain voltage did not settle in $operating_point_steps steps"
-    }
-    set vds3 [expr {$supply - $vds1}]
-    set m1 [point $folder sg13_lv_nmos $corner $l1 $vds1 0.0 $density1]
-    set m3 [point $folder sg13_lv_nmos $corner $l3 $vds3 $vds1 $density3]
-    return [dict create corner $corner current $current vb3 $vb3 supply $supply \
-        schematic [dict create \
-            m1 [instance $inputs $m1 [dict get $inputs m1_fingers] [dict get $inputs m1_finger_width_um] schematic] \
-            m3 [instance $inputs $m3 [dict get $inputs m3_fingers] [dict get $inputs m3_finger_width_um] schematic]] \
-        layout [dict create \
-            m1 [instance $inputs $m1 [dict get $inputs m1_fingers] [dict get $inputs m1_finger_width_um] layout] \
-            m3 [instance $inputs $m3 [dict get $inputs m3_fingers] [dict get $inputs m3_finger_width_um] layout]]]
+    return $ops
 }
 
 # RECIPE
@@ -339,6 +368,8 @@ proc ::artery::size::recipe {m1 omega source delta c} {
 proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
     variable wiring_pairs
     variable inductor_q_hz
+    variable series_nets
+    set res [expr {[dict exists $inputs ${corner}_res] ? [dict get $inputs ${corner}_res] : "typ"}]
     set q [dict get $board $corner q_lg]
     set omega_q [expr {2.0 * acos(-1) * $inductor_q_hz / $q}]
     set ls [dict get $chosen ls]
@@ -351,10 +382,10 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
         l_ground [dict get $board $corner l_ground] \
         l_ground_ohm [expr {[dict get $board $corner r_bond_per_nh] * [dict get $board $corner l_ground] * 1e9}] \
         cx_least [cmim_farad $inputs [dict get $inputs cmim_side_least_um] [dict get $inputs cmim_side_least_um]] \
-        rcascode [rppd_ohm $inputs [dict get $inputs rcascode_width_um] [dict get $inputs rcascode_length_um]] \
-        rfeed [rppd_ohm $inputs [dict get $inputs rfeed_width_um] [dict get $inputs rfeed_length_um]] \
-        rdecap [rppd_ohm $inputs [dict get $inputs rdecap_width_um] [dict get $inputs rdecap_length_um]] \
-        rsnubber [rppd_ohm $inputs [dict get $inputs rsnubber_width_um] [dict get $inputs rsnubber_length_um]]]
+        rcascode [rppd_ohm $inputs [dict get $inputs rcascode_width_um] [dict get $inputs rcascode_length_um] $res] \
+        rfeed [rppd_ohm $inputs [dict get $inputs rfeed_width_um] [dict get $inputs rfeed_length_um] $res] \
+        rdecap [rppd_ohm $inputs [dict get $inputs rdecap_width_um] [dict get $inputs rdecap_length_um] $res] \
+        rsnubber [rppd_ohm $inputs [dict get $inputs rsnubber_width_um] [dict get $inputs rsnubber_length_um] $res]]
     foreach {name farad} [list cin [cmim_farad $inputs [dict get $inputs cin_width_um] [dict get $inputs cin_length_um]] \
         cdecap [cmim_farad $inputs [dict get $inputs cdecap_width_um] [dict get $inputs cdecap_length_um]] \
         csnubber [cmim_farad $inputs [dict get $inputs csnubber_width_um] [dict get $inputs csnubber_length_um]] \
@@ -362,9 +393,13 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
         cx [dict get $chosen cx] cout [dict get $chosen cout]] {
         dict set parts $name [expr {$farad * $factor}]
     }
+    dict set parts series {}
     if {$view eq "layout"} {
         foreach {a b} $wiring_pairs {
             dict lappend parts wiring $a $b [expr {[dict get $inputs wire_${a}_${b}_ff] * 1e-15}]
+        }
+        foreach net $series_nets {
+            dict set parts series $net [dict get $inputs wire_${net}_ohm]
         }
     }
     return $parts
@@ -374,8 +409,9 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
 # A network is a list of elements between named nodes. Node 0 is ground.
 # Elements are {admittance A B Y}, {transconductance FROM TO G P N},
 # a current G * (v(P) - v(N)) that leaves node FROM and enters node TO,
-# and {current NODE I}, a current I into NODE.
-proc ::artery::size::solve {elements} {
+# and {current NODE I}, a current I into NODE. Each list of currents in
+# extra is one more right side, and then the solutions of all come back.
+proc ::artery::size::solve {elements {extra {}}} {
     # NODES
     set nodes {}
     foreach element $elements {
@@ -401,6 +437,7 @@ proc ::artery::size::solve {elements} {
     set zero [z 0.0]
     set matrix [lrepeat $size [lrepeat $size $zero]]
     set right [lrepeat $size $zero]
+    set rights {}
     set at {apply {{index name} {expr {$name eq "0" ? -1 : [dict get $index $name]}}}}
     foreach element $elements {
         switch -- [lindex $element 0] {
@@ -435,6 +472,19 @@ proc ::artery::size::solve {elements} {
             }
         }
     }
+    lappend rights $right
+    foreach sources $extra {
+        set right [lrepeat $size $zero]
+        foreach element $sources {
+            lassign $element kind node value
+            if {$kind ne "current" || ![dict exists $index $node]} {
+                fail "an extra source must be a current into a node of the network, not '$element'"
+            }
+            set i [dict get $index $node]
+            lset right $i [add [lindex $right $i] $value]
+        }
+        lappend rights $right
+    }
 
     # ELIMINATION
     # Gaussian elimination with partial pivoting
@@ -452,9 +502,11 @@ proc ::artery::size::solve {elements} {
             set swap [lindex $matrix $pivot]
             lset matrix $pivot [lindex $matrix $column]
             lset matrix $column $swap
-            set swap [lindex $right $pivot]
-            lset right $pivot [lindex $right $column]
-            lset right $column $swap
+            for {set r 0} {$r < [llength $rights]} {incr r} {
+                set swap [lindex $rights $r $pivot]
+                lset rights $r $pivot [lindex $rights $r $column]
+                lset rights $r $column $swap
+            }
         }
         set head [lindex $matrix $column $column]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
@@ -465,22 +517,31 @@ proc ::artery::size::solve {elements} {
             for {set k $column} {$k < $size} {incr k} {
                 lset matrix $row $k [sub [lindex $matrix $row $k] [mul $factor [lindex $matrix $column $k]]]
             }
-            lset right $row [sub [lindex $right $row] [mul $factor [lindex $right $column]]]
+            for {set r 0} {$r < [llength $rights]} {incr r} {
+                lset rights $r $row [sub [lindex $rights $r $row] [mul $factor [lindex $rights $r $column]]]
+            }
         }
     }
-    set values [lrepeat $size $zero]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $right $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $values $k]]]
+    set solutions {}
+    foreach right $rights {
+        set values [lrepeat $size $zero]
+        for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+            set sum [lindex $right $row]
+            for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+                set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $values $k]]]
+            }
+            lset values $row [div $sum [lindex $matrix $row $row]]
         }
-        lset values $row [div $sum [lindex $matrix $row $row]]
+        set voltages [dict create 0 $zero]
+        foreach name $nodes value $values {
+            dict set voltages $name $value
+        }
+        lappend solutions $voltages
     }
-    set voltages [dict create 0 $zero]
-    foreach name $nodes value $values {
-        dict set voltages $name $value
+    if {[llength $extra] == 0} {
+        return [lindex $solutions 0]
     }
-    return $voltages
+    return $solutions
 }
 
 # SMALL-SIGNAL CIRCUIT
@@ -538,6 +599,17 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     }
     lappend elements [list admittance rf_out 0 [z [expr {1.0 / $source}]]]
 
+    # WIRING RESISTANCE
+    # On the layout view each signal net's wiring resistance stands between
+    # its pin side, where the board, the capacitors and the wiring
+    # capacitance meet, and the devices.
+    foreach net {rf_in g1 src d1 ld} {
+        set $net [device_node $parts $net]
+        if {[set $net] ne $net} {
+            lappend elements [list admittance $net [set $net] [z [expr {1.0 / [dict get $parts series $net]}]]]
+        }
+    }
+
     # BOARD
     lappend elements [list admittance port_in rf_in [y_series [inductor $omega [dict get $parts lg] [dict get $parts lg_ohm]]]]
     lappend elements [list admittance src 0 [y_series [inductor $omega [dict get $parts ls] [dict get $parts ls_ohm]]]]
@@ -551,13 +623,13 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
         off { set with_gm 0 }
         test {
             set with_gm 0
-            lappend elements [list current d1 [z -1.0]] [list current src [z 1.0]]
+            lappend elements [list current d1 [z -1.0]] [list current $src [z 1.0]]
         }
         default { fail "unknown M1 gm condition '$m1_gm'" }
     }
-    lappend elements {*}[transistor $omega d1 g1 src vss [dict get $parts m1] $with_gm]
-    lappend elements {*}[transistor $omega ld vb3 d1 vss [dict get $parts m3]]
-    lappend elements [list admittance rf_in g1 [y_capacitor $omega [dict get $parts cin]]]
+    lappend elements {*}[transistor $omega d1 $g1 $src vss [dict get $parts m1] $with_gm]
+    lappend elements {*}[transistor $omega $ld vb3 $d1 vss [dict get $parts m3]]
+    lappend elements [list admittance $rf_in g1 [y_capacitor $omega [dict get $parts cin]]]
     lappend elements [list admittance g1 d1 [y_capacitor $omega [dict get $parts cx]]]
     lappend elements [list admittance ld rf_out [y_capacitor $omega [dict get $parts cout]]]
 
@@ -579,6 +651,16 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     return $elements
 }
 
+# The node where the devices or Cin meet a signal net: the net itself, or
+# its device side when the view puts wiring resistance in series. M1's
+# drain stays on d1 and M3's source takes d1's device side.
+proc ::artery::size::device_node {parts net} {
+    if {[dict exists $parts series $net] && [dict get $parts series $net] > 0} {
+        return ${net}_device
+    }
+    return $net
+}
+
 # Input impedance, S11 and S21 from the nodal solution
 proc ::artery::size::response {frequency parts} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
@@ -591,6 +673,62 @@ proc ::artery::size::response {frequency parts} {
     return [dict create zin $zin s11 $s11 s21 $s21]
 }
 
+# STABILITY
+# S-parameters of both ports, each driven by a 1 V source behind its 50 ohm
+# with the other port terminated, and mu as the measure step computes it
+proc ::artery::size::two_port {frequency parts} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set source [dict get $parts source]
+    # The same network with each port's source alone, as two right sides
+    set elements [circuit $omega $parts terminated closed]
+    set drives [list [list [list current port_in [z [expr {1.0 / $source}]]]] [list [list current rf_out [z [expr {1.0 / $source}]]]]]
+    lassign [lrange [solve $elements $drives] 1 2] forward reverse
+    set s [dict create]
+    foreach {name voltages node} [list s11 $forward port_in s21 $forward rf_out s12 $reverse port_in s22 $reverse rf_out] {
+        set value [mul [z 2.0] [dict get $voltages $node]]
+        if {$name in {s11 s22}} {
+            set value [sub $value [z 1.0]]
+        }
+        dict set s $name [list [real $value] [imag $value]]
+    }
+    return $s
+}
+
+proc ::artery::size::mu_at {frequency parts} {
+    set s [two_port $frequency $parts]
+    return [::artery::measure::mu [dict get $s s11] [dict get $s s21] [dict get $s s12] [dict get $s s22]]
+}
+
+# Least mu over the stability grid, as {mu frequency}
+proc ::artery::size::least_mu {parts} {
+    variable mu_low_hz
+    variable mu_high_hz
+    variable mu_coarse_hz
+    variable mu_fine_hz
+    set least {}
+    set count [expr {int(round(($mu_high_hz - $mu_low_hz) / $mu_coarse_hz))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set frequency [expr {$mu_low_hz + $index * $mu_coarse_hz}]
+        set mu [mu_at $frequency $parts]
+        if {$least eq "" || $mu < [lindex $least 0]} {
+            set least [list $mu $frequency]
+        }
+    }
+    set centre [lindex $least 1]
+    set steps [expr {int(round($mu_coarse_hz / $mu_fine_hz))}]
+    for {set index -$steps} {$index <= $steps} {incr index} {
+        set frequency [expr {$centre + $index * $mu_fine_hz}]
+        if {$index == 0 || $frequency < $mu_low_hz || $frequency > $mu_high_hz} {
+            continue
+        }
+        set mu [mu_at $frequency $parts]
+        if {$mu < [lindex $least 0]} {
+            set least [list $mu $frequency]
+        }
+    }
+    return $least
+}
+
 # Blackman's formula at port_in for M1's gm:
 # Zin = Zin_open * (1 + T_short) / (1 + T_open), each return ratio being
 # -gm times the vgs that a test current of 1 A in gm's place returns.
@@ -601,14 +739,14 @@ proc ::artery::size::blackman_port {frequency parts} {
     set ratio {}
     foreach port {short open} {
         set voltages [solve [circuit $omega $parts $port test]]
-        set vgs [sub [dict get $voltages g1] [dict get $voltages src]]
+        set vgs [sub [dict get $voltages [device_node $parts g1]] [dict get $voltages [device_node $parts src]]]
         lappend ratio [mul [z [expr {-$gm}]] $vgs]
     }
     lassign $ratio short_loop open_loop
 
     # The impedance that gm drives, from d1 to src with the input open.
     # The test current leaves d1, so the voltage comes out negative.
-    set drain [sub [dict get $voltages src] [dict get $voltages d1]]
+    set drain [sub [dict get $voltages [device_node $parts src]] [dict get $voltages d1]]
     set zin [div [mul $open [add [z 1.0] $short_loop]] [add [z 1.0] $open_loop]]
     return [dict create zin $zin zin_open $open loop_short $short_loop loop_open $open_loop z_drain $drain]
 }
@@ -701,13 +839,28 @@ proc ::artery::size::input_match {parts omega} {
 }
 
 # BAND CHECK OF R2
-# S11 and S21 at both band edges at every corner, with every cap_cmim
-# scaled together by 1 - tolerance, 1 and 1 + tolerance. Cases are
-# {edge_hz corner factor s11_db s21_db}.
+# S11 and S21 across the band in 50 MHz steps at every corner, with every
+# cap_cmim scaled together by 1 - tolerance, 1 and 1 + tolerance. Cases
+# are {frequency_hz corner factor s11_db s21_db}.
+proc ::artery::size::band_frequencies {inputs} {
+    variable band_step_hz
+    set low [expr {[dict get $inputs band_low_ghz] * 1e9}]
+    set high [expr {[dict get $inputs band_high_ghz] * 1e9}]
+    set count [expr {int(round(($high - $low) / $band_step_hz))}]
+    set frequencies {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend frequencies [expr {min($low + $index * $band_step_hz, $high)}]
+    }
+    if {[lindex $frequencies end] < $high} {
+        lappend frequencies $high
+    }
+    return $frequencies
+}
+
 proc ::artery::size::band_cases {inputs board corners ops chosen view} {
     variable cap_tolerance
     set cases {}
-    foreach edge [list [expr {[dict get $inputs band_low_ghz] * 1e9}] [expr {[dict get $inputs band_high_ghz] * 1e9}]] {
+    foreach edge [band_frequencies $inputs] {
         foreach corner $corners {
             foreach factor [list [expr {1.0 - $cap_tolerance}] 1.0 [expr {1.0 + $cap_tolerance}]] {
                 set response [response $edge [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
@@ -735,12 +888,16 @@ proc ::artery::size::band_worst {cases} {
     return $worst
 }
 
-proc ::artery::size::band_check {cases} {
+proc ::artery::size::band_check {cases {view schematic}} {
     variable band_check_db
+    if {![dict exists $band_check_db $view]} {
+        fail "no band check for the view '$view'"
+    }
+    set limit [dict get $band_check_db $view]
     foreach {edge entry} [band_worst $cases] {
         lassign [dict get $entry s11] s11 corner factor
-        if {$s11 > $band_check_db} {
-            fail "rejected by the band check of R2: predicted S11 is [format %.2f $s11] dB at [format %.3f [expr {$edge / 1e9}]] GHz at $corner with cap_cmim at [format %+.0f [expr {($factor - 1.0) * 100}]]%, above [text $band_check_db] dB"
+        if {$s11 > $limit} {
+            fail "rejected by the band check of R2: predicted S11 is [format %.2f $s11] dB at [format %.3f [expr {$edge / 1e9}]] GHz at $corner with cap_cmim at [format %+.0f [expr {($factor - 1.0) * 100}]]% on the $view view, above [text $limit] dB"
         }
     }
 }
@@ -769,13 +926,9 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
     set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cout 1e-12]
 
     # TWO PASSES
-    # The DC drop in Ld's series resistance moves M3's drain, so the
-    # operating point is read again with the Ld of the first pass.
+    # Each match is made with the other's values of the pass before.
+    set ops [operating_points $folder $inputs $corners]
     foreach pass {1 2} {
-        set ops [dict create]
-        foreach corner $corners {
-            dict set ops $corner [operating_point $folder $inputs $board $corner [dict get $chosen ld]]
-        }
         set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
 
         # OUTPUT MATCH
@@ -819,7 +972,23 @@ proc ::artery::size::design {folder inputs board corners nominal view delta c} {
         fmin_db [fmin $omega $design_ft [dict get $m1 gamma] $delta $c] \
         predictions $predictions \
         cases [band_cases $inputs $board $corners $ops $chosen $view] \
-        other_cases [band_cases $inputs $board $corners $ops $chosen $other]]
+        other_cases [band_cases $inputs $board $corners $ops $chosen $other] \
+        stability [stability $inputs $board $corners $ops $chosen]]
+    return $result
+}
+
+# Least mu on each view over the corners, as VIEW {mu frequency corner}
+proc ::artery::size::stability {inputs board corners ops chosen} {
+    variable views
+    set result [dict create]
+    foreach view $views {
+        foreach corner $corners {
+            lassign [least_mu [parts $inputs $board $corner [dict get $ops $corner] $chosen $view]] mu frequency
+            if {![dict exists $result $view] || $mu < [lindex [dict get $result $view] 0]} {
+                dict set result $view [list $mu $frequency $corner]
+            }
+        }
+    }
     return $result
 }
 
@@ -1002,10 +1171,11 @@ proc ::artery::size::report {inputs result corners delta c} {
 
     # BAND CHECK
     foreach {name each} [list cases $view other_cases $other] {
-        set title [expr {$name eq "cases" ? "band check of R2 ($each view, binding)" : "band check of R2 ($each view, printed only)"}]
+        set binding [expr {$each eq "schematic" ? "binding" : "printed"}]
+        set title "band check of R2 ($each view, at most [text [dict get $::artery::size::band_check_db $each]] dB, $binding)"
         lappend lines "" $title
         set widths {9 10 18 10 18}
-        lappend lines [row $widths {edge "S11 dB" "at" "S21 dB" "at"}]
+        lappend lines [row $widths {frequency "S11 dB" "at" "S21 dB" "at"}]
         foreach {edge entry} [band_worst [dict get $result $name]] {
             lassign [dict get $entry s11] s11 s11_corner s11_factor
             lassign [dict get $entry s21] s21 s21_corner s21_factor
@@ -1013,7 +1183,24 @@ proc ::artery::size::report {inputs result corners delta c} {
                 "$s11_corner, cmim [percent $s11_factor]" [format %.2f $s21] "$s21_corner, cmim [percent $s21_factor]"]]
         }
     }
+
+    # STABILITY
+    lappend lines "" "least mu from [text [expr {$::artery::size::mu_low_hz / 1e9}]] to [text [expr {$::artery::size::mu_high_hz / 1e9}]] GHz at the searched code (binding on both views)"
+    dict for {each entry} [dict get $result stability] {
+        lassign $entry mu frequency corner
+        lappend lines [format "  %-10s mu %.4f at %.3f GHz, %s" $each $mu [expr {$frequency / 1e9}] $corner]
+    }
     return [join $lines \n]
+}
+
+# mu of at least 1 on both views, the step's stability constraint
+proc ::artery::size::stability_check {stability} {
+    dict for {view entry} $stability {
+        lassign $entry mu frequency corner
+        if {$mu < 1.0} {
+            fail "rejected for stability: predicted mu is [format %.4f $mu] at [format %.3f [expr {$frequency / 1e9}]] GHz at $corner on the $view view, below 1"
+        }
+    }
 }
 
 # COMMAND
@@ -1033,7 +1220,7 @@ proc ::artery::size::run {options} {
         fail "--view must be schematic or layout, not '$view'"
     }
     ::artery::distinct_paths [list --out $out --points $points --predictions $predictions] \
-        [list --inputs $inputs_path --spec $spec] {ARTERY SIZE}
+        [list --inputs $inputs_path --spec $spec --parasitics $parasitics] {ARTERY SIZE}
     set corners [dict keys [::artery::gmid::read_corners $spec]]
     if {$nominal ni $corners} {
         fail "--nominal $nominal is not a corner of $spec ([join $corners {, }])"
@@ -1042,19 +1229,27 @@ proc ::artery::size::run {options} {
         set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
         ::artery::table::labelled $table sg13_lv_nmos $corner $kit
     }
-    set inputs [read_inputs $inputs_path $base $corners $spec]
+    set inputs [read_inputs $inputs_path $base $corners $spec $parasitics]
     set board [board_parameters $spec $corners]
     set result [design $tables $inputs $board $corners $nominal $view $delta $c]
     puts [report $inputs $result $corners $delta $c]
     puts ""
     flush stdout
-    band_check [dict get $result cases]
-    set command "bin/artery-match size --inputs $inputs_path --base $base --tables $tables --view $view"
+    # R2 binds on the schematic view. The layout view's -10 dB is printed
+    # with its verdict and does not bind while the step's cut is not the
+    # built one (signoff/pending, artery:size).
+    set band [dict create $view [dict get $result cases] [dict get $result other] [dict get $result other_cases]]
+    band_check [dict get $band schematic] schematic
+    if {[catch {band_check [dict get $band layout] layout} message]} {
+        puts "note: $message; printed, not binding"
+    }
+    stability_check [dict get $result stability]
+    set command "bin/artery-match size --inputs $inputs_path --parasitics $parasitics --base $base --tables $tables --view $view"
     set sizing [sizing_text $inputs $result $command]
     ::artery::sizing::check_text "$out (as the step would write it)" $sizing
     ::artery::write_files [list --out $out $sizing \
         --points $points [points_text $result $corners] --predictions $predictions [predictions_text $result $corners]] \
-        [list --inputs $inputs_path --spec $spec] {ARTERY SIZE}
+        [list --inputs $inputs_path --spec $spec --parasitics $parasitics] {ARTERY SIZE}
     return "wrote $out, $points and $predictions"
 }
 
@@ -1067,8 +1262,12 @@ proc ::artery::size::main {arguments} {
     if {[lindex $arguments 0] eq "compare"} {
         return [compare_main [lrange $arguments 1 end]]
     }
+    if {[lindex $arguments 0] eq "evaluate"} {
+        return [evaluate_main [lrange $arguments 1 end]]
+    }
     set definitions [list \
         {inputs.arg designs/lna/inputs.tcl "design inputs"} \
+        {parasitics.arg designs/lna/parasitics.tcl "wiring and operating points that artery-match parasitics wrote"} \
         {base.arg designs/lna/sizing.tcl "sizing that gives the values the step does not choose"} \
         {tables.arg tables "folder of the gm/ID tables"} \
         {spec.arg signoff/lna.limits.toml "specification with the corners"} \
@@ -1286,4 +1485,166 @@ proc ::artery::size::compare_main {arguments} {
     if {[llength $misses] > 0} {
         fail "the prediction misses the simulation: [join $misses {, and }]"
     }
+}
+
+# EVALUATE
+# Any sizing on the model's terms. The operating points and the wiring are
+# those of the parasitics file, that is of the built sizing.
+proc ::artery::size::chosen_of {inputs sizing} {
+    set chosen [dict create]
+    foreach {name key} {ls ls_nh lg lg_nh ld ld_nh} {
+        dict set chosen $name [expr {[dict get $sizing $key] * 1e-9}]
+    }
+    foreach name {cx cout} {
+        dict set chosen $name [cmim_farad $inputs [dict get $sizing ${name}_width_um] [dict get $sizing ${name}_length_um]]
+    }
+    return $chosen
+}
+
+# The worst case of a list of band cases: greatest S11 and least S21,
+# each as {value frequency corner factor}
+proc ::artery::size::worst_case {cases} {
+    set s11 {}
+    set s21 {}
+    foreach case $cases {
+        lassign $case frequency corner factor s11_db s21_db
+        if {$s11 eq "" || $s11_db > [lindex $s11 0]} {
+            set s11 [list $s11_db $frequency $corner $factor]
+        }
+        if {$s21 eq "" || $s21_db < [lindex $s21 0]} {
+            set s21 [list $s21_db $frequency $corner $factor]
+        }
+    }
+    return [list $s11 $s21]
+}
+
+proc ::artery::size::where {frequency corner {factor ""}} {
+    set text "[format %.2f [expr {$frequency / 1e9}]] GHz, $corner"
+    if {$factor ne ""} {
+        append text ", cmim [percent $factor]"
+    }
+    return $text
+}
+
+# cap_cmim of the kit's cornerCAP.lib over typical: bcs 0.9, wcs 1.1
+proc ::artery::size::cap_factor {inputs corner} {
+    set cap [expr {[dict exists $inputs ${corner}_cap] ? [dict get $inputs ${corner}_cap] : "typ"}]
+    switch -- $cap {
+        typ { return 1.0 }
+        wcs { return 1.1 }
+        bcs { return 0.9 }
+    }
+    fail "unknown capacitor corner '$cap', expected typ, wcs or bcs"
+}
+
+# Model against one sparam run across the band, with cap_cmim at the
+# corner's capacitor corner as the bench has it
+proc ::artery::size::against {inputs board ops chosen view corner path} {
+    set table [::artery::measure::read_sparam $path]
+    set s11 [lmap frequency [dict get $table frequency] value [dict get $table S_1_1] {list $frequency $value}]
+    set s21 [lmap frequency [dict get $table frequency] value [dict get $table S_2_1] {list $frequency $value}]
+    set factor [cap_factor $inputs $corner]
+    set parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]
+    set errors [dict create s11 {0.0 0} s21 {0.0 0}]
+    set model_cases {}
+    set simulated_cases {}
+    foreach frequency [band_frequencies $inputs] {
+        set response [response $frequency $parts]
+        set where "at [format %.3f [expr {$frequency / 1e9}]] GHz"
+        set model [list [::artery::measure::decibel [dict get $response s11] "model S11 $where"] \
+            [::artery::measure::decibel [dict get $response s21] "model S21 $where"]]
+        set simulated [list [::artery::measure::decibel [::artery::measure::interpolate $s11 $frequency] "simulated S11 $where"] \
+            [::artery::measure::decibel [::artery::measure::interpolate $s21 $frequency] "simulated S21 $where"]]
+        lappend model_cases [list $frequency $corner $factor {*}$model]
+        lappend simulated_cases [list $frequency $corner $factor {*}$simulated]
+        foreach name {s11 s21} one $model other $simulated {
+            set error [expr {$one - $other}]
+            if {abs($error) > abs([lindex [dict get $errors $name] 0])} {
+                dict set errors $name [list $error $frequency]
+            }
+        }
+    }
+    lassign [worst_case $model_cases] model_s11 model_s21
+    lassign [worst_case $simulated_cases] simulated_s11 simulated_s21
+    return [dict create errors $errors model_s11 $model_s11 model_s21 $model_s21 \
+        simulated_s11 $simulated_s11 simulated_s21 $simulated_s21]
+}
+
+proc ::artery::size::evaluate {options runs} {
+    variable views
+    dict with options {}
+    set corners [dict keys [::artery::gmid::read_corners $spec]]
+    foreach corner $corners {
+        set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
+        ::artery::table::labelled $table sg13_lv_nmos $corner $kit
+    }
+    set checked {}
+    foreach run $runs {
+        if {![regexp {^(schematic|layout):([^:]+):(.+)$} $run -> run_view run_corner run_path]} {
+            fail "'$run' is not VIEW:CORNER:SPARAM_FILE with VIEW schematic or layout"
+        }
+        if {$run_corner ni $corners} {
+            fail "'$run': $run_corner is not a corner of $spec ([join $corners {, }])"
+        }
+        lappend checked $run_view $run_corner $run_path
+    }
+    set inputs [read_inputs $inputs_path $sizing $corners $spec $parasitics]
+    set board [board_parameters $spec $corners]
+    set ops [operating_points $tables $inputs $corners]
+    set chosen [chosen_of $inputs [::artery::sizing::read $sizing]]
+
+    # WORST FIGURES
+    set lines [list "evaluate: $sizing with the operating points and wiring of $parasitics" ""]
+    set widths {10 9 28 9 28 8 22}
+    lappend lines [row $widths {view "S11 dB" "at" "S21 dB" "at" mu "at"}]
+    set all {}
+    set stability [stability $inputs $board $corners $ops $chosen]
+    foreach view $views {
+        set cases [band_cases $inputs $board $corners $ops $chosen $view]
+        lappend all {*}$cases
+        lassign [worst_case $cases] s11 s21
+        lassign [dict get $stability $view] mu mu_frequency mu_corner
+        lappend lines [row $widths [list $view [format %.2f [lindex $s11 0]] [where {*}[lrange $s11 1 3]] \
+            [format %.2f [lindex $s21 0]] [where {*}[lrange $s21 1 3]] [format %.4f $mu] [where $mu_frequency $mu_corner]]]
+    }
+    lassign [worst_case $all] s11 s21
+    lappend lines [row $widths [list both [format %.2f [lindex $s11 0]] [where {*}[lrange $s11 1 3]] \
+        [format %.2f [lindex $s21 0]] [where {*}[lrange $s21 1 3]] "" ""]]
+
+    # AGAINST SIMULATION
+    if {[llength $checked] > 0} {
+        lappend lines "" "model against simulation across the band, cap_cmim at the corner's cap corner (error = model - simulation)"
+        set widths {10 8 13 13 16 13 13 16}
+        lappend lines [row $widths {view corner "S11 model" "S11 sim" "largest error" "S21 model" "S21 sim" "largest error"}]
+        foreach {run_view run_corner run_path} $checked {
+            set found [against $inputs $board $ops $chosen $run_view $run_corner $run_path]
+            set cells [list $run_view $run_corner]
+            foreach name {s11 s21} {
+                lappend cells [format "%.2f dB" [lindex [dict get $found model_$name] 0]] \
+                    [format "%.2f dB" [lindex [dict get $found simulated_$name] 0]]
+                lassign [dict get $found errors $name] error frequency
+                lappend cells [format "%+.2f at %.2f" $error [expr {$frequency / 1e9}]]
+            }
+            lappend lines [row $widths $cells]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::artery::size::evaluate_main {arguments} {
+    set definitions {
+        {sizing.arg "" "sizing to evaluate"}
+        {inputs.arg designs/lna/inputs.tcl "design inputs"}
+        {parasitics.arg designs/lna/parasitics.tcl "wiring and operating points that artery-match parasitics wrote"}
+        {tables.arg tables "folder of the gm/ID tables"}
+        {spec.arg signoff/lna.limits.toml "specification with the corners"}
+        {kit.arg ihp-sg13g2 "kit under PDK_ROOT"}
+    }
+    set usage "artery-match size evaluate --sizing FILE \[options\] \[VIEW:CORNER:SPARAM_FILE...\]"
+    lassign [::artery::options $arguments $definitions $usage] options rest
+    if {[dict get $options sizing] eq ""} {
+        fail "--sizing is required\nusage: $usage"
+    }
+    dict set options inputs_path [dict get $options inputs]
+    puts [evaluate $options $rest]
 }

@@ -105,7 +105,8 @@ proc ::artery::sizing::held {path sizing} {
 
 # Lines of 'set NAME NUMBER' with the given "name kind" keys, each once.
 # A count is a whole number of at least 1, a kind of the kit limits is
-# held to them and to the grid, and any other kind is positive.
+# held to them and to the grid, a signed value may take either sign, and
+# any other kind is positive.
 proc ::artery::sizing::parse {path keys what} {
     return [parse_text $path [::artery::read_text $path $what {ARTERY SIZING}] $keys]
 }
@@ -158,7 +159,7 @@ proc ::artery::sizing::parse_text {path text keys} {
             if {![string is integer -strict $value] || $value < 1} {
                 fail $path "$name = $value is not a whole number of at least 1"
             }
-        } elseif {$value <= 0} {
+        } elseif {$kind ne "signed" && $value <= 0} {
             fail $path "$name = $value is not positive"
         }
         if {[limit $kind] eq ""} {

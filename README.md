@@ -215,19 +215,35 @@ To scale a table value to N fingers we multiply ID, gm, gds, the noise current a
     make check-size    # its operating points against the op bench (review T3)
     make check-zin     # its predicted Zin and S21 against a schematic sparam run of its cut
 
-The inputs are hand-written. They give the band, the source resistance, M1's current and the cascode gate voltage vb3 at each corner, the bondwire for Ls, the cap_cmim density, the finger and layout factors of the model and the load resistance at ld. The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. Every other value, the widths of M1 and M3, Cin, the bias sizes and the search ceiling, comes from the base sizing given by `--base`, by default the built designs/lna/sizing.tcl, so that each value is stated once. The first line of the written sizing names the command and its inputs.
+The inputs in designs/lna/inputs.tcl are hand-written. They give the band, the source resistance, the bondwire for Ls, the cap_cmim density, the finger factors of the schematic view, the sheet resistance of rppd at the kit's three resistor corners and the load resistance at ld. The wiring, the extracted devices and the operating points come from designs/lna/parasitics.tcl, which the parasitics step generates (below). The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. Every other value, the widths of M1 and M3, Cin, the bias sizes and the search ceiling, comes from the base sizing given by `--base`, by default the built designs/lna/sizing.tcl, so that each value is stated once. The first line of the written sizing names the command and its inputs.
+
+### Parasitics
+
+    make signoff       # signoff run, whose extraction the step reads
+    make parasitics    # the op bench on both views at each corner, then artery-match parasitics
+
+`artery-match parasitics` reads the extracted netlist of the last `signoff run` and six op bench logs, and writes designs/lna/parasitics.tcl. `make parasitics` runs the op bench with `signoff sim` on the schematic and on the extracted netlist at each corner's own supply and temperature first. The file's first line names the commit of the layout, with -dirty when the design or layout sources differ from it. The size step reads committed files only, so it runs in CI before `signoff run` on a clean clone (review Q2).
+
+| part | keys | read from |
+| --- | --- | --- |
+| wiring capacitance | `wire_A_B_ff` for fourteen pairs of g1, rf_in, src, d1, ld, vb3, rf_out and vss | the sum of the extraction's Cw between the two nets |
+| wiring resistance | `wire_NET_ohm` for rf_in, g1, src, d1 and ld | the net's Rw from its pin, or its driving devices, to the devices at the other end, each end's terminals shorted |
+| extracted M1 | `layout_cgs_ratio`, `layout_cgd_ratio`, `layout_cdd_ratio` | one ngspice run of M1's fingers as extracted against one table finger, at tt and the layout's bias |
+| operating points | `VIEW_CORNER_m1_ma`, VGS, VDS and VSB of M1 and M3, vb3, vdd and temp | the op bench logs |
+
+The committed file was read from the extraction of the `.ci/run` of e8b765a. Ten of its wiring capacitances were typed by hand before, and agree with those values within 0.05 fF. The wiring resistances are 0.044 ohm on rf_in, 0.87 on g1, 0.22 on src, 0.31 on d1 and 0.27 on ld.
 
 ### Operating point
 
-M1's drain sits at vb3 less VGS3. The step finds VDS of M1 and VGS3 together as a fixed point, reading M3 from the table at its own VSB, which is M1's drain voltage. M1 and M3 are then read at their current density, VDS and VSB at each corner. M1's current and vb3 come from the op bench of the built sizing, as the bias network is not sized by the step.
+Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench of its own view at the corner's own supply and temperature. The table then gives VGS and the small-signal values at that current density. The earlier model took the schematic's bias at 1.2 V at every corner, which put 0.37 mA too much into M1 at ss_hot (review P5).
 
-`make check-size` runs the op bench on the schematic at each corner and compares. In `make check-size` on 4ef2768 the size step was within 8 mV of the op bench at every corner. The largest error is on VDS of M3, because the tool's cut has a smaller Ld with less DC drop than the built hand cut.
-
-| corner | VDS1 size / op | VGS1 size / op | VGS3 size / op | VSB3 size / op |
+| corner | supply | M1, schematic | M1, extracted | M1 before, schematic at 1.2 V |
 | --- | --- | --- | --- | --- |
-| tt | 0.2959 / 0.2945 V | 0.5374 / 0.5377 V | 0.5924 / 0.5928 V | 0.2959 / 0.2955 V |
-| ss_hot | 0.2758 / 0.2741 V | 0.5724 / 0.5728 V | 0.6265 / 0.6271 V | 0.2758 / 0.2751 V |
-| ff_cold | 0.3185 / 0.3172 V | 0.5088 / 0.5090 V | 0.5670 / 0.5674 V | 0.3185 / 0.3180 V |
+| tt | 1.2 V | 4.898 mA | 4.786 mA | 4.898 mA |
+| ss_hot | 1.08 V | 5.061 mA | 4.964 mA | 5.431 mA |
+| ff_cold | 1.32 V | 4.669 mA | 4.884 mA | 4.396 mA |
+
+`make check-size` runs the op bench on the schematic at each corner's own supply and compares. VDS and VSB are the bench's own now, so the check holds the tables' VGS against the simulator. In `make check-size` on the working tree of this change the largest VGS error was 0.3 mV, on M3 at ss_hot.
 
 ### Network model
 
@@ -235,18 +251,67 @@ The step models the whole core in the board model as a small-signal network and 
 
 - Each transistor has gm, gmb, gds, Cgs, Cgd, Cgb and Cdb from the table. Its source junction is taken equal to its drain junction, as the table does not give it.
 - On the schematic view one instance of N fingers carries (N - 1) fringes less on Cgs and Cgd, and its junctions shrink by the shared diffusions (section "Tables and many fingers").
-- On the layout view the devices take the extracted form's ratios per um, and ten wiring capacitances between g1, rf_in, src, d1, ld, vb3 and vss are added. They are inputs, summed per pair of nets from the extracted netlist of the `.ci/run` of bcc4abc.
+- On the layout view the devices take the extracted form's ratios per um, the fourteen wiring capacitances are added at the pin side of each net, and each signal net's wiring resistance stands in series between its pin side and the devices.
+- The snubber, the decap and the bias resistors are rppd at the corner's resistor corner, typical at tt, wcs at ss_hot and bcs at ff_cold (rsh_rppd of the kit's cornerRES.lib). The rppd's temperature coefficient is left out.
 - Leaving out l_ground made Re(Zin) read 14 ohm high at 2 GHz at tt in a scratch ngspice deck of the core alone, so the model keeps it.
 
 Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) / (1 + T_open). The return ratios come from the same network with a test current in place of gm, so Cgd, Cx and the impedance at d1 are all inside T. A test holds the formula to the direct nodal solution.
+
+The model also gives all four S-parameters, from the same network with a source at each port in turn, and mu from them with the measure step's own formula. It reads mu from 0.1 to 10 GHz in 50 MHz steps and then in 5 MHz steps 50 MHz either side of the least. The bias is that of the searched code, so the model screens that code alone. A study of the model found it pessimistic at the dip near 0.8 GHz, which is safe, and found that it cannot screen code 0, where it flagged the hand cut at 0.936 and the bench read 1.0001. The sparam bench stays the judge of all eight codes.
 
 ### Design
 
 1. The output match. Cout turns the 50 ohm load into the input load resistance at ld, and Ld is found by bisection so that the admittance of the whole network at ld has no imaginary part at the centre, 1.99 GHz. Cout above 4.1 pF (R4) is an error.
 2. The input match. Ls comes from the bondwire. Cx is found by bisection so that Re(Zin) at port_in is 50 ohm at the centre, with Lg taken each time as the inductance that cancels the reactance. If Cx alone cannot reach 50 ohm, the step stops and says so. A gate-source cap_cmim would then be needed, and the netlist and layout do not draw one yet.
-3. The band check of R2. S11 and S21 are predicted at 1.8 and 2.2 GHz at each corner's table with every cap_cmim at -10%, 0 and +10%. A predicted S11 above -12 dB is an error that names the edge, the corner and the figure, and nothing is written.
+3. The band check of R2. S11 and S21 are predicted from 1.8 to 2.2 GHz in 50 MHz steps at each corner with every cap_cmim at -10%, 0 and +10%, on both views. A predicted S11 above -12 dB on the schematic view is an error that names the point, the corner and the figure, and nothing is written. The layout view is held to the specification's -10 dB (review P1). Its verdict is printed and does not bind while the step's cut is not the built one, since the step does not yet design on both views.
+4. Stability. A predicted mu below 1 on either view at any corner is an error, and nothing is written (review P4).
 
-`--view schematic`, the default, centres the match on the schematic view and applies the band check to it. The other view is printed beside it. The recipe's values (Cgs = gm / (2 pi fT), Ls = Rs / wT, Lg = 1 / (w0^2 Cgs) - Ls, Q and Fmin) are printed from the table's finger at M1's point, with gamma from the table and delta and c set by `--delta` and `--c` (defaults 4 and 0, Figure 7).
+`--view schematic`, the default, centres the match on the schematic view. The recipe's values (Cgs = gm / (2 pi fT), Ls = Rs / wT, Lg = 1 / (w0^2 Cgs) - Ls, Q and Fmin) are printed from the table's finger at M1's point, with gamma from the table and delta and c set by `--delta` and `--c` (defaults 4 and 0, Figure 7).
+
+### Evaluate
+
+    bin/artery-match size evaluate --sizing FILE [VIEW:CORNER:SPARAM_FILE...]
+
+`size evaluate` prints, for any sizing, the worst predicted S11 and the least S21 over the band points, the three corners, cap_cmim at -10%, 0 and +10% and both views, with the point where each sits, and the least mu on each view. It writes nothing. The operating points and the wiring are those of the parasitics file, that is of the built sizing, so a cut with other Lg, Ld, Cx or Cout is read at the built cut's bias. Given sparam bench results, it also prints the model against each across the band, with cap_cmim at the corner's own capacitor corner (wcs at ss_hot, bcs at ff_cold), as the bench has it.
+
+Both cuts, from `size evaluate` on the working tree of this change with the tables of the `.ci/run` of e8b765a:
+
+| figure | hand cut, schematic | hand cut, layout | tool's cut, schematic | tool's cut, layout |
+| --- | --- | --- | --- | --- |
+| S11 worst | -11.55 dB (1.80 GHz, ss_hot, +10%) | -11.11 dB (2.20 GHz, ff_cold, -10%) | -12.30 dB (2.20 GHz, ff_cold, +10%) | -7.75 dB (2.20 GHz, ff_cold, +10%) |
+| S21 least | 12.81 dB (2.20 GHz, ff_cold, +10%) | 11.50 dB (2.20 GHz, ss_hot, +10%) | 10.74 dB (2.20 GHz, ff_cold, +10%) | 9.74 dB (2.20 GHz, tt, +10%) |
+| mu least | 1.0001 (0.10 GHz, ff_cold) | 1.0001 (0.10 GHz, ff_cold) | 1.0002 (0.10 GHz, ff_cold) | 1.0002 (0.10 GHz, ff_cold) |
+
+The tool's cut passes R2 on the schematic view and fails the specification on the layout view, as it did after extraction. The hand cut misses R2's -12 dB on both views and meets the specification's -10 dB.
+
+### Model against simulation
+
+The goal for the hand cut is S21 within 0.3 dB and S11 within 0.5 dB of the extracted sparam bench on the layout view, and within 0.2 dB and 0.5 dB of the schematic bench on the schematic view. We compare the worst S11 and the least S21 over the band at each corner. The extracted runs are the `.ci/run` of e8b765a. The schematic runs are `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on the same commit. The model's figures are from `size evaluate --sizing designs/lna/sizing.tcl` with these six runs given.
+
+| view, corner | S11 model / sim | S11 error | S21 model / sim | S21 error |
+| --- | --- | --- | --- | --- |
+| layout, tt | -12.39 / -12.34 dB | -0.05 dB | 11.58 / 11.19 dB | +0.39 dB |
+| layout, ss_hot | -13.53 / -13.34 dB | -0.19 dB | 11.50 / 11.15 dB | +0.35 dB |
+| layout, ff_cold | -11.11 / -11.21 dB | +0.10 dB | 11.78 / 11.36 dB | +0.42 dB |
+| schematic, tt | -13.13 / -12.72 dB | -0.41 dB | 12.98 / 12.83 dB | +0.15 dB |
+| schematic, ss_hot | -11.55 / -11.21 dB | -0.34 dB | 12.83 / 12.69 dB | +0.14 dB |
+| schematic, ff_cold | -15.35 / -14.81 dB | -0.54 dB | 13.05 / 12.86 dB | +0.19 dB |
+
+The schematic view meets its S21 goal, and its S11 goal at tt and ss_hot. At ff_cold S11 is 0.04 dB past it, at a worst point of -14.8 dB where the match is deep and a small shift moves it far. The layout view meets its S11 goal and misses its S21 goal by 0.05 to 0.12 dB. The model reads 1.40 dB less S21 on the layout view than on the schematic at tt, where the benches read 1.64 dB less.
+
+We traced what is left with runs of the extracted sparam deck of that `.ci/run`, copied with parts of the extraction taken out by studies/extraction_parts/make_runs.py (runs A to G at the three corners, run by its run_all.sh two at a time and read by its collect.py), and with the model's same parts taken out.
+
+| part taken out, tt | bench at 1.8 / 2.2 GHz | model at 1.8 / 2.2 GHz |
+| --- | --- | --- |
+| the Rw of rf_in, g1, src, d1 and ld, bias held by bypassing them | +0.25 / +0.17 dB | +0.13 / +0.11 dB |
+| the Cw of the ten main pairs | +0.14 / +0.55 dB | +0.16 / +0.54 dB |
+| every Cw | +0.29 / +0.70 dB | +0.26 / +0.63 dB (fourteen pairs) |
+
+- The wiring capacitance is in hand. The model's ten main pairs move S21 as the bench's do within 0.02 dB. We added the pairs ld-vb3, g1-rf_in, rf_out-vss and ld-rf_out (15 fF together), which took 0.08 dB off the layout view's error. The Cw outside the fourteen pairs are worth about 0.05 dB more.
+- The wiring resistance is the larger part. The bench loses about twice what the model's five lumped values take. Moving all wiring capacitance of g1, src and ld to the device side of the resistances raises the model's loss to 0.42 to 0.65 dB, so the split of each net's capacitance along its own wiring decides it, which a lumped value per net cannot hold. We spread each device end's current evenly over its fingers when reading the resistances, which moved them by under 1%, since M1's gates meet on one node of the extraction.
+- The schematic view's own 0.14 to 0.19 dB of S21 is in the device model and is not traced.
+
+Shorting the Rw moves the bias. At tt M1's current rose 1.7% with the signal nets' Rw shorted and 4.6% with every Rw shorted, and at ff_cold the trim search then picked another code. Only the runs with the signal nets' Rw bypassed by capacitors hold the bias, so the table gives those.
 
 ### The tool's cut against the hand cut
 
@@ -287,13 +352,14 @@ Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are 
 | ss_hot, layout against extracted | 37.3 + j11.9 | 37.4 + j13.1 | 11.88 dB | 10.96 dB |
 | ff_cold, layout against extracted | 36.3 + j17.4 | 36.2 + j14.3 | 11.59 dB | 11.31 dB |
 
-Zin is within 4.4 ohm everywhere. S21 is within 0.5 dB on the schematic and reads up to 0.92 dB high on the layout view. We have not traced that difference. The layout view leaves out the wiring resistance, which is one candidate. The layout view's wiring was taken from the hand cut's extraction and still holds for the tool's cut.
+Zin is within 4.4 ohm everywhere. S21 is within 0.5 dB on the schematic and read up to 0.92 dB high on the layout view. These predictions are those of the model before the parasitics step, which took the schematic's bias at 1.2 V and no wiring resistance. The section "Model against simulation" above traces what the corrected model leaves.
 
 ### Limits
 
 - The base sizing is the hand cut, which the step also reads. If the tool's cut is ever built, the sizes it does not choose must move into the inputs.
 - Lg and Ld are rounded to 0.01 nH and the capacitor sides to 5 nm after the solve.
-- The wiring capacitances come from one extraction and must be read again when the layout changes.
+- The parasitics file comes from one extraction and one set of op bench runs, and `make parasitics` must run again when the layout or the bias changes. Nothing in CI compares it with a fresh extraction yet.
+- The model reads the built cut's bias for any cut that `size evaluate` is given.
 
 ## Reliability
 
@@ -328,5 +394,5 @@ We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt li
 | outputs written together | 2 | 0 | 2 | 0 |
 | table of another kit, device or corner | 5 | 0 | 0 | 0 |
 | netlist from another sizing | 0 | 0 | 2 | 0 |
-| unclear messages | 10 | 0 | 0 | 0 |
+| unclear messages | 13 | 0 | 0 | 0 |
 | misses | 0 | 0 | 0 | 0 |
