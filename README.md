@@ -243,7 +243,7 @@ Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench 
 | ss_hot | 1.08 V | 5.061 mA | 4.964 mA | 5.431 mA |
 | ff_cold | 1.32 V | 4.669 mA | 4.884 mA | 4.396 mA |
 
-`make check-size` runs the op bench on the schematic at each corner's own supply and compares. VDS and VSB are the bench's own now, so the check holds the tables' VGS against the simulator. In `make check-size` on the working tree of this change the largest VGS error was 0.3 mV, on M3 at ss_hot.
+`make check-size` runs the op bench on the schematic at each corner's own supply and compares. VDS and VSB are the bench's own now, so the check holds the tables' VGS against the simulator. In `make check-size` on the tree of commit d904fbd the largest VGS error was 0.3 mV, on M3 at ss_hot.
 
 ### Network model
 
@@ -274,7 +274,7 @@ The model also gives all four S-parameters, from the same network with a source 
 
 `size evaluate` prints, for any sizing, the worst predicted S11 and the least S21 over the band points, the three corners, cap_cmim at -10%, 0 and +10% and both views, with the point where each sits, and the least mu on each view. It writes nothing. The operating points and the wiring are those of the parasitics file, that is of the built sizing, so a cut with other Lg, Ld, Cx or Cout is read at the built cut's bias. Given sparam bench results, it also prints the model against each across the band, with cap_cmim at the corner's own capacitor corner (wcs at ss_hot, bcs at ff_cold), as the bench has it.
 
-Both cuts, from `size evaluate` on the working tree of this change with the tables of the `.ci/run` of e8b765a:
+Both cuts, from `size evaluate` on the tree of commit d904fbd with the tables of the `.ci/run` of e8b765a:
 
 | figure | hand cut, schematic | hand cut, layout | tool's cut, schematic | tool's cut, layout |
 | --- | --- | --- | --- | --- |
@@ -382,7 +382,7 @@ Every command of bin/artery-match and the layout generator refuses a bad input w
 
 The limits are in tcl/artery/sizing.tcl, which the layout's Python reader also reads. `python3 layout/compare_readers.py` holds the two readers to the same verdict and message on 134 variants of the sizing.
 
-We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on a clean clone of commit 9b0370d, on 8 cores, all 62 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 111 s there.
+We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on a clean clone of commit d904fbd, on 8 cores, all 65 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 132 s there.
 
 | class | commands, refused | commands, inside | layout, refused | layout, inside |
 | --- | --- | --- | --- | --- |
