@@ -36,7 +36,7 @@ Both start with the install step, `bin/setup` (`make setup` runs it alone). It h
 
 We tried both commands on a clean clone of commit 16aabf5, after `apt-get remove gnuplot-nox` had left no gnuplot on PATH. `make test` installed gnuplot-nox and reported 405 passed, 0 failed. `make` then ran through to SIGNOFF OPEN with exit 0, in 350 s on 8 cores. That clone had no ../shared beside it, so signoff's lock check read N/A there.
 
-`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1460 s on a clean clone of commit bb63f3c pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` runs the same install step, the tests, each build target in turn and `signoff run`, and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1338 s on a clean clone of commit 753687e pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` runs the same install step, the tests, each build target in turn and `signoff run`, and prints signoff/pending.
 
 ## Tools it needs
 
