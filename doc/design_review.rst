@@ -41,14 +41,16 @@ Findings of the first review
        extracted run of ``.ci/run`` on commit 4b89792 gives S11 of -11.21 dB
        at ff_cold and S21 of 11.15 dB at ss_hot as the worst, and the
        schematic -11.21 dB and 12.69 dB, both at ss_hot. The size step
-       rejects a sizing whose predicted S11 at either edge is above -12 dB
-       with each corner's table and cap_cmim at plus and minus 10%. Its own
+       rejects a sizing whose predicted S11 on the schematic view is above
+       -12 dB at any point of the band in 50 MHz steps, with each corner's
+       operating point and cap_cmim at plus and minus 10%. Its own
        cut, centred at 50 ohm on the schematic, reads -8.20 dB after
        extraction, so the hand cut stays built (README, "The size step").
        The hand cut's -11.21 dB meets the specification but not the band
        check's -12 dB.
      - sparam bench at three corners (now). The size step's band check with
-       cases just inside and past -12 dB at both edges (now).
+       cases just inside and past -12 dB at both edges and at an interior
+       point (now).
    * - R3
      - A decap returned to M1's source closes a loop through l_supply and Ls and
        made S11 positive near 2 GHz.

@@ -227,7 +227,7 @@ The inputs in designs/lna/inputs.tcl are hand-written. They give the band, the s
 | part | keys | read from |
 | --- | --- | --- |
 | wiring capacitance | `wire_A_B_ff` for fourteen pairs of g1, rf_in, src, d1, ld, vb3, rf_out and vss | the sum of the extraction's Cw between the two nets |
-| wiring resistance | `wire_NET_ohm` for rf_in, g1, src, d1 and ld | the net's Rw from its pin, or its driving devices, to the devices at the other end, each end's terminals shorted |
+| wiring resistance | `wire_NET_ohm` for rf_in, g1, src, d1 and ld | the net's Rw from its pin, or its driving devices, to the devices at the other end, each end's current split evenly over its terminals |
 | extracted M1 | `layout_cgs_ratio`, `layout_cgd_ratio`, `layout_cdd_ratio` | one ngspice run of M1's fingers as extracted against one table finger, at tt and the layout's bias |
 | operating points | `VIEW_CORNER_m1_ma`, VGS, VDS and VSB of M1 and M3, vb3, vdd and temp | the op bench logs |
 
