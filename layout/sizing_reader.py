@@ -106,13 +106,6 @@ def tcl_round(value):
     return whole
 
 
-def tcl_divide(numerator, denominator):
-    """Tcl's /, which divides two whole numbers to the floor"""
-    if isinstance(numerator, int) and isinstance(denominator, int):
-        return numerator // denominator
-    return numerator / denominator
-
-
 # Tcl's messages for the errors of open where they differ from strerror's
 TCL_ERRORS = {errno.EIO: "I/O error", errno.EISDIR: "illegal operation on a directory", errno.ENFILE: "file table overflow"}
 
@@ -209,7 +202,7 @@ def parse(path, keys, what):
             raise SizingError(f"{path}: {name} = {shown} is below the kit's least of {least}")
         if value > tcl_number(greatest):
             raise SizingError(f"{path}: {name} = {shown} is above the kit's greatest of {greatest}")
-        if kind != "fingers" and abs(tcl_divide(value, grid) - tcl_round(tcl_divide(value, grid))) > 1e-6:
+        if kind != "fingers" and abs(value / grid - tcl_round(value / grid)) > 1e-6:
             raise SizingError(f"{path}: {name} = {shown} is off the kit's {grid * 1e3:.0f} nm grid")
     return values, printed
 

@@ -173,12 +173,12 @@ test parasitics-bias-other-temperature {a log at another temperature fails namin
 
 test parasitics-bias-garbled {a garbled figure line fails naming the log and the line} -body {
     set text [string map {{m1_ma = 4.9637} {m1_ma = 4.96.37}} [slurp [file join $fixtures op_layout_ss_hot.txt]]]
-    ::artery::parasitics::read_op_log [spill [file join [scratch] garbled.txt] $text]
+    ::artery::measure::read_op_log [spill [file join [scratch] garbled.txt] $text] $::artery::parasitics::op_names
 } -returnCodes error -match glob -result {*garbled.txt: line *, m1_ma: '4.96.37' is not a number}
 
 test parasitics-bias-missing-figure {a log without a figure fails naming it} -body {
     set text [string map {{vsb_m3_v = } {vsb_m3 = }} [slurp [file join $fixtures op_layout_ss_hot.txt]]]
-    ::artery::parasitics::read_op_log [spill [file join [scratch] short.txt] $text]
+    ::artery::measure::read_op_log [spill [file join [scratch] short.txt] $text] $::artery::parasitics::op_names
 } -returnCodes error -match glob -result {*short.txt: no 'vsb_m3_v = NUMBER' line, the op bench did not print it}
 
 test parasitics-missing-log {a missing log fails naming it} -body {
@@ -280,7 +280,7 @@ test parasitics-ngspice-fails {an ngspice that fails names the run folder and le
     } finally {
         set ::env(PATH) $path
     }
-    set expected "error: the ratio run failed in [file normalize $work]: ngspice exit status 1, 'stand-in failure' (see ratios.log there)"
+    set expected "error: the ratios run failed in [file normalize $work]: ngspice exit status 1, 'stand-in failure' (see ratios.log there)"
     list [dict get $result status] [expr {[string trim [dict get $result stderr]] eq $expected}] [slurp $out]
 } -result [list 1 1 "earlier output\n"]
 

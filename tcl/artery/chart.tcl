@@ -191,7 +191,7 @@ proc ::artery::gmid::chart_main {arguments} {
     foreach name $device_names {
         foreach corner_name [split $corner ,] {
             set table [::artery::table::load [::artery::table::path $tables $name $corner_name]]
-            ::artery::table::labelled $table $name $corner_name
+            ::artery::table::labelled $table [list device $name corner $corner_name]
             set vds_grid [grid_value $table VDS $vds V]
             set vsb_grid [grid_value $table VSB $vsb V]
             lappend jobs [list $table $name $corner_name $vds_grid $vsb_grid]

@@ -242,12 +242,9 @@ proc ::artery::gmid::check {options} {
     set process [dict get $corners $corner process]
     set temp [dict get $corners $corner temp]
     set path [::artery::table::path $tables $device $corner]
-    set header [dict get [::artery::table::load $path] header]
-    foreach {key expected} [list device $device corner $corner kit $kit library mos_$process temperature_c [text $temp]] {
-        if {![dict exists $header $key] || [dict get $header $key] ne $expected} {
-            fail "$path: the header has no '$key: $expected' line, so it is not the table of $device at $corner in $spec"
-        }
-    }
+    set loaded [::artery::table::load $path]
+    ::artery::table::labelled $loaded [list device $device corner $corner kit $kit library mos_$process temperature_c [text $temp]]
+    set header [dict get $loaded header]
     set width [number [dict get $header finger_width_um] "$path, finger_width_um"]
     set table [dict create]
     foreach column {id_w gm_id gm_w gds_w gmb_w ft_cgs ft_cgg cgs_w cgd_w cgb_w cdd_w cgg_w gamma} {

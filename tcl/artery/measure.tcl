@@ -353,6 +353,24 @@ proc ::artery::measure::named_figure {line where names figures} {
     return $figures
 }
 
+# 'name = number' lines of an op bench log, each printed once, for the
+# size check and the parasitics step
+proc ::artery::measure::read_op_log {path names {what "op bench log"}} {
+    set text [::artery::read_text $path $what {ARTERY MEASURE}]
+    set values [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set values [named_figure $line "$path: line $line_number" $names $values]
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "$path: no '$name = NUMBER' line, the op bench did not print it"
+        }
+    }
+    return $values
+}
+
 # The ceiling is read from the sizing, where it is stated once, and the
 # log's own search_ceiling_ma must agree with it.
 proc ::artery::measure::trim {path sizing_path} {

@@ -374,39 +374,12 @@ proc ::artery::parasitics::wiring_resistance {netlist m1 m3 cin} {
     return $values
 }
 
-# OP BENCH LOGS
-# Only the first print of each name is read. The bench prints the supply
-# step after it on lines of their own.
-proc ::artery::parasitics::read_op_log {path} {
-    variable op_names
-    set text [::artery::read_text $path "op bench log (make parasitics runs the bench)" {ARTERY PARASITICS}]
-    set values [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        foreach name $op_names {
-            if {[dict exists $values $name] || ![regexp "^$name\\M" $line]} {
-                continue
-            }
-            if {![regexp "^$name\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
-                fail "$path: line $line_number: garbled line '[string trim $line]', expected '$name = NUMBER'"
-            }
-            dict set values $name [number $value "$path: line $line_number, $name"]
-        }
-    }
-    foreach name $op_names {
-        if {![dict exists $values $name]} {
-            fail "$path: no '$name = NUMBER' line, the op bench did not print it"
-        }
-    }
-    return $values
-}
-
 # A log of another supply or temperature than its corner's is refused.
 proc ::artery::parasitics::operating_point {path view corner supplies spec} {
+    variable op_names
     variable vdd_tolerance_v
     variable temp_tolerance_c
-    set log [read_op_log $path]
+    set log [::artery::measure::read_op_log $path $op_names "op bench log (make parasitics runs the bench)"]
     set vdd [dict get $supplies $corner vdd]
     set temp [dict get $supplies $corner temp]
     if {abs([dict get $log op_vdd] - $vdd) > $vdd_tolerance_v} {
@@ -474,27 +447,12 @@ proc ::artery::parasitics::device_ratios {groups work kit process temp bias} {
     lassign [ratio_deck $groups $process $temp $bias] deck names
 
     # RUN
-    # Old output goes first, so that a run that writes nothing cannot pass
-    # on an earlier one's values.
-    file delete -force [file join $work ratios.txt] [file join $work ratios.log]
     file copy -force [file join $kit_folder .spiceinit] [file join $work .spiceinit]
-    ::artery::write_text [file join $work ratios.sp] $deck
-    set script {cd "$1" && export PDK="$3" && exec "$2" -b -o ratios.log ratios.sp}
-    if {[catch {exec sh -c $script sh $work $simulator $kit 2>@1} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? "exit status [lindex $code 2]" : [join $code]}]
-        set output [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
-        if {[llength $output] > 0} {
-            append status ", '[lindex $output end]'"
-        }
-        fail "the ratio run failed in $work: ngspice $status (see ratios.log there)"
-    }
+    set ::env(PDK) $kit
+    set text [::artery::gmid::check_run $work $simulator ratios $deck]
     set path [file join $work ratios.txt]
-    if {![file isfile $path]} {
-        fail "the ratio run in $work wrote no ratios.txt (see ratios.log there)"
-    }
     set printed [dict create]
-    foreach line [split [::artery::read_text $path "output of the ratio run" {ARTERY PARASITICS}] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> key value]} {
             dict set printed $key [number $value "$path, $key"]
         }
@@ -510,7 +468,7 @@ proc ::artery::parasitics::device_ratios {groups work kit process temp bias} {
         set total 0.0
         foreach name $names {
             if {![dict exists $printed ${quantity}_$name]} {
-                fail "the ratio run in $work printed no ${quantity}_$name (see ratios.log there)"
+                fail "the ratios run in $work printed no ${quantity}_$name (see ratios.log there)"
             }
         }
         foreach name [lrange $names 1 end] {
@@ -518,7 +476,7 @@ proc ::artery::parasitics::device_ratios {groups work kit process temp bias} {
         }
         set table [dict get $printed ${quantity}_table]
         if {$table <= 0} {
-            fail "the ratio run in $work gave the table finger a $quantity of [text $table] F"
+            fail "the ratios run in $work gave the table finger a $quantity of [text $table] F"
         }
         dict set ratios layout_${quantity}_ratio [expr {($total / $width) / ($table / $table_finger_um)}]
     }

@@ -4,9 +4,10 @@ namespace eval ::artery::size {
     namespace export main design recipe band_check band_worst fmin solve check
 
     # BAND CHECK OF R2
-    # The schematic view is held to R2's -12 dB, the layout view to the
-    # specification's -10 dB, with -12 dB its aim (review P1).
-    variable band_check_db {schematic -12.0 layout -10.0}
+    # The schematic view is held to R2's -12 dB. The layout view is held to
+    # the specification's S11 row, with -12 dB its aim (review P1), and
+    # band_limits adds it from the specification.
+    variable band_check_db {schematic -12.0}
     variable cap_tolerance 0.10
 
     # NOISE PARAMETERS
@@ -873,27 +874,53 @@ proc ::artery::size::band_cases {inputs board corners ops chosen view} {
     return $cases
 }
 
-# Worst case at each edge: greatest S11, and least S21 beside it
-proc ::artery::size::band_worst {cases} {
-    set worst [dict create]
+# The worst case of a list of band cases: greatest S11 and least S21,
+# each as {value frequency corner factor}
+proc ::artery::size::worst_case {cases} {
+    set s11 {}
+    set s21 {}
     foreach case $cases {
-        lassign $case edge corner factor s11 s21
-        if {![dict exists $worst $edge] || $s11 > [lindex [dict get $worst $edge s11] 0]} {
-            dict set worst $edge s11 [list $s11 $corner $factor]
+        lassign $case frequency corner factor s11_db s21_db
+        if {$s11 eq "" || $s11_db > [lindex $s11 0]} {
+            set s11 [list $s11_db $frequency $corner $factor]
         }
-        if {![dict exists $worst $edge s21] || $s21 < [lindex [dict get $worst $edge s21] 0]} {
-            dict set worst $edge s21 [list $s21 $corner $factor]
+        if {$s21 eq "" || $s21_db < [lindex $s21 0]} {
+            set s21 [list $s21_db $frequency $corner $factor]
         }
+    }
+    return [list $s11 $s21]
+}
+
+# Worst case at each band frequency: greatest S11, and least S21 beside it
+proc ::artery::size::band_worst {cases} {
+    set groups [dict create]
+    foreach case $cases {
+        dict lappend groups [lindex $case 0] $case
+    }
+    set worst [dict create]
+    dict for {edge group} $groups {
+        lassign [worst_case $group] s11 s21
+        dict set worst $edge s11 [list [lindex $s11 0] {*}[lrange $s11 2 3]]
+        dict set worst $edge s21 [list [lindex $s21 0] {*}[lrange $s21 2 3]]
     }
     return $worst
 }
 
-proc ::artery::size::band_check {cases {view schematic}} {
+# Each view's S11 limit, the layout view's from the specification
+proc ::artery::size::band_limits {spec} {
     variable band_check_db
-    if {![dict exists $band_check_db $view]} {
+    return [dict merge $band_check_db [list layout [::artery::spec_limit $spec s11 max]]]
+}
+
+proc ::artery::size::band_check {cases {view schematic} {limits ""}} {
+    variable band_check_db
+    if {$limits eq ""} {
+        set limits $band_check_db
+    }
+    if {![dict exists $limits $view]} {
         fail "no band check for the view '$view'"
     }
-    set limit [dict get $band_check_db $view]
+    set limit [dict get $limits $view]
     foreach {edge entry} [band_worst $cases] {
         lassign [dict get $entry s11] s11 corner factor
         if {$s11 > $limit} {
@@ -1172,7 +1199,7 @@ proc ::artery::size::report {inputs result corners delta c} {
     # BAND CHECK
     foreach {name each} [list cases $view other_cases $other] {
         set binding [expr {$each eq "schematic" ? "binding" : "printed"}]
-        set title "band check of R2 ($each view, at most [text [dict get $::artery::size::band_check_db $each]] dB, $binding)"
+        set title "band check of R2 ($each view, at most [text [dict get $result limits $each]] dB, $binding)"
         lappend lines "" $title
         set widths {9 10 18 10 18}
         lappend lines [row $widths {frequency "S11 dB" "at" "S21 dB" "at"}]
@@ -1227,11 +1254,13 @@ proc ::artery::size::run {options} {
     }
     foreach corner $corners {
         set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
-        ::artery::table::labelled $table sg13_lv_nmos $corner $kit
+        ::artery::table::labelled $table [list device sg13_lv_nmos corner $corner kit $kit]
     }
     set inputs [read_inputs $inputs_path $base $corners $spec $parasitics]
     set board [board_parameters $spec $corners]
     set result [design $tables $inputs $board $corners $nominal $view $delta $c]
+    set limits [band_limits $spec]
+    dict set result limits $limits
     puts [report $inputs $result $corners $delta $c]
     puts ""
     flush stdout
@@ -1239,8 +1268,8 @@ proc ::artery::size::run {options} {
     # with its verdict and does not bind while the step's cut is not the
     # built one (signoff/pending, artery:size).
     set band [dict create $view [dict get $result cases] [dict get $result other] [dict get $result other_cases]]
-    band_check [dict get $band schematic] schematic
-    if {[catch {band_check [dict get $band layout] layout} message]} {
+    band_check [dict get $band schematic] schematic $limits
+    if {[catch {band_check [dict get $band layout] layout $limits} message]} {
         puts "note: $message; printed, not binding"
     }
     stability_check [dict get $result stability]
@@ -1336,23 +1365,6 @@ proc ::artery::size::read_points {path} {
     return $points
 }
 
-# 'name = number' lines of an op bench log, each printed once
-proc ::artery::size::read_op_log {path names} {
-    set text [::artery::read_text $path "op bench log" {ARTERY SIZE}]
-    set values [dict create]
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        set values [::artery::measure::named_figure $line "$path: line $line_number" $names $values]
-    }
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            fail "$path: no '$name = NUMBER' line, the op bench did not print it"
-        }
-    }
-    return $values
-}
-
 # Pairs are {corner log}. Returns the report and the count of misses.
 proc ::artery::size::check {points_path pairs tolerance} {
     variable check_columns
@@ -1370,7 +1382,7 @@ proc ::artery::size::check {points_path pairs tolerance} {
         if {![dict exists $logs $corner]} {
             fail "no op bench log for corner $corner of $points_path"
         }
-        set op [read_op_log [dict get $logs $corner] [dict values $check_columns]]
+        set op [::artery::measure::read_op_log [dict get $logs $corner] [dict values $check_columns]]
         foreach {ours theirs} $check_columns {
             if {![dict exists $points $corner $ours]} {
                 fail "$points_path has no column $ours"
@@ -1434,6 +1446,11 @@ proc ::artery::size::read_predictions {path} {
     return $predictions
 }
 
+# {frequency value} points of one column of a sparam table, for interpolation
+proc ::artery::size::sparam_points {table column} {
+    return [lmap frequency [dict get $table frequency] value [dict get $table $column] {list $frequency $value}]
+}
+
 proc ::artery::size::compare {predictions_path view corner sparam_path frequency limit_ohm limit_db} {
     set predictions [read_predictions $predictions_path]
     set key [format %.6g $frequency]
@@ -1442,8 +1459,8 @@ proc ::artery::size::compare {predictions_path view corner sparam_path frequency
     }
     lassign [dict get $predictions $view $corner $key] predicted predicted_s21
     set table [::artery::measure::read_sparam $sparam_path]
-    set s11 [lmap point_frequency [dict get $table frequency] value [dict get $table S_1_1] {list $point_frequency $value}]
-    set s21 [lmap point_frequency [dict get $table frequency] value [dict get $table S_2_1] {list $point_frequency $value}]
+    set s11 [sparam_points $table S_1_1]
+    set s21 [sparam_points $table S_2_1]
     set simulated [::artery::measure::zin [::artery::measure::interpolate $s11 $frequency]]
     set simulated_s21 [::artery::measure::decibel [::artery::measure::interpolate $s21 $frequency] "simulated S21"]
     set error [sub $predicted $simulated]
@@ -1501,23 +1518,6 @@ proc ::artery::size::chosen_of {inputs sizing} {
     return $chosen
 }
 
-# The worst case of a list of band cases: greatest S11 and least S21,
-# each as {value frequency corner factor}
-proc ::artery::size::worst_case {cases} {
-    set s11 {}
-    set s21 {}
-    foreach case $cases {
-        lassign $case frequency corner factor s11_db s21_db
-        if {$s11 eq "" || $s11_db > [lindex $s11 0]} {
-            set s11 [list $s11_db $frequency $corner $factor]
-        }
-        if {$s21 eq "" || $s21_db < [lindex $s21 0]} {
-            set s21 [list $s21_db $frequency $corner $factor]
-        }
-    }
-    return [list $s11 $s21]
-}
-
 proc ::artery::size::where {frequency corner {factor ""}} {
     set text "[format %.2f [expr {$frequency / 1e9}]] GHz, $corner"
     if {$factor ne ""} {
@@ -1526,13 +1526,15 @@ proc ::artery::size::where {frequency corner {factor ""}} {
     return $text
 }
 
-# cap_cmim of the kit's cornerCAP.lib over typical: bcs 0.9, wcs 1.1
+# cap_cmim of the kit's cornerCAP.lib over typical, bcs and wcs being the
+# band check's tolerance either side
 proc ::artery::size::cap_factor {inputs corner} {
+    variable cap_tolerance
     set cap [expr {[dict exists $inputs ${corner}_cap] ? [dict get $inputs ${corner}_cap] : "typ"}]
     switch -- $cap {
         typ { return 1.0 }
-        wcs { return 1.1 }
-        bcs { return 0.9 }
+        wcs { return [expr {1.0 + $cap_tolerance}] }
+        bcs { return [expr {1.0 - $cap_tolerance}] }
     }
     fail "unknown capacitor corner '$cap', expected typ, wcs or bcs"
 }
@@ -1541,8 +1543,8 @@ proc ::artery::size::cap_factor {inputs corner} {
 # corner's capacitor corner as the bench has it
 proc ::artery::size::against {inputs board ops chosen view corner path} {
     set table [::artery::measure::read_sparam $path]
-    set s11 [lmap frequency [dict get $table frequency] value [dict get $table S_1_1] {list $frequency $value}]
-    set s21 [lmap frequency [dict get $table frequency] value [dict get $table S_2_1] {list $frequency $value}]
+    set s11 [sparam_points $table S_1_1]
+    set s21 [sparam_points $table S_2_1]
     set factor [cap_factor $inputs $corner]
     set parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]
     set errors [dict create s11 {0.0 0} s21 {0.0 0}]
@@ -1576,7 +1578,7 @@ proc ::artery::size::evaluate {options runs} {
     set corners [dict keys [::artery::gmid::read_corners $spec]]
     foreach corner $corners {
         set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
-        ::artery::table::labelled $table sg13_lv_nmos $corner $kit
+        ::artery::table::labelled $table [list device sg13_lv_nmos corner $corner kit $kit]
     }
     set checked {}
     foreach run $runs {

@@ -114,14 +114,12 @@ proc ::artery::table::load {path} {
     return $table
 }
 
-# A table copied or renamed holds another device or corner than its name
-# says, and its header tells which.
-proc ::artery::table::labelled {table device corner {kit ""}} {
+# A table copied or renamed holds another device, corner or kit than its
+# name says, and its header tells which. labels are header key and value
+# pairs.
+proc ::artery::table::labelled {table labels} {
     set header [dict get $table header]
-    foreach {key expected} [list device $device corner $corner kit $kit] {
-        if {$expected eq ""} {
-            continue
-        }
+    dict for {key expected} $labels {
         if {![dict exists $header $key]} {
             fail "[dict get $table path]: the header has no '$key:' line"
         }
@@ -277,7 +275,7 @@ proc ::artery::table::lookup {folder device corner column l vds vsb against valu
         fail "lookups are against vgs or gm_id, not $against"
     }
     set table [load [path $folder $device $corner]]
-    labelled $table $device $corner
+    labelled $table [list device $device corner $corner]
     column_index $column
     set l [exact_length $table $l]
     lassign [bracket [dict get $table vsb] $vsb VSB V $table] vsb0 vsb1 wsb
