@@ -235,7 +235,9 @@ The committed file was read from the extraction of the `.ci/run` of e8b765a. Ten
 
 ### Operating point
 
-Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench of its own view at the corner's own supply and temperature. The table then gives VGS and the small-signal values at that current density. The earlier model took the schematic's bias at 1.2 V at every corner, which put 0.37 mA too much into M1 at ss_hot (review P5).
+Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench of its own view at the corner's own supply and temperature. The gm/ID table then gives VGS and the small-signal values at that current density. The earlier model took the schematic's bias at 1.2 V at every corner, which put 0.37 mA too much into M1 at ss_hot (review P5).
+
+The currents below are those of designs/lna/parasitics.tcl, whose op bench runs were made in the clone of the `.ci/run` of e8b765a. The last column is what inputs.tcl held before, from the op bench on the schematic at 1.2 V. That file named no run.
 
 | corner | supply | M1, schematic | M1, extracted | M1 before, schematic at 1.2 V |
 | --- | --- | --- | --- | --- |
@@ -299,7 +301,7 @@ The goal for the hand cut is S21 within 0.3 dB and S11 within 0.5 dB of the extr
 
 The schematic view meets its S21 goal, and its S11 goal at tt and ss_hot. At ff_cold S11 is 0.04 dB past it, at a worst point of -14.8 dB where the match is deep and a small shift moves it far. The layout view meets its S11 goal and misses its S21 goal by 0.05 to 0.12 dB. The model reads 1.40 dB less S21 on the layout view than on the schematic at tt, where the benches read 1.64 dB less.
 
-We traced what is left with runs of the extracted sparam deck of that `.ci/run`, copied with parts of the extraction taken out by studies/extraction_parts/make_runs.py (runs A to G at the three corners, run by its run_all.sh two at a time and read by its collect.py), and with the model's same parts taken out.
+We traced what is left with runs of the extracted sparam deck of that `.ci/run`, copied with parts of the extraction taken out by studies/extraction_parts/make_runs.py (runs A to G at the three corners, run by its run_all.sh two at a time and read by its collect.py). The model's same parts were taken out by `tclsh studies/extraction_parts/model_parts.tcl`, run from the root of commit 121d855 with the tables of the `.ci/run` of e8b765a.
 
 | part taken out, tt | bench at 1.8 / 2.2 GHz | model at 1.8 / 2.2 GHz |
 | --- | --- | --- |
@@ -307,7 +309,7 @@ We traced what is left with runs of the extracted sparam deck of that `.ci/run`,
 | the Cw of the ten main pairs | +0.14 / +0.55 dB | +0.16 / +0.54 dB |
 | every Cw | +0.29 / +0.70 dB | +0.26 / +0.63 dB (fourteen pairs) |
 
-- The wiring capacitance is in hand. The model's ten main pairs move S21 as the bench's do within 0.02 dB. We added the pairs ld-vb3, g1-rf_in, rf_out-vss and ld-rf_out (15 fF together), which took 0.08 dB off the layout view's error. The Cw outside the fourteen pairs are worth about 0.05 dB more.
+- The wiring capacitance is in hand. The model's ten main pairs move S21 as the bench's do within 0.03 dB. We added the pairs ld-vb3, g1-rf_in, rf_out-vss and ld-rf_out (15 fF together), which took 0.08 dB off the layout view's error. The Cw outside the fourteen pairs are worth about 0.05 dB more.
 - The wiring resistance is the larger part. The bench loses about twice what the model's five lumped values take. Moving all wiring capacitance of g1, src and ld to the device side of the resistances raises the model's loss to 0.42 to 0.65 dB, so the split of each net's capacitance along its own wiring decides it, which a lumped value per net cannot hold. We spread each device end's current evenly over its fingers when reading the resistances, which moved them by under 1%, since M1's gates meet on one node of the extraction.
 - The schematic view's own 0.14 to 0.19 dB of S21 is in the device model and is not traced.
 
