@@ -19,7 +19,7 @@ set wire_rf_out_vss_ff 3.00037
 set wire_ld_rf_out_ff 1.94288
 
 # WIRING RESISTANCE
-# Ohm through each signal net's Rw, with the terminals at each end shorted
+# Ohm through each signal net's Rw, each end's current split evenly over its terminals
 set wire_rf_in_ohm 0.0441012
 set wire_g1_ohm 0.872584
 set wire_src_ohm 0.219274

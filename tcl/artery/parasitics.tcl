@@ -332,8 +332,8 @@ proc ::artery::parasitics::groups {m1} {
 }
 
 # WIRING RESISTANCE
-# Ohm through each signal net, between two node sets that are each
-# shorted, by the layout's resistance script in one call
+# Ohm through each signal net between two node sets, by the layout's
+# resistance script in one call
 proc ::artery::parasitics::wiring_resistance {netlist m1 m3 cin} {
     variable root
     set path [dict get $netlist path]
@@ -516,7 +516,7 @@ proc ::artery::parasitics::sections {} {
     set sections [list \
         "WIRING CAPACITANCE" "fF between each pair of nets, summed over the extraction's Cw" \
             [lmap {a b} $wiring_pairs {string cat wire_ $a _ $b _ff}] \
-        "WIRING RESISTANCE" "Ohm through each signal net's Rw, with the terminals at each end shorted" \
+        "WIRING RESISTANCE" "Ohm through each signal net's Rw, each end's current split evenly over its terminals" \
             [lmap net $signal_nets {string cat wire_ $net _ohm}] \
         "EXTRACTED M1" "Cgs, Cgd and Cdd per um of M1's fingers as extracted, over one table finger, at tt" \
             {layout_cgs_ratio layout_cgd_ratio layout_cdd_ratio}]

@@ -146,7 +146,7 @@ On the sizing of tests/faults/half_width.patch (m1_fingers 48), the supply curre
 
 ## Wiring resistance
 
-`layout/net_resistance.py` reads the extracted netlist and prints the DC resistance between nodes of one net, through that net's wiring resistors (Rw) only. A node is a name of the extracted netlist, such as `vb3` or `vss__label4xt224`, or an instance and pin, such as `X77:top`. A pin is a number from 1 or a name: top and bottom for cap_cmim, drain, gate, source and bulk for a transistor, plus, minus and bulk for a resistor. The script prints one line for each pair of nodes. With `--from NODE... --to NODE...` it shorts the nodes of each end together and prints the resistance between the two ends, once for each pair of options given. `artery-match parasitics` uses this form for the series resistance of the signal nets.
+`layout/net_resistance.py` reads the extracted netlist and prints the DC resistance between nodes of one net, through that net's wiring resistors (Rw) only. A node is a name of the extracted netlist, such as `vb3` or `vss__label4xt224`, or an instance and pin, such as `X77:top`. A pin is a number from 1 or a name: top and bottom for cap_cmim, drain, gate, source and bulk for a transistor, plus, minus and bulk for a resistor. The script prints one line for each pair of nodes. With `--from NODE... --to NODE...` it shorts the nodes of each end together and prints the resistance between the two ends, once for each pair of options given. With `--spread` as well, each end's current splits evenly over its nodes instead, and the resistance is the one that dissipates the same power. `artery-match parasitics` uses that form for the series resistance of the signal nets, whose device ends are many fingers.
 
     python3 layout/net_resistance.py build/extracted/lna_core.spice vb3 X77:top
     vb3 X77:top 1.2961 ohm
