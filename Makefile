@@ -11,7 +11,7 @@ PICTURE := doc/lna_core.png
 
 .PHONY: all setup netlist layout picture tables charts check-tables benchmark-tables readme-chart size check-size check-zin signoff parasitics test clean
 
-all: setup netlist layout tables charts check-tables size check-size check-zin signoff
+all: setup tables charts check-tables size netlist layout check-size check-zin signoff
 
 # SET-UP
 # Each target that runs a tool waits for it (order-only), so that a
@@ -88,24 +88,20 @@ benchmark-tables: | setup
 	    END { printf "speed-up with all workers: %.2f\n", times[1] / times[2] }' build/benchmark/one.txt build/benchmark/all.txt
 
 # SIZE STEP
-# The tool's cut of the LNA from the design inputs, the tables built here
-# and the sizes of the built sizing that the step does not choose. The
-# operating points go to build/size for the check below.
+# The built sizing from the design inputs, the committed parasitics and the
+# tables built here. It is never a prerequisite of the netlist, so that a
+# planted fault's sizing is built as it stands. The operating points and
+# predictions go to build/size for the checks below.
 SIZE_INPUTS := designs/lna/inputs.tcl
-TOOL_SIZING := designs/lna/sizing_tool.tcl
 
-SIZE_OUTPUTS := $(TOOL_SIZING) build/size/operating_point.csv build/size/predictions.csv
-
-size: $(SIZE_OUTPUTS)
-
-$(SIZE_OUTPUTS) &: $(SIZE_INPUTS) designs/lna/parasitics.tcl $(SIZING) $(wildcard tables/sg13_lv_nmos_*.csv) signoff/lna.limits.toml \
-        bin/artery-match $(wildcard tcl/artery/*.tcl) | setup
-	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --base $(SIZING) --out $(TOOL_SIZING) \
+size: | setup
+	$(TCLSH) bin/artery-match size --inputs $(SIZE_INPUTS) --out $(SIZING) \
 	    --points build/size/operating_point.csv --predictions build/size/predictions.csv
 
 # T3: the size step's voltages against the op bench of the built sizing
 # on the schematic, at each corner's own supply
-check-size: $(SIZE_OUTPUTS) netlist | setup
+check-size: netlist | setup
+	@test -f build/size/operating_point.csv || { echo "error: build/size/operating_point.csv is missing; run make size first" >&2; exit 1; }
 	rm -rf build/size/op-*
 	set -e; pairs=; while read corner vdd; do \
 	    signoff sim signoff/lna.toml op --corner $$corner --at vdd=$$vdd --schematic --samples 0 -j 1 \
@@ -114,18 +110,13 @@ check-size: $(SIZE_OUTPUTS) netlist | setup
 	done < <($(TCLSH) bin/artery-match parasitics supplies); \
 	$(TCLSH) bin/artery-match size check --points build/size/operating_point.csv $$pairs
 
-# The tool's predicted Zin and S21 against a schematic sparam run of the
-# tool's cut at tt, at the centre and at the upper band edge. The cut is netlisted in a copy of the benches, so the
-# committed netlist stays that of the built sizing.
-TOOL_COPY := build/size/tool
-
-check-zin: $(SIZE_OUTPUTS) | setup
-	rm -rf $(TOOL_COPY) build/size/sparam-tt
-	mkdir -p $(TOOL_COPY)
-	cp -r benches bin cells designs signoff tcl $(TOOL_COPY)
-	cd $(TOOL_COPY) && $(TCLSH) bin/artery-match netlist --sizing $(TOOL_SIZING)
-	cd $(TOOL_COPY) && signoff sim signoff/lna.toml sparam --corner tt --schematic --samples 0 -j 1 \
-	    --out $(CURDIR)/build/size/sparam-tt > $(CURDIR)/build/size/sparam-tt.txt
+# The step's predicted Zin and S21 against a schematic sparam run of the
+# built cut at tt, at the centre and at the upper band edge
+check-zin: netlist | setup
+	@test -f build/size/predictions.csv || { echo "error: build/size/predictions.csv is missing; run make size first" >&2; exit 1; }
+	rm -rf build/size/sparam-tt
+	signoff sim signoff/lna.toml sparam --corner tt --schematic --samples 0 -j 1 \
+	    --out build/size/sparam-tt > build/size/sparam-tt.txt
 	$(TCLSH) bin/artery-match size compare --corner tt --frequency 1.99e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
 	$(TCLSH) bin/artery-match size compare --corner tt --frequency 2.2e9 build/size/sparam-tt/spec/sparam/tt/sparam.txt
 

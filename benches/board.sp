@@ -12,8 +12,11 @@ Rsupply supply_mid vdd_pkg {r_supply}
 Lground vss_pkg ground_mid {l_ground}
 Rground ground_mid 0 {r_bond_per_nh * l_ground * 1e9}
 
-* GATE INDUCTOR
-Lg port_in gate_mid {lg}
+* INPUT DC BLOCK AND GATE INDUCTOR
+* rf_in is M1's gate, so the DC block sits on the board in front of Lg.
+Cblock port_in block_mid {dc_block}
+Rblock block_mid gate_in {dc_block_r}
+Lg gate_in gate_mid {lg}
 Rg gate_mid rf_in {2 * 3.14159265358979 * 2.1e9 * lg / q_lg}
 
 * DEGENERATION BONDWIRES

@@ -27,9 +27,9 @@ echo "vds_m1_v = $&vds_m1_v"
 echo "vds_m3_v = $&vds_m3_v"
 
 * GATE AND BULK VOLTAGES
-* For reading M1 and M3 in the gm/ID tables. g1 and vb3 keep their names
-* after extraction, and both bulks are vss.
-let vgs_m1_v = v(xcore.g1) - v(src)
+* For reading M1 and M3 in the gm/ID tables. M1's gate is the pin rf_in,
+* vb3 keeps its name after extraction, and both bulks are vss.
+let vgs_m1_v = v(rf_in) - v(src)
 let vsb_m1_v = v(src) - v(vss_pkg)
 let vgs_m3_v = v(xcore.vb3) - v(xcore.d1)
 let vsb_m3_v = v(xcore.d1) - v(vss_pkg)

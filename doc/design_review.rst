@@ -335,9 +335,9 @@ Findings of the sizing review
 -----------------------------
 
 The review of step 5 of the plan read the size step's network model against
-five built and extracted cuts. These rows are those that the parasitics step
-and the corrected model answer. The step's own cut is still not built, and
-signoff/pending holds artery:size until it is.
+five built and extracted cuts. These rows are those that the parasitics step,
+the corrected model, Cin on the board and the minimax on both views answer.
+The step's own cut is the built sizing now.
 
 .. list-table::
    :header-rows: 1
@@ -356,22 +356,26 @@ signoff/pending holds artery:size until it is.
      - high
      - The schematic view keeps R2's -12 dB. The layout view is held to the
        specification's -10 dB at the same points, with -12 dB as its aim and
-       its worst figure printed. Until the step designs on both views its
-       layout verdict is printed and does not bind, and the hand cut stays
-       built.
+       its worst figure printed. Both bind now that the step designs on both
+       views and its cut is the built one.
      - the size step's band check tests with a case just inside and past each
-       view's limit at an interior band point (now); the binding layout gate
-       with the minimax on both views (later, artery:size).
+       view's limit at an interior band point (``size-band-layout-inside``,
+       ``size-band-layout-past``, ``size-band-schematic-interior``); the
+       size stage of ``.ci/run``, which writes the committed sizing; signoff's
+       s11 row after extraction.
    * - P4
      - A cut searched without a stability constraint read mu 0.9988 and S21
        10.42 dB after extraction, near 0.8 GHz.
      - high
      - The model gives all four S-parameters and mu from 0.1 to 10 GHz at the
-       searched code on both views, and a predicted mu below 1 is an error of
-       the step. The model cannot screen code 0, so the sparam bench judges
-       all eight codes.
-     - the size step's tests with mu just inside and past 1 (now); the
-       stability goal after extraction (now).
+       searched code on both views. The search reads mu at the end of each
+       fine step of its pattern search and goes back to the last stable cut,
+       and a chosen cut whose predicted mu is not above 1 is refused. The
+       model cannot screen code 0, so the sparam bench judges all eight
+       codes.
+     - the size step's tests with mu and S21 just inside and past their
+       constraints (``size-refusals-*``, ``size-mu-*``); the stability goal
+       after extraction at all eight codes.
    * - P5
      - The layout view read S21 0.36 to 0.75 dB high against extraction. It
        took M1's bias from the schematic at 1.2 V, rppd at typical and no
@@ -398,3 +402,30 @@ signoff/pending holds artery:size until it is.
        comes with the size loop.
      - the size stage of ``.ci/run`` on a clean clone (now); the agreement
        check after ``signoff run`` (later, with the size loop).
+   * - P6
+     - With the layout as drawn, the best stable cut reached -11.62 dB over
+       both views in the corrected model, so the -12 dB band check on the
+       schematic view wrote nothing. A gate-source cap_cmim, a shunt cap_cmim
+       at rf_in and M1 widths from 64 to 160 fingers each gained 0.07 dB or
+       less.
+     - high
+     - Cin leaves the core (Q3) and M1's gate bar is trimmed, and the step
+       searches a list of bondwires and load resistances by minimax over
+       both views. The gate-source capacitor is not offered. The band check
+       is unchanged.
+     - the parasitics step's figures before and after, in the README; the
+       minimax tests (``size-pick-*``, ``size-rank-order``,
+       ``size-worst-view-cap``); signoff's s11 and s21 rows after
+       extraction.
+   * - Q3
+     - Inside the core rf_in was only Cin's Metal5 plate, so its 37.9 fF could
+       fall only with Cin's area, and a smaller Cin adds series reactance.
+       With Cin as a search variable the best stable cut gained 0.04 dB, and
+       halving M1's gate bar reached -11.85 dB, still short of -12 dB.
+     - high
+     - Cin moves to the board as a DC block of 10 pF with 0.1 ohm in series,
+       in front of Lg, and rf_in is M1's gate pad. The netlist, the layout,
+       benches/board.sp and the network model changed together with the cut
+       that the step tuned for them, in one commit.
+     - ``size-dc-block`` against the hand calculation; signoff's s11, s21 and
+       stability rows after extraction; the band check's tests.

@@ -43,32 +43,35 @@ def size_of(layout, values, key):
 
 
 # SIGNAL PATH
-# Left of the ring, CIN, the g1 stack with CX above it and XRFEED below it. Right
+# Left of the ring, the rf_in stack with CX above it and XRFEED below it. Right
 # of the ring, a column of COUT, the snubber and CCASCODE with XRCASCODE beside it.
 
 def input_side(layout, row, pair, values):
-    """CIN, CX, the g1 stack and XRFEED left of the ring. Returns XRFEED's nfilter pad and CIN."""
+    """CX, the rf_in stack and XRFEED left of the ring. Returns XRFEED's nfilter pad and the rf_in stack."""
     v, ring, gate_bar = values, pair["ring"], pair["gate_bar"]
     stack_box = pya.Box(ring.left - 1500 - STACK, gate_bar.top - STACK, ring.left - 1500, gate_bar.top)
-    # CX's top plate keeps TM1.b's 1.64 um from the strap to CIN, which ends level with the stack's top.
+    # CX's top plate keeps TM1.b's 1.64 um from a pad's wire that reaches the stack from the left below its top.
     width, height = size_of(layout, v, "cx")
     cx = put(row, layout, v, "XCX", "cx", stack_box.right - width, stack_box.top + 1800)
-    width, height = size_of(layout, v, "cin")
-    cin_left = min(stack_box.left, cx["bottom"].left) - 1500 - width
-    cin = put(row, layout, v, "XCIN", "cin", cin_left, stack_box.center().y - height // 2)
-    # XRFEED hangs under the g1 stack, so that g1 takes no wire to the bias rows.
-    feed, move, feed_top, feed_bottom = upright(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "g1", "nfilter",
+    # XRFEED hangs under the rf_in stack, so that rf_in takes no wire to the bias rows.
+    feed, move, feed_top, feed_bottom = upright(layout, "XRFEED", v["rfeed_width_um"], v["rfeed_length_um"], "rf_in", "nfilter",
                                                 stack_box.center().x, stack_box.bottom - 1200)
     row.place(feed.cell, move)
 
-    # G1
+    # RF_IN
     row.stack(stack_box, "Metal2", "TopMetal1")
-    row.box("TopMetal1", stack_box.right - 500, stack_box.bottom, pair["g1"].right, stack_box.top)
+    row.box("TopMetal1", stack_box.right - 500, stack_box.bottom, pair["m1_gate"].right, stack_box.top)
     right = min(stack_box.right, cx["top"].right)
     left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
     row.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
-    strap = (max(stack_box.bottom, cin["top"].bottom), min(stack_box.top, cin["top"].top))
-    row.box("TopMetal1", cin["top"].right - 500, strap[0], stack_box.left + 500, strap[1])
+    # On a CX under about 2.5 um the PCell's top plate is narrower than TM1.a's
+    # 1.64 um, so a TopMetal1 patch of that width covers it and the strap.
+    top = cx["top"]
+    if min(top.width(), top.height(), right - left) < PAD["TopMetal1"]:
+        half = PAD["TopMetal1"] // 2
+        centre = top.center()
+        row.box("TopMetal1", min(centre.x - half, left), min(centre.y - half, stack_box.top - 500),
+                max(centre.x + half, right), max(centre.y + half, top.top))
     stack_x, centre = stack_box.center().x, feed_top.center()
     row.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
     row.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)
@@ -82,7 +85,7 @@ def input_side(layout, row, pair, values):
     # nfilter pad down to Metal4, where the riser from the bias rows ends
     centre = feed_bottom.center()
     row.tower(centre.x, centre.y, "Metal1", "Metal4")
-    return {"nfilter": centre, "cin": cin}
+    return {"nfilter": centre, "rf_in": stack_box}
 
 
 def output_side(layout, row, pair, values):

@@ -24,11 +24,23 @@ foreach path [lrange $argv 1 end] {
 """
 
 
+class BaseError(Exception):
+    pass
+
+
+def line_of(lines, key):
+    """Index of the line that sets key in the base sizing."""
+    for index, line in enumerate(lines):
+        if line.startswith(f"set {key} "):
+            return index
+    raise BaseError(f"no line 'set {key} ...', which the variants change")
+
+
 def variants(base):
     """(name, text) pairs: the base file with one line or one value changed."""
     lines = base.split("\n")
-    first = next(index for index, line in enumerate(lines) if line.startswith("set m1_fingers "))
-    length = next(index for index, line in enumerate(lines) if line.startswith("set cin_width_um "))
+    first = line_of(lines, "m1_fingers")
+    length = line_of(lines, "cx_width_um")
 
     def replaced(index, text):
         return "\n".join(lines[:index] + [text] + lines[index + 1:])
@@ -53,8 +65,8 @@ def variants(base):
                  "set m1_fingers 4294967295", "set m1_fingers 4294967296", "set m1_fingers 1_000", "set m1_fingers 64abc"]:
         yield text, replaced(first, text)
     for value in ["30", "030", "30.0", "030.5", ".5", "5.", "1e1", "1E+1", "3e-1", "0", "0.0", "-1", "+2", "1e", "e1", "1.2.3"]:
-        yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
-    finger = next(index for index, line in enumerate(lines) if line.startswith("set m1_finger_width_um "))
+        yield f"cx_width_um {value}", replaced(length, f"set cx_width_um {value}")
+    finger = line_of(lines, "m1_finger_width_um")
     for value in ["5", "5.0", "5.000001", "4.99", "05", "5.005", "6"]:
         yield f"m1_finger_width_um {value}", replaced(finger, f"set m1_finger_width_um {value}")
 
@@ -63,11 +75,11 @@ def variants(base):
     yield "cut after the last number", base[:-1]
     yield "cut inside the first line", lines[0][:5]
     for value in ["1e400", "-1e400", "1e-400", "1.8e308", "1.7976931348623157e308", "1e308"]:
-        yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
+        yield f"cx_width_um {value}", replaced(length, f"set cx_width_um {value}")
     for value in ["1e400", "18446744073709551615", "18446744073709551616", "-18446744073709551615", "9223372036854775808"]:
         yield f"m1_fingers {value}", replaced(first, f"set m1_fingers {value}")
     for value in ["-18446744073709551606", "18446744073709551626", "99999999999999999999"]:
-        yield f"cin_width_um {value}", replaced(length, f"set cin_width_um {value}")
+        yield f"cx_width_um {value}", replaced(length, f"set cx_width_um {value}")
 
     # KIT LIMITS
     # Each bound of each kind, just inside and just past
@@ -76,19 +88,28 @@ def variants(base):
                         ("m1_fingers", ["1", "0", "100", "101", "0100", "0101"]),
                         ("rsnubber_length_um", ["0.5", "0.495", "1000", "1000.005", "1e3"]),
                         ("ref_rsil_width_um", ["0.5", "0.495"]),
-                        ("cin_width_um", ["1.14", "1.135", "1000", "1000.005", "1000.0"]),
+                        ("cx_width_um", ["1.14", "1.135", "1000", "1000.005", "1000.0"]),
                         ("trim_unit_fingers", ["25", "26", "0", "101", "4294967295"]),
                         ("m3_fingers", ["4294967295", "4294967296"])]:
-        index = next(index for index, line in enumerate(lines) if line.startswith(f"set {key} "))
+        index = line_of(lines, key)
         for value in values:
             yield f"{key} {value}", replaced(index, f"set {key} {value}")
 
     # GRID
     for key, value in [("m1_length_um", "0.1301"), ("m1_length_um", "0.1325"), ("m1_length_um", "0.13000001"),
                        ("m1_length_um", "0.135"), ("cout_width_um", "24.1001"), ("cout_width_um", "24.1025"),
-                       ("rfeed_length_um", "20.0000001"), ("ref_r_length_um", "2.6049"), ("lg_nh", "7.2001")]:
-        index = next(index for index, line in enumerate(lines) if line.startswith(f"set {key} "))
+                       ("rfeed_length_um", "20.0000001"), ("ref_r_length_um", "2.6049"), ("lg_nh", "7.2001"),
+                       ("dc_block_pf", "10.0001"), ("dc_block_ohm", "0.1234")]:
+        index = line_of(lines, key)
         yield f"{key} {value}", replaced(index, f"set {key} {value}")
+
+    # OFF-CHIP VALUES
+    # A capacitance and a resistance are positive and have no kit limits.
+    for key, values in [("dc_block_pf", ["10", "1e3", "0", "-10", "0.0", "1e400"]),
+                        ("dc_block_ohm", ["0.1", "1e-3", "0", "-0.1", "+0.1"])]:
+        index = line_of(lines, key)
+        for value in values:
+            yield f"{key} {value}", replaced(index, f"set {key} {value}")
 
     # TCL TEXT
     # Spaces that Tcl and Python class differently, and bytes that are no
@@ -119,10 +140,17 @@ def same(tcl, python):
 
 
 def main():
-    base = open(os.path.join(ROOT, "designs", "lna", "sizing.tcl"), encoding="utf-8").read()
+    base_path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "designs", "lna", "sizing.tcl")
+    if not os.path.isfile(base_path):
+        raise BaseError(f"{base_path}: no such sizing file")
+    base = open(base_path, encoding="utf-8").read()
     with tempfile.TemporaryDirectory() as folder:
         cases = []
-        for number, (name, text) in enumerate(variants(base)):
+        try:
+            texts = list(variants(base))
+        except BaseError as error:
+            raise BaseError(f"{base_path}: {error}") from None
+        for number, (name, text) in enumerate(texts):
             path = os.path.join(folder, f"case{number}.tcl")
             with open(path, "w", encoding="utf-8", errors="surrogateescape", newline="") as channel:
                 channel.write(text)
@@ -148,4 +176,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except BaseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

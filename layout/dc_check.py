@@ -7,7 +7,9 @@ import subprocess
 import sys
 import tempfile
 
-NODES = ("nb", "pb", "nbias", "nr", "g1", "replica", "vb3", "d1")
+# rf_in is a pin of the core, and the other nodes lie inside it.
+PROBES = {"nb": "v(xcore.nb)", "pb": "v(xcore.pb)", "nbias": "v(xcore.nbias)", "nr": "v(xcore.nr)", "rf_in": "v(rf_in)",
+          "replica": "v(xcore.replica)", "vb3": "v(xcore.vb3)", "d1": "v(xcore.d1)"}
 KIT = "ihp-sg13g2"
 
 DECK = """* dc check of lna_core
@@ -20,7 +22,7 @@ Vss vss 0 0
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 0
-Rin rf_in 0 50
+* rf_in is M1's gate, biased through XRFEED, and gets no DC path here.
 Rout rf_out 0 50
 Rld vdd ld 1
 Rsrc src 0 0.24
@@ -49,7 +51,7 @@ def operating_point(netlist, folder, name):
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
     result = os.path.join(folder, f"{name}.txt")
     deck = os.path.join(folder, f"{name}.cir")
-    nodes = " ".join(f"v(xcore.{node})" for node in NODES)
+    nodes = " ".join(PROBES.values())
     with open(deck, "w") as handle:
         handle.write(DECK.format(netlist=os.path.abspath(netlist), nodes=nodes, result=result))
 
@@ -76,8 +78,7 @@ def operating_point(netlist, folder, name):
     total = values["-i(vdd)"]
     device = (1.2 - values["v(ld)"]) / 1.0
     point = {"total_ma": total * 1e3, "m1_ma": device * 1e3, "bias_ma": (total - device) * 1e3}
-    for node in NODES:
-        key = f"v(xcore.{node})"
+    for node, key in PROBES.items():
         if key not in values:
             raise CheckError(f"ngspice gave no {key} for {netlist}")
         point[node] = values[key] * 1e3
@@ -98,7 +99,7 @@ def main():
     for key, unit in (("total_ma", "mA"), ("m1_ma", "mA"), ("bias_ma", "mA")):
         change = 100 * (extracted[key] / schematic[key] - 1)
         print(f"{key[:-3] + ' ' + unit:<12}{schematic[key]:>12.4f}{extracted[key]:>12.4f}{change:>11.2f}%")
-    for node in NODES:
+    for node in PROBES:
         print(f"{'v(' + node + ') mV':<12}{schematic[node]:>12.2f}{extracted[node]:>12.2f}{extracted[node] - schematic[node]:>9.2f} mV")
 
 

@@ -98,7 +98,9 @@ def right_side(row, places, cfilter):
 
 # FLOORPLAN
 # The supply row lies at the bottom, and the signal row stands above it across a
-# gap that holds the wires between them.
+# gap that holds the wires between them. The ring stands right of the decap's
+# top plate, so that the TopMetal1 columns from the ring down to the vss rail
+# pass beside that plate.
 
 def build(values, sizing, netlist, output):
     """The layout drawn, held against the netlist's instances and written to output."""
@@ -121,14 +123,16 @@ def draw(layout, values):
     gap_low = supply["cell"].bbox().top + 2000
     gap_mid, gap_high = gap_low + 1500, gap_low + 3000
     signal_box = signal["cell"].bbox()
-    shift = pya.Trans(-signal_box.left, gap_high + 2500 - signal_box.bottom)
+    left = max(-signal_box.left, supply["vss_wire"] - signal["ring"].left)
+    shift = pya.Trans(left, gap_high + 2500 - signal_box.bottom)
     top.place(signal["cell"], shift)
     wire_rows(top, supply, signal, shift, (gap_low, gap_mid))
     vss_plane(top, supply, signal, shift)
 
     # PORTS
-    cin, cout = signal["cin"], signal["cout"]
-    top.label("Metal5", "rf_in", *point_of(shift, cin["bottom"].left + 300, cin["bottom"].center().y))
+    # rf_in is M1's gate pad, reached on TopMetal1 from the left of its stack.
+    pad, cout = signal["rf_in"], signal["cout"]
+    top.label("TopMetal1", "rf_in", *point_of(shift, pad.left + 300, pad.center().y))
     top.label("TopMetal1", "rf_out", *point_of(shift, cout["top"].center().x, cout["top"].center().y))
     for net, key in (("ld", "ld"), ("src", "source"), ("d1", "d1")):
         top.label("Metal5", net, *point_of(shift, signal[key].center().x, signal[key].center().y))

@@ -21,9 +21,24 @@ GATE_STACK = 4000
 # Wires that cross the ring's sides, as metal and half the space kept round them.
 CROSSING_SPACE = 500
 
+# GATE BARS
+# In nm from Activ's lower edge, where the fingers' poly ends 180 nm down: the
+# poly, the Metal1 and Metal2 over it and the row of contacts, each as bottom
+# and top, then the space of the contacts and of the Via1 cuts and the Via1
+# margin across the bar. The wide bar holds two rows of cuts. The narrow bar
+# holds one row at the kit's least enclosures (Cnt.d, V1.c, M2.c) and spaces
+# (Cnt.b, V1.b), so its poly is 0.30 um and its metal 0.21 um high.
+GATE_BARS = {
+    "wide": {"poly": (-1180, -180), "Metal1": (-1160, -260), "Metal2": (-1160, -300), "contacts": (-1110, -310),
+             "contact_space": CONTACT_SPACE, "via_space": 290, "via_margin": 50},
+    "narrow": {"poly": (-480, -180), "Metal1": (-460, -250), "Metal2": (-460, -250), "contacts": (-410, -250),
+               "contact_space": 180, "via_space": 220, "via_margin": 10},
+}
 
-def rf_row(layout, name, fingers, finger_width, length):
+
+def rf_row(layout, name, fingers, finger_width, length, gate_bar="wide"):
     """The instances, strips and gate bar of one RF device, with its buses left to the caller."""
+    bar = GATE_BARS[gate_bar]
     count = math.ceil(fingers / RF_FINGERS_PER_INSTANCE)
     shares = [fingers // count + (1 if index < fingers % count else 0) for index in range(count)]
     drawing = Drawing(layout, name)
@@ -45,7 +60,7 @@ def rf_row(layout, name, fingers, finger_width, length):
     # STRIPS
     drain_bottom = stub_top + 500
     drain_top = drain_bottom + RF_BUS
-    gate_top, gate_bottom = -260, -1160
+    gate_bottom = min(bar["Metal1"][0], bar["Metal2"][0])
     source_top = gate_bottom - 500
     source_bottom = source_top - RF_BUS
     # On fingers of 2 um or more the drain strips take Metal2 and Metal3 only above
@@ -72,12 +87,13 @@ def rf_row(layout, name, fingers, finger_width, length):
     left, right = strips[0][0].center().x - 125, strips[-1][0].center().x + 125
 
     # GATE BAR
-    poly_bar = pya.Box(min(box.left for box in poly), gate_bottom - 20, max(box.right for box in poly), -180)
+    poly_bar = pya.Box(min(box.left for box in poly), bar["poly"][0], max(box.right for box in poly), bar["poly"][1])
     drawing.box("GatPoly", poly_bar.left, poly_bar.bottom, poly_bar.right, poly_bar.top)
-    drawing.cuts("Cont", pya.Box(poly_bar.left + 70, gate_bottom + 50, poly_bar.right - 70, gate_top - 50), CONTACT, CONTACT_SPACE, 0)
-    drawing.box("Metal1", poly_bar.left, gate_bottom, poly_bar.right, gate_top)
-    gate_metal2 = drawing.box("Metal2", poly_bar.left, gate_bottom, poly_bar.right, -300)
-    drawing.cuts("Via1", gate_metal2, 190, 290, 50)
+    contacts = pya.Box(poly_bar.left + 70, bar["contacts"][0], poly_bar.right - 70, bar["contacts"][1])
+    drawing.cuts("Cont", contacts, CONTACT, bar["contact_space"], 0)
+    drawing.box("Metal1", poly_bar.left, bar["Metal1"][0], poly_bar.right, bar["Metal1"][1])
+    gate_metal2 = drawing.box("Metal2", poly_bar.left, bar["Metal2"][0], poly_bar.right, bar["Metal2"][1])
+    drawing.cuts("Via1", gate_metal2, 190, bar["via_space"], 50, bar["via_margin"])
     return {
         "cell": drawing.cell, "left": left, "right": right, "gate_bar": gate_metal2,
         "drain": pya.Box(left, drain_bottom, right, drain_top), "source": pya.Box(left, source_bottom, right, source_top),
@@ -87,7 +103,9 @@ def rf_row(layout, name, fingers, finger_width, length):
 def cascode_pair(layout, values):
     """M1 with M3 centred on it, the buses src, d1 and ld, M3's gate stack, and a substrate ring round all of them."""
     v = values
-    m1 = rf_row(layout, "m1", v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"])
+    # M1's gate bar is rf_in, whose capacitance to vss costs S11, so it is narrow.
+    # M3's is vb3, which CCASCODE holds, and keeps the wide bar.
+    m1 = rf_row(layout, "m1", v["m1_fingers"], v["m1_finger_width_um"], v["m1_length_um"], gate_bar="narrow")
     m3 = rf_row(layout, "m3", v["m3_fingers"], v["m3_finger_width_um"], v["m3_length_um"])
     DRAWN.update(("XM1", "XM3"))
     drawing = Drawing(layout, "cascode")
@@ -106,15 +124,18 @@ def cascode_pair(layout, values):
 
     # GATE STACKS
     # Each gate bar ends in a stack of full cut arrays to TopMetal1 inside the
-    # ring, so that g1 and vb3 leave it on TopMetal1. A single cut of Via2 to Via4
-    # is 9 ohm in the extraction. M1's stands left of M1 under d1, M3's right of
-    # M3 between d1 and ld.
+    # ring, so that rf_in and vb3 leave it on TopMetal1. A single cut of Via2 to
+    # Via4 is 9 ohm in the extraction. M1's stands left of M1 under d1, M3's
+    # right of M3 between d1 and ld.
     gate = m1["gate_bar"]
-    # The TopMetal1 under the ring's bottom side is vss, 1.8 um below g1's (TM1.b).
-    g1 = pya.Box(m1["left"] - 600 - GATE_STACK, m1["source"].bottom + 800, m1["left"] - 600, d1.bottom - 600)
-    drawing.stack(g1, "Metal1", "TopMetal1")
+    # The TopMetal1 under the ring's bottom side is vss, 1.8 um below rf_in's (TM1.b).
+    m1_gate = pya.Box(m1["left"] - 600 - GATE_STACK, m1["source"].bottom + 800, m1["left"] - 600, d1.bottom - 600)
+    drawing.stack(m1_gate, "Metal1", "TopMetal1")
+    # The joint to the narrow bar lies outside the fingers and keeps the wide
+    # bar's height, which took 0.38 ohm off rf_in in the extraction.
+    wide = GATE_BARS["wide"]["Metal1"]
     for metal in ("Metal1", "Metal2"):
-        drawing.box(metal, g1.right - 500, gate.bottom, gate.left + 500, gate.top)
+        drawing.box(metal, m1_gate.right - 500, gate.top - (wide[1] - wide[0]), gate.left + 500, gate.top)
     gate = lift * m3["gate_bar"]
     right = lift.disp.x + m3["right"]
     vb3 = pya.Box(right + 600, d1.top + 600, right + 600 + GATE_STACK, m3_drain.bottom - 600)
@@ -127,7 +148,7 @@ def cascode_pair(layout, values):
     ring, ring_bottom = substrate_ring(drawing, crossings)
     return {
         "cell": drawing.cell, "d1": d1, "ld": m3_drain, "source": m1["source"], "ring": ring,
-        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "g1": g1, "vb3": vb3,
+        "ring_bottom": ring_bottom, "gate_bar": m1["gate_bar"], "m1_gate": m1_gate, "vb3": vb3,
     }
 
 

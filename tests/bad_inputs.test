@@ -51,9 +51,17 @@ proc read_cases {path} {
 }
 
 # ONE SIZE RUN
-# Points and predictions files for the size check and compare cases
+# Points and predictions files for the size check and compare cases. The
+# inputs take one bondwire and one load, so that the search is short.
 set size_run [scratch]
-set made [artery size --tables [file join $::cases size] --out [file join $size_run sizing.tcl] \
+set quick [slurp [file join $::root designs lna inputs.tcl]]
+foreach {key value} {ls_bondwire_mm {{1.0}} ls_bondwires {{1}} load_ohm {{300}}} {
+    if {![regsub -line "^set $key \[^\n\]*\$" $quick "set $key $value" quick]} {
+        error "the inputs have no line for $key"
+    }
+}
+spill [file join $size_run inputs.tcl] $quick
+set made [artery size --tables [file join $::cases size] --inputs [file join $size_run inputs.tcl] --out [file join $size_run sizing.tcl] \
     --points [file join $size_run points.csv] --predictions [file join $size_run predictions.csv]]
 if {[dict get $made status] != 0} {
     error "the size run for the cases failed: [dict get $made stderr]"

@@ -125,11 +125,11 @@ test layout-cut-sizing {a sizing cut inside its last number stops the layout, na
 } -result {1 1 1 1 0 1}
 
 test layout-overflow {1e400 in the sizing stops the layout, naming the file, the line and the key} -body {
-    set sizing [bad_sizing overflow {^set cin_width_um .*$} {set cin_width_um 1e400}]
-    set line "line [expr {[lsearch -regexp [split [slurp $sizing] \n] {^set cin_width_um }] + 1}]"
+    set sizing [bad_sizing overflow {^set cx_width_um .*$} {set cx_width_um 1e400}]
+    set line "line [expr {[lsearch -regexp [split [slurp $sizing] \n] {^set cx_width_um }] + 1}]"
     set output [earlier_output]
     set result [attempt $sizing $netlist_path $output]
-    list {*}[refusal $result [list $sizing "$line, cin_width_um: 1e400 is out of range"]] [kept $output]
+    list {*}[refusal $result [list $sizing "$line, cx_width_um: 1e400 is out of range"]] [kept $output]
 } -result {1 1 1 1 0 1}
 
 test layout-below-least {an M1 length 5 nm under the kit's least stops the layout and names the key} -body {
@@ -140,10 +140,10 @@ test layout-below-least {an M1 length 5 nm under the kit's least stops the layou
 } -result {1 1 1 1 0 1}
 
 test layout-above-greatest {a cmim side 5 nm over the kit's greatest stops the layout and names the key} -body {
-    set sizing [bad_sizing wide {^set cin_width_um .*$} {set cin_width_um 1000.005}]
+    set sizing [bad_sizing wide {^set cx_width_um .*$} {set cx_width_um 1000.005}]
     set output [earlier_output]
     set result [attempt $sizing $netlist_path $output]
-    list {*}[refusal $result [list $sizing "cin_width_um = 1000.005 is above the kit's greatest of 1000"]] [kept $output]
+    list {*}[refusal $result [list $sizing "cx_width_um = 1000.005 is above the kit's greatest of 1000"]] [kept $output]
 } -result {1 1 1 1 0 1}
 
 test layout-off-grid {an M1 length off the 5 nm grid stops the layout and names the key} -body {
@@ -282,8 +282,8 @@ test layout-inside-greatest {sizes at the kit's greatest give a GDS} -body {
 
 test layout-netlist-spacing {a netlist that differs from the written one in case, spacing, comments and continuations gives a GDS} -body {
     set text [slurp $netlist_path]
-    regsub -line {^XM1 d1 g1 src vss sg13_lv_nmos w=} $text "xm1  D1 g1\tsrc vss SG13_LV_NMOS w = " text
-    regsub -line {^XCIN g1 rf_in } $text "* the input cap\nXCIN g1 rf_in\n+ " text
+    regsub -line {^XM1 d1 rf_in src vss sg13_lv_nmos w=} $text "xm1  D1 RF_IN\tsrc vss SG13_LV_NMOS w = " text
+    regsub -line {^XCX rf_in d1 } $text "* the gate-drain cap\nXCX rf_in d1\n+ " text
     lassign [draw $sizing_path [spill [file join [scratch] spaced.spice] $text]] status left text
     list $status $left
 } -result {0 1}

@@ -38,8 +38,7 @@ proc wiring {path} {
     set capacitance [::artery::parasitics::wiring_capacitance $netlist]
     set m1 [::artery::parasitics::fingers $netlist M1 $::artery::parasitics::m1_nets]
     set m3 [::artery::parasitics::fingers $netlist M3 $::artery::parasitics::m3_nets]
-    set cin [::artery::parasitics::cin $netlist]
-    return [dict merge $capacitance [::artery::parasitics::wiring_resistance $netlist $m1 $m3 $cin]]
+    return [dict merge $capacitance [::artery::parasitics::wiring_resistance $netlist $m1 $m3]]
 }
 
 # Nine digits, to hide the last bit of a sum
@@ -55,23 +54,23 @@ proc run_options {args} {
 }
 
 # WIRING CAPACITANCE
-# Sums of the Cw of rc.spice in fF, whichever node comes first. Cw12 lies
-# inside g1 and Cw13 between vdd and vss, and C1 is no wiring, so none of
-# them counts. No Cw joins ld and vss, and both nets exist.
+# Sums of the Cw of rc.spice in fF, whichever node comes first. Cw12 and
+# Cw15 lie inside rf_in and Cw13 between vdd and vss, and C1 is no wiring,
+# so none of them counts. No Cw joins ld and vss, and both nets exist.
 test parasitics-capacitance-pairs {each pair's Cw add up, and a pair without one is 0} -body {
     rounded [::artery::parasitics::wiring_capacitance [::artery::parasitics::read_netlist $rc]]
-} -result {wire_g1_vss_ff 15 wire_rf_in_vss_ff 5 wire_g1_src_ff 1 wire_g1_d1_ff 2 wire_d1_src_ff 4 wire_d1_ld_ff 6 wire_d1_vb3_ff 7 wire_d1_vss_ff 8 wire_src_vss_ff 9 wire_ld_vss_ff 0 wire_ld_vb3_ff 1.5 wire_g1_rf_in_ff 2.5 wire_rf_out_vss_ff 3.5 wire_ld_rf_out_ff 4.5}
+} -result {wire_rf_in_vss_ff 20 wire_rf_in_src_ff 1 wire_rf_in_d1_ff 2 wire_d1_src_ff 4 wire_d1_ld_ff 6 wire_d1_vb3_ff 7 wire_d1_vss_ff 8 wire_src_vss_ff 9 wire_ld_vss_ff 0 wire_ld_vb3_ff 1.5 wire_rf_out_vss_ff 3.5 wire_ld_rf_out_ff 4.5}
 
 # WIRING RESISTANCE
-# Each end's current splits evenly over its terminals. rf_in is one 0.5 ohm.
-# g1 is two 2 ohm in parallel, and its 7 ohm branch to Cx carries nothing.
-# src is 1 ohm and then 2 ohm to each of the two sources, each carrying half
-# the current, so 1 + 2 / 4 + 2 / 4 = 2 ohm. ld is 4 ohm to each of the two
-# drains, so 4 / 4 + 4 / 4 = 2 ohm.
+# Each end's current splits evenly over its terminals. rf_in is 0.5 ohm from
+# the pin and then two 2 ohm in parallel to the gates, so 1.5 ohm, and its
+# 7 ohm branch to Cx carries nothing. src is 1 ohm and then 2 ohm to each of
+# the two sources, each carrying half the current, so 1 + 2 / 4 + 2 / 4 = 2
+# ohm. ld is 4 ohm to each of the two drains, so 4 / 4 + 4 / 4 = 2 ohm.
 test parasitics-resistance-nets {each signal net's resistance with its current spread over its terminals} -body {
     set values [wiring $rc]
     rounded [dict filter $values key wire_*_ohm]
-} -result {wire_rf_in_ohm 0.5 wire_g1_ohm 1 wire_src_ohm 2 wire_d1_ohm 1.48214 wire_ld_ohm 2}
+} -result {wire_rf_in_ohm 1.5 wire_src_ohm 2 wire_d1_ohm 1.48214 wire_ld_ohm 2}
 
 # LADDER
 # d1 runs from M1's drains a and b to M3's sources a' and b':
@@ -110,12 +109,13 @@ test parasitics-fingers-turned {a finger written source first is turned, so both
 } -result {{ad 0.95p as 1.7p l 0.13u pd 5.38u pre_layout 0 ps 10.68u w 5u} 2}
 
 test parasitics-finger-wrong-nets {an M1 finger between other nets fails naming it and its line} -body {
-    wiring [netlist_with wrong_nets {X2 src__m1b g1 d1__m1b} {X2 src__m1b g1 ld__m1b}]
-} -returnCodes error -match glob -result {*wrong_nets.spice: line 6: X2, a finger of M1 with its gate on g1, joins src and ld, not d1 and src}
+    wiring [netlist_with wrong_nets {X2 src__m1b rf_in__g d1__m1b} {X2 src__m1b rf_in__g ld__m1b}]
+} -returnCodes error -match glob -result {*wrong_nets.spice: line 6: X2, a finger of M1 with its gate on rf_in, joins src and ld, not d1 and src}
 
-test parasitics-no-cin {a netlist without Cin fails} -body {
-    wiring [netlist_with no_cin {X5 g1__cin rf_in__cin cap_cmim} {X5 g1__cin rf_in__cin rppd}]
-} -returnCodes error -match glob -result {*no_cin.spice: Cin is the one cap_cmim between rf_in and g1, and the netlist has 0}
+# A netlist of the earlier core, with M1's gate on g1 behind Cin, has no M1.
+test parasitics-no-m1 {a netlist without an nmos on rf_in fails naming M1} -body {
+    wiring [netlist_with no_m1 {X1 d1__m1a rf_in__g} {X1 d1__m1a g1} {X2 src__m1b rf_in__g} {X2 src__m1b g1}]
+} -returnCodes error -match glob -result {*no_m1.spice: no sg13_lv_nmos with its gate on rf_in, so M1 is not in the netlist}
 
 # NETLISTS THAT FAIL
 test parasitics-missing-net {a net that the netlist lacks fails naming the file and the net} -body {
@@ -123,24 +123,24 @@ test parasitics-missing-net {a net that the netlist lacks fails naming the file 
 } -returnCodes error -match glob -result {*no_vb3.spice: no net vb3, which wire_d1_vb3_ff needs*}
 
 test parasitics-missing-node {a pin that its net lacks fails naming the file and the node} -body {
-    wiring [netlist_with no_pin {Rw1 rf_in rf_in__cin} {Rw1 rf_in__pad rf_in__cin}]
+    wiring [netlist_with no_pin {Rw1 rf_in rf_in__pad} {Rw1 rf_in__x rf_in__pad}]
 } -returnCodes error -match glob -result {*no_pin.spice: the wiring resistance failed: net rf_in has no node rf_in}
 
 test parasitics-garbled-line {an element line without its value fails naming the line} -body {
-    wiring [netlist_with garbled {Cw5 g1__cx d1__cx 2e-15} {Cw5 g1__cx d1__cx}]
-} -returnCodes error -match glob -result {*garbled.spice: line 58: garbled element line 'Cw5 g1__cx d1__cx', expected 'NAME NODE NODE VALUE'}
+    wiring [netlist_with garbled {Cw5 rf_in__cx d1__cx 2e-15} {Cw5 rf_in__cx d1__cx}]
+} -returnCodes error -match glob -result {*garbled.spice: line 55: garbled element line 'Cw5 rf_in__cx d1__cx', expected 'NAME NODE NODE VALUE'}
 
 test parasitics-not-a-number {a value that is not a plain number fails naming the line} -body {
-    wiring [netlist_with nan {Cw5 g1__cx d1__cx 2e-15} {Cw5 g1__cx d1__cx nan}]
-} -returnCodes error -match glob -result {*nan.spice: line 58, Cw5: 'nan' is not a number}
+    wiring [netlist_with nan {Cw5 rf_in__cx d1__cx 2e-15} {Cw5 rf_in__cx d1__cx nan}]
+} -returnCodes error -match glob -result {*nan.spice: line 55, Cw5: 'nan' is not a number}
 
 test parasitics-out-of-range {a value beyond a double fails naming the line} -body {
     wiring [netlist_with overflow {Rw9 d1__x d1__m3a 2} {Rw9 d1__x d1__m3a 1e400}]
-} -returnCodes error -match glob -result {*overflow.spice: line 33, Rw9: 1e400 is out of range}
+} -returnCodes error -match glob -result {*overflow.spice: line 30, Rw9: 1e400 is out of range}
 
 test parasitics-unparsed-element {an element that the extraction does not write fails naming the line} -body {
-    wiring [netlist_with inductor {C1 g1 vss 1e-12} {L1 g1 vss 1n}]
-} -returnCodes error -match glob -result {*inductor.spice: line 71: unparsed element line 'L1 g1 vss 1n'; the netlist holds only R, C and X elements}
+    wiring [netlist_with inductor {C1 rf_in__g vss 1e-12} {L1 rf_in__g vss 1n}]
+} -returnCodes error -match glob -result {*inductor.spice: line 68: unparsed element line 'L1 rf_in__g vss 1n'; the netlist holds only R, C and X elements}
 
 test parasitics-missing-netlist {a missing netlist fails naming it} -body {
     wiring /nonexistent/lna_core.spice
@@ -148,7 +148,7 @@ test parasitics-missing-netlist {a missing netlist fails naming it} -body {
 
 test parasitics-cut-netlist {a netlist without its final newline fails naming the line} -body {
     wiring [spill [file join [scratch] cut.spice] [string range [slurp $rc] 0 end-1]]
-} -returnCodes error -match glob -result {*cut.spice: line 74 has no newline at its end, so the file may be cut there: '.end'}
+} -returnCodes error -match glob -result {*cut.spice: line 71 has no newline at its end, so the file may be cut there: '.end'}
 
 # OPERATING POINTS
 # At ss_hot the op bench runs at 1.08 V and 85 C. Its later supply step
@@ -213,7 +213,7 @@ test parasitics-reads-back {the written file reads back to the values computed} 
         }
     }
     list [lsort [dict keys $back]] [lsort [dict keys $values]] $differ [dict size $back]
-} -result [list [lsort [::artery::parasitics::keys]] [lsort [::artery::parasitics::keys]] {} 82]
+} -result [list [lsort [::artery::parasitics::keys]] [lsort [::artery::parasitics::keys]] {} 79]
 
 test parasitics-first-line {the first line says the file is generated and names the command and the commit} -body {
     set options [run_options commit 0123abc-dirty]
@@ -286,7 +286,7 @@ test parasitics-ngspice-fails {an ngspice that fails names the run folder and le
 
 # OPTIONS
 test parasitics-bad-commit {a commit that is not a short hash fails} -body {
-    ::artery::parasitics::run [run_options commit "e8b765a\nset wire_g1_ohm 0"]
+    ::artery::parasitics::run [run_options commit "e8b765a\nset wire_rf_in_ohm 0"]
 } -returnCodes error -match glob -result {--commit 'e8b765a*' is not a short commit, such as e8b765a or e8b765a-dirty}
 
 test parasitics-supplies {the Makefile's list of corners and supplies} -body {

@@ -68,6 +68,20 @@ test sizing-negative-length {a negative length fails} -body {
     ::artery::sizing::read [sizing_variant negative m1_length_um "set m1_length_um -0.13"]
 } -returnCodes error -match glob -result "*negative.tcl: m1_length_um = -0.13 is not positive"
 
+test sizing-zero-capacitance {a DC block of 0 pF fails} -body {
+    ::artery::sizing::read [sizing_variant zero_block dc_block_pf "set dc_block_pf 0"]
+} -returnCodes error -match glob -result "*zero_block.tcl: dc_block_pf = 0 is not positive"
+
+test sizing-negative-resistance {a negative series resistance of the DC block fails} -body {
+    ::artery::sizing::read [sizing_variant negative_block dc_block_ohm "set dc_block_ohm -0.1"]
+} -returnCodes error -match glob -result "*negative_block.tcl: dc_block_ohm = -0.1 is not positive"
+
+# The kit's 5 nm grid holds sizes in um only.
+test sizing-off-chip-values {off-chip values read off the grid} {
+    set path [sizing_with off_chip {dc_block_pf 10.0001 dc_block_ohm 0.1234 lg_nh 7.2001}]
+    lmap key {dc_block_pf dc_block_ohm lg_nh} {dict get [::artery::sizing::read $path] $key}
+} {10.0001 0.1234 7.2001}
+
 test sizing-wide-finger {an M1 finger above 5 um fails} -body {
     ::artery::sizing::read [sizing_variant wide m1_finger_width_um "set m1_finger_width_um 5.5"]
 } -returnCodes error -match glob -result "*wide.tcl: m1_finger_width_um = 5.5 is above the 5 um finger limit"

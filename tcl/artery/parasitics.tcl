@@ -3,22 +3,21 @@ namespace eval ::artery::parasitics {
     namespace export main run read keys
 
     # NET PAIRS OF THE WIRING CAPACITANCE
-    # The last four are small, but together they took 0.1 dB of S21 in the
-    # model and 0.15 dB in a run of the extracted bench without them.
-    variable wiring_pairs {g1 vss rf_in vss g1 src g1 d1 d1 src d1 ld d1 vb3 d1 vss src vss ld vss
-        ld vb3 g1 rf_in rf_out vss ld rf_out}
+    # The last three are small. With a fourth across the on-chip Cin of the
+    # time, they took 0.1 dB of S21 in the model and 0.15 dB in a run of the
+    # extracted bench without them.
+    variable wiring_pairs {rf_in vss rf_in src rf_in d1 d1 src d1 ld d1 vb3 d1 vss src vss ld vss
+        ld vb3 rf_out vss ld rf_out}
 
     # SIGNAL NETS OF THE WIRING RESISTANCE
-    variable signal_nets {rf_in g1 src d1 ld}
+    variable signal_nets {rf_in src d1 ld}
 
     # DEVICES
     # M1 and M3 are the nmos fingers with their gates on these nets, with
-    # their channel ends on the nets given drain first. Cin is the cap_cmim
-    # between rf_in and g1.
+    # their channel ends on the nets given drain first.
     variable nmos sg13_lv_nmos
-    variable m1_nets {gate g1 drain d1 source src}
+    variable m1_nets {gate rf_in drain d1 source src}
     variable m3_nets {gate vb3 drain ld source d1}
-    variable cin_nets {rf_in g1}
 
     # TABLE FINGER
     # The gm/ID tables hold one finger of 5 um with ng=1, and the ratios are
@@ -292,29 +291,6 @@ proc ::artery::parasitics::fingers {netlist label nets} {
     return $found
 }
 
-proc ::artery::parasitics::cin {netlist} {
-    variable cin_nets
-    set path [dict get $netlist path]
-    set found {}
-    foreach instance [dict get $netlist instances] {
-        set nodes [dict get $instance nodes]
-        if {[dict get $instance model] ne "cap_cmim" || [llength $nodes] != 2} {
-            continue
-        }
-        if {[lsort [lmap node $nodes {net_of $node}]] eq [lsort $cin_nets]} {
-            lappend found $instance
-        }
-    }
-    if {[llength $found] != 1} {
-        fail "$path: Cin is the one cap_cmim between [join $cin_nets { and }], and the netlist has [llength $found]"
-    }
-    set terminals [dict create]
-    foreach node [dict get [lindex $found 0] nodes] {
-        dict set terminals [net_of $node] $node
-    }
-    return $terminals
-}
-
 # Geometry groups of M1's fingers as "parameters count" pairs
 proc ::artery::parasitics::groups {m1} {
     set counts [dict create]
@@ -334,15 +310,14 @@ proc ::artery::parasitics::groups {m1} {
 # WIRING RESISTANCE
 # Ohm through each signal net between two node sets, by the layout's
 # resistance script in one call
-proc ::artery::parasitics::wiring_resistance {netlist m1 m3 cin} {
+proc ::artery::parasitics::wiring_resistance {netlist m1 m3} {
     variable root
     set path [dict get $netlist path]
     foreach net {rf_in src ld} {
         has_net $netlist $net wire_${net}_ohm
     }
     set ends [dict create \
-        rf_in [list rf_in [dict get $cin rf_in]] \
-        g1 [list [dict get $cin g1] [lmap finger $m1 {dict get $finger gate}]] \
+        rf_in [list rf_in [lmap finger $m1 {dict get $finger gate}]] \
         src [list src [lmap finger $m1 {dict get $finger source}]] \
         d1 [list [lmap finger $m1 {dict get $finger drain}] [lmap finger $m3 {dict get $finger source}]] \
         ld [list [lmap finger $m3 {dict get $finger drain}] ld]]
@@ -553,6 +528,7 @@ proc ::artery::parasitics::file_text {values commit netlist logs} {
 # Every input is read and checked before the simulation, and the file is
 # written only when every value is known.
 proc ::artery::parasitics::run {options} {
+    variable signal_nets
     variable views
     variable corners
     variable ratio_view
@@ -608,10 +584,9 @@ proc ::artery::parasitics::run {options} {
     set values [dict merge $values [wiring_capacitance $parsed]]
     set m1 [fingers $parsed M1 $m1_nets]
     set m3 [fingers $parsed M3 $m3_nets]
-    set terminals [cin $parsed]
-    {*}$say "M1 has [llength $m1] fingers, M3 [llength $m3], and Cin joins [join [dict values $terminals] { and }]"
-    set values [dict merge $values [wiring_resistance $parsed $m1 $m3 $terminals]]
-    {*}$say "wiring resistance: [join [lmap net {rf_in g1 src d1 ld} {format "%s %.4g ohm" $net [dict get $values wire_${net}_ohm]}] {, }]"
+    {*}$say "M1 has [llength $m1] fingers and M3 [llength $m3]"
+    set values [dict merge $values [wiring_resistance $parsed $m1 $m3]]
+    {*}$say "wiring resistance: [join [lmap net $signal_nets {format "%s %.4g ohm" $net [dict get $values wire_${net}_ohm]}] {, }]"
 
     # DEVICE RATIOS
     set groups [groups $m1]

@@ -8,6 +8,7 @@ namespace eval ::artery::size {
     # the specification's S11 row, with -12 dB its aim (review P1), and
     # band_limits adds it from the specification.
     variable band_check_db {schematic -12.0}
+    variable band_aim_db -12.0
     variable cap_tolerance 0.10
 
     # NOISE PARAMETERS
@@ -37,11 +38,11 @@ namespace eval ::artery::size {
     # and the operating points come from the parasitics file.
     variable input_keys {
         band_low_ghz positive band_high_ghz positive source_ohm positive
-        bondwire_nh_per_mm positive ls_bondwire_mm positive ls_bondwires count
+        bondwire_nh_per_mm positive ls_bondwire_mm positive_list ls_bondwires count_list
         cmim_area_ff_per_um2 positive cmim_perimeter_ff_per_um positive cmim_side_least_um positive
         finger_fringe_ff positive shared_junction_ratio positive
         rppd_sheet_ohm positive rppd_sheet_wcs_ohm positive rppd_sheet_bcs_ohm positive rppd_end_ohm_um positive
-        load_ohm positive
+        load_ohm positive_list s21_least_db positive s21_model_error_db signed
     }
     variable views {schematic layout}
 
@@ -63,9 +64,19 @@ namespace eval ::artery::size {
     variable mu_fine_hz 5e6
 
     # Sizing keys that the step chooses. Every other key of the sizing,
-    # M1, M3, Cin, the bias and the search ceiling, comes from the base
-    # sizing, so that each value is stated once.
+    # M1, M3, the board's DC block, the bias and the search ceiling, is an
+    # input, so that each value is stated once.
     variable chosen_keys {lg_nh ls_nh ld_nh cx_width_um cx_length_um cout_width_um cout_length_um}
+
+    # SEARCH
+    # Lg and Ld move on the 0.01 nH step and the capacitor sides on the
+    # 5 nm grid, each by these multiples of its step, largest first. The
+    # moves at each multiple are limited by count, and so is the number of
+    # bondwire and load choices refined after the screen.
+    variable coarse_multiples {64 32 16 8}
+    variable fine_multiples {4 2 1}
+    variable search_moves 12
+    variable refined_choices 3
 
     # Net pairs of the layout's wiring capacitance, each a key wire_A_B_ff
     # of the parasitics file
@@ -84,6 +95,12 @@ proc ::artery::size::fail {message} {
     return -code error -errorcode {ARTERY SIZE} $message
 }
 
+# BOARD DC BLOCK
+# 10 pF with 0.1 ohm in series at 1.99 GHz is 0.1 - j7.998 ohm.
+proc ::artery::size::dc_block_impedance {omega parts} {
+    return [add [capacitor $omega [dict get $parts dc_block]] [z [dict get $parts dc_block_ohm]]]
+}
+
 # Impedance of a capacitor and of an inductor with series resistance
 proc ::artery::size::capacitor {omega farad} {
     return [z 0.0 [expr {-1.0 / ($omega * $farad)}]]
@@ -94,21 +111,77 @@ proc ::artery::size::inductor {omega henry {ohm 0.0}} {
 }
 
 # INPUT FILE
-# The file is read line by line, as the sizing is, and never evaluated.
-proc ::artery::size::read_inputs {path base corners {spec ""} {parasitics ""}} {
+# The file is read line by line, as the sizing is, and never evaluated. A
+# list key takes 'set NAME {NUMBER ...}', which is read here, and every
+# other line goes to the sizing's reader with its line number kept.
+proc ::artery::size::read_inputs {path corners {spec ""} {parasitics ""}} {
     variable input_keys
     variable chosen_keys
     variable views
-    set keys $input_keys
-    set inputs [::artery::sizing::parse $path $keys "design inputs"]
-
-    # BASE SIZING
-    set sizing [::artery::sizing::read $base]
-    foreach {key kind} $::artery::sizing::keys {
-        if {$key ni $chosen_keys} {
-            dict set inputs $key [dict get $sizing $key]
+    set keys {}
+    set lists [dict create]
+    foreach {key kind} $input_keys {
+        if {[string match *_list $kind]} {
+            dict set lists $key [string range $kind 0 end-5]
+        } else {
             lappend keys $key $kind
         }
+    }
+    foreach {key kind} $::artery::sizing::keys {
+        if {$key ni $chosen_keys} {
+            lappend keys $key $kind
+        }
+    }
+    set text [::artery::read_text $path "design inputs" {ARTERY SIZE}]
+    set kept {}
+    set found [dict create]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set body [string trim [regsub {;?\s*#.*$} $line {}]]
+        if {![regexp {^set\s+([a-z][a-z0-9_]*)\s} $body -> name] || ![dict exists $lists $name]} {
+            lappend kept $line
+            continue
+        }
+        if {![regexp {^set\s+[a-z][a-z0-9_]*\s+\{([^\{\}]*)\}$} $body -> items]} {
+            fail "$path: line $line_number: garbled line '[string trim $line]', expected 'set $name {NUMBER ...}'"
+        }
+        lappend kept ""
+        if {[dict exists $found $name]} {
+            fail "$path: line $line_number: key $name is set twice"
+        }
+        set values {}
+        foreach item [regexp -all -inline {\S+} $items] {
+            set value [number $item "$path: line $line_number, $name"]
+            if {[dict get $lists $name] eq "count" && (![string is integer -strict $item] || $value < 1)} {
+                fail "$path: line $line_number, $name: $item is not a whole number of at least 1"
+            }
+            if {$value <= 0} {
+                fail "$path: line $line_number, $name: $item is not positive"
+            }
+            if {$value in $values} {
+                fail "$path: line $line_number, $name: $item is given twice"
+            }
+            lappend values $value
+        }
+        if {[llength $values] == 0} {
+            fail "$path: line $line_number, $name: the list is empty"
+        }
+        dict set found $name $values
+    }
+    foreach name [dict keys $lists] {
+        if {![dict exists $found $name]} {
+            fail "$path: missing key $name, a list 'set $name {NUMBER ...}'"
+        }
+    }
+    set inputs [::artery::sizing::parse_text $path [join $kept \n] $keys]
+    if {[dict get $inputs s21_model_error_db] < 0} {
+        fail "$path: s21_model_error_db = [text [dict get $inputs s21_model_error_db]] is negative; the goal adds the model's error"
+    }
+    set inputs [::artery::sizing::held $path $inputs]
+    dict for {name values} $found {
+        set whole [expr {[dict get $lists $name] eq "count"}]
+        dict set inputs $name [lmap value $values {expr {$whole ? int($value) : double($value)}}]
     }
 
     # PARASITICS AND OPERATING POINTS
@@ -138,7 +211,7 @@ proc ::artery::size::read_inputs {path base corners {spec ""} {parasitics ""}} {
     if {$spec ne ""} {
         set supply_ma [::artery::spec_limit $spec supply_current max]
         if {[dict get $inputs search_ceiling_ma] > $supply_ma} {
-            fail "$base: search_ceiling_ma [text [dict get $inputs search_ceiling_ma]] is above the supply_current limit of [text $supply_ma] mA in $spec"
+            fail "$path: search_ceiling_ma [text [dict get $inputs search_ceiling_ma]] is above the supply_current limit of [text $supply_ma] mA in $spec"
         }
         set supplies [::artery::gmid::read_corners $spec]
         foreach corner $corners {
@@ -379,6 +452,7 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
         ls $ls ls_ohm [expr {[dict get $board $corner r_bond_per_nh] * $ls * 1e9}] \
         lg [dict get $chosen lg] lg_ohm [expr {$omega_q * [dict get $chosen lg]}] \
         ld [dict get $chosen ld] ld_ohm [expr {$omega_q * [dict get $chosen ld]}] \
+        dc_block [expr {[dict get $inputs dc_block_pf] * 1e-12}] dc_block_ohm [dict get $inputs dc_block_ohm] \
         l_supply [dict get $board $corner l_supply] r_supply [dict get $board $corner r_supply] \
         l_ground [dict get $board $corner l_ground] \
         l_ground_ohm [expr {[dict get $board $corner r_bond_per_nh] * [dict get $board $corner l_ground] * 1e9}] \
@@ -387,8 +461,7 @@ proc ::artery::size::parts {inputs board corner op chosen view {factor 1.0}} {
         rfeed [rppd_ohm $inputs [dict get $inputs rfeed_width_um] [dict get $inputs rfeed_length_um] $res] \
         rdecap [rppd_ohm $inputs [dict get $inputs rdecap_width_um] [dict get $inputs rdecap_length_um] $res] \
         rsnubber [rppd_ohm $inputs [dict get $inputs rsnubber_width_um] [dict get $inputs rsnubber_length_um] $res]]
-    foreach {name farad} [list cin [cmim_farad $inputs [dict get $inputs cin_width_um] [dict get $inputs cin_length_um]] \
-        cdecap [cmim_farad $inputs [dict get $inputs cdecap_width_um] [dict get $inputs cdecap_length_um]] \
+    foreach {name farad} [list cdecap [cmim_farad $inputs [dict get $inputs cdecap_width_um] [dict get $inputs cdecap_length_um]] \
         csnubber [cmim_farad $inputs [dict get $inputs csnubber_width_um] [dict get $inputs csnubber_length_um]] \
         ccascode [cmim_farad $inputs [dict get $inputs ccascode_width_um] [dict get $inputs ccascode_length_um]] \
         cx [dict get $chosen cx] cout [dict get $chosen cout]] {
@@ -435,107 +508,172 @@ proc ::artery::size::solve {elements {extra {}}} {
     }
 
     # STAMPS
-    set zero [z 0.0]
-    set matrix [lrepeat $size [lrepeat $size $zero]]
-    set right [lrepeat $size $zero]
-    set rights {}
+    # The matrix is held as real and imaginary doubles in flat lists and
+    # eliminated with plain expr, because the complex procs cost ten times
+    # as much in the search's thousands of solves.
+    set count [expr {$size * $size}]
+    set matrix_re [lrepeat $count 0.0]
+    set matrix_im [lrepeat $count 0.0]
     set at {apply {{index name} {expr {$name eq "0" ? -1 : [dict get $index $name]}}}}
     foreach element $elements {
         switch -- [lindex $element 0] {
             admittance {
                 lassign $element kind a b y
+                lassign $y re im
                 set i [{*}$at $index $a]
                 set j [{*}$at $index $b]
-                if {$i >= 0} { lset matrix $i $i [add [lindex $matrix $i $i] $y] }
-                if {$j >= 0} { lset matrix $j $j [add [lindex $matrix $j $j] $y] }
-                if {$i >= 0 && $j >= 0} {
-                    lset matrix $i $j [sub [lindex $matrix $i $j] $y]
-                    lset matrix $j $i [sub [lindex $matrix $j $i] $y]
+                foreach {row column sign} [list $i $i 1.0 $j $j 1.0 $i $j -1.0 $j $i -1.0] {
+                    if {$row >= 0 && $column >= 0} {
+                        set k [expr {$row * $size + $column}]
+                        lset matrix_re $k [expr {[lindex $matrix_re $k] + $sign * $re}]
+                        lset matrix_im $k [expr {[lindex $matrix_im $k] + $sign * $im}]
+                    }
                 }
             }
             transconductance {
                 lassign $element kind from to g p n
+                lassign $g re im
                 foreach {row sign} [list [{*}$at $index $from] 1.0 [{*}$at $index $to] -1.0] {
                     if {$row < 0} {
                         continue
                     }
                     foreach {column polarity} [list [{*}$at $index $p] 1.0 [{*}$at $index $n] -1.0] {
                         if {$column >= 0} {
-                            lset matrix $row $column [add [lindex $matrix $row $column] [mul [z [expr {$sign * $polarity}]] $g]]
+                            set k [expr {$row * $size + $column}]
+                            lset matrix_re $k [expr {[lindex $matrix_re $k] + $sign * $polarity * $re}]
+                            lset matrix_im $k [expr {[lindex $matrix_im $k] + $sign * $polarity * $im}]
                         }
                     }
                 }
             }
-            current {
-                lassign $element kind node value
-                set i [{*}$at $index $node]
-                if {$i >= 0} { lset right $i [add [lindex $right $i] $value] }
-            }
         }
     }
-    lappend rights $right
+
+    # RIGHT SIDES
+    set sides [list [lmap element $elements {
+        if {[lindex $element 0] ne "current"} continue
+        set element
+    }]]
     foreach sources $extra {
-        set right [lrepeat $size $zero]
         foreach element $sources {
             lassign $element kind node value
             if {$kind ne "current" || ![dict exists $index $node]} {
                 fail "an extra source must be a current into a node of the network, not '$element'"
             }
-            set i [dict get $index $node]
-            lset right $i [add [lindex $right $i] $value]
         }
-        lappend rights $right
+        lappend sides $sources
     }
+    set rights_re {}
+    set rights_im {}
+    foreach sources $sides {
+        set right_re [lrepeat $size 0.0]
+        set right_im [lrepeat $size 0.0]
+        foreach element $sources {
+            lassign $element kind node value
+            set i [{*}$at $index $node]
+            if {$i >= 0} {
+                lassign $value re im
+                lset right_re $i [expr {[lindex $right_re $i] + $re}]
+                lset right_im $i [expr {[lindex $right_im $i] + $im}]
+            }
+        }
+        lappend rights_re $right_re
+        lappend rights_im $right_im
+    }
+    set sides_count [llength $sides]
 
     # ELIMINATION
-    # Gaussian elimination with partial pivoting
+    # Gaussian elimination with partial pivoting on the magnitude
     for {set column 0} {$column < $size} {incr column} {
         set pivot $column
+        set k [expr {$column * $size + $column}]
+        set best [expr {hypot([lindex $matrix_re $k], [lindex $matrix_im $k])}]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {[magnitude [lindex $matrix $row $column]] > [magnitude [lindex $matrix $pivot $column]]} {
+            set k [expr {$row * $size + $column}]
+            set value [expr {hypot([lindex $matrix_re $k], [lindex $matrix_im $k])}]
+            if {$value > $best} {
+                set best $value
                 set pivot $row
             }
         }
-        if {[magnitude [lindex $matrix $pivot $column]] == 0.0} {
+        if {$best == 0.0} {
             fail "the network is singular at node [lindex $nodes $column]"
         }
         if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            for {set r 0} {$r < [llength $rights]} {incr r} {
-                set swap [lindex $rights $r $pivot]
-                lset rights $r $pivot [lindex $rights $r $column]
-                lset rights $r $column $swap
+            for {set c 0} {$c < $size} {incr c} {
+                set one [expr {$pivot * $size + $c}]
+                set two [expr {$column * $size + $c}]
+                foreach name {matrix_re matrix_im} {
+                    set swap [lindex [set $name] $one]
+                    lset $name $one [lindex [set $name] $two]
+                    lset $name $two $swap
+                }
+            }
+            for {set r 0} {$r < $sides_count} {incr r} {
+                foreach name {rights_re rights_im} {
+                    set swap [lindex [set $name] $r $pivot]
+                    lset $name $r $pivot [lindex [set $name] $r $column]
+                    lset $name $r $column $swap
+                }
             }
         }
-        set head [lindex $matrix $column $column]
+        set k [expr {$column * $size + $column}]
+        set head_re [lindex $matrix_re $k]
+        set head_im [lindex $matrix_im $k]
+        set head_norm [expr {$head_re * $head_re + $head_im * $head_im}]
         for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [div [lindex $matrix $row $column] $head]
-            if {[magnitude $factor] == 0.0} {
+            set k [expr {$row * $size + $column}]
+            set a_re [lindex $matrix_re $k]
+            set a_im [lindex $matrix_im $k]
+            if {$a_re == 0.0 && $a_im == 0.0} {
                 continue
             }
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [sub [lindex $matrix $row $k] [mul $factor [lindex $matrix $column $k]]]
+            set factor_re [expr {($a_re * $head_re + $a_im * $head_im) / $head_norm}]
+            set factor_im [expr {($a_im * $head_re - $a_re * $head_im) / $head_norm}]
+            for {set c $column} {$c < $size} {incr c} {
+                set target [expr {$row * $size + $c}]
+                set source [expr {$column * $size + $c}]
+                set b_re [lindex $matrix_re $source]
+                set b_im [lindex $matrix_im $source]
+                lset matrix_re $target [expr {[lindex $matrix_re $target] - ($factor_re * $b_re - $factor_im * $b_im)}]
+                lset matrix_im $target [expr {[lindex $matrix_im $target] - ($factor_re * $b_im + $factor_im * $b_re)}]
             }
-            for {set r 0} {$r < [llength $rights]} {incr r} {
-                lset rights $r $row [sub [lindex $rights $r $row] [mul $factor [lindex $rights $r $column]]]
+            for {set r 0} {$r < $sides_count} {incr r} {
+                set b_re [lindex $rights_re $r $column]
+                set b_im [lindex $rights_im $r $column]
+                lset rights_re $r $row [expr {[lindex $rights_re $r $row] - ($factor_re * $b_re - $factor_im * $b_im)}]
+                lset rights_im $r $row [expr {[lindex $rights_im $r $row] - ($factor_re * $b_im + $factor_im * $b_re)}]
             }
         }
     }
+
+    # BACK SUBSTITUTION
     set solutions {}
-    foreach right $rights {
-        set values [lrepeat $size $zero]
+    for {set r 0} {$r < $sides_count} {incr r} {
+        set values_re [lrepeat $size 0.0]
+        set values_im [lrepeat $size 0.0]
         for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-            set sum [lindex $right $row]
-            for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-                set sum [sub $sum [mul [lindex $matrix $row $k] [lindex $values $k]]]
+            set sum_re [lindex $rights_re $r $row]
+            set sum_im [lindex $rights_im $r $row]
+            for {set c [expr {$row + 1}]} {$c < $size} {incr c} {
+                set k [expr {$row * $size + $c}]
+                set m_re [lindex $matrix_re $k]
+                set m_im [lindex $matrix_im $k]
+                set v_re [lindex $values_re $c]
+                set v_im [lindex $values_im $c]
+                set sum_re [expr {$sum_re - ($m_re * $v_re - $m_im * $v_im)}]
+                set sum_im [expr {$sum_im - ($m_re * $v_im + $m_im * $v_re)}]
             }
-            lset values $row [div $sum [lindex $matrix $row $row]]
+            set k [expr {$row * $size + $row}]
+            set d_re [lindex $matrix_re $k]
+            set d_im [lindex $matrix_im $k]
+            set norm [expr {$d_re * $d_re + $d_im * $d_im}]
+            lset values_re $row [expr {($sum_re * $d_re + $sum_im * $d_im) / $norm}]
+            lset values_im $row [expr {($sum_im * $d_re - $sum_re * $d_im) / $norm}]
         }
-        set voltages [dict create 0 $zero]
-        foreach name $nodes value $values {
-            dict set voltages $name $value
+        set voltages [dict create 0 [list 0.0 0.0]]
+        foreach name $nodes re $values_re im $values_im {
+            dict set voltages $name [list $re $im]
         }
         lappend solutions $voltages
     }
@@ -604,7 +742,7 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     # On the layout view each signal net's wiring resistance stands between
     # its pin side, where the board, the capacitors and the wiring
     # capacitance meet, and the devices.
-    foreach net {rf_in g1 src d1 ld} {
+    foreach net {rf_in src d1 ld} {
         set $net [device_node $parts $net]
         if {[set $net] ne $net} {
             lappend elements [list admittance $net [set $net] [z [expr {1.0 / [dict get $parts series $net]}]]]
@@ -612,7 +750,9 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     }
 
     # BOARD
-    lappend elements [list admittance port_in rf_in [y_series [inductor $omega [dict get $parts lg] [dict get $parts lg_ohm]]]]
+    # The DC block and Lg in series from port_in to the gate pad rf_in
+    lappend elements [list admittance port_in dc_block [inverse [dc_block_impedance $omega $parts]]]
+    lappend elements [list admittance dc_block rf_in [y_series [inductor $omega [dict get $parts lg] [dict get $parts lg_ohm]]]]
     lappend elements [list admittance src 0 [y_series [inductor $omega [dict get $parts ls] [dict get $parts ls_ohm]]]]
     lappend elements [list admittance vdd_pkg ld [y_series [inductor $omega [dict get $parts ld] [dict get $parts ld_ohm]]]]
     lappend elements [list admittance vdd_pkg 0 [y_series [inductor $omega [dict get $parts l_supply] [dict get $parts r_supply]]]]
@@ -628,10 +768,9 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
         }
         default { fail "unknown M1 gm condition '$m1_gm'" }
     }
-    lappend elements {*}[transistor $omega d1 $g1 $src vss [dict get $parts m1] $with_gm]
+    lappend elements {*}[transistor $omega d1 $rf_in $src vss [dict get $parts m1] $with_gm]
     lappend elements {*}[transistor $omega $ld vb3 $d1 vss [dict get $parts m3]]
-    lappend elements [list admittance $rf_in g1 [y_capacitor $omega [dict get $parts cin]]]
-    lappend elements [list admittance g1 d1 [y_capacitor $omega [dict get $parts cx]]]
+    lappend elements [list admittance rf_in d1 [y_capacitor $omega [dict get $parts cx]]]
     lappend elements [list admittance ld rf_out [y_capacitor $omega [dict get $parts cout]]]
 
     # DAMPING AND BIAS
@@ -643,7 +782,7 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     lappend elements [list admittance decap vss [y_capacitor $omega [dict get $parts cdecap]]]
     lappend elements [list admittance vb3 vss [y_capacitor $omega [dict get $parts ccascode]]]
     lappend elements [list admittance vb3 vss [z [expr {1.0 / [dict get $parts rcascode]}]]]
-    lappend elements [list admittance g1 vss [z [expr {1.0 / [dict get $parts rfeed]}]]]
+    lappend elements [list admittance rf_in vss [z [expr {1.0 / [dict get $parts rfeed]}]]]
 
     # WIRING
     foreach {a b farad} [dict get $parts wiring] {
@@ -652,9 +791,9 @@ proc ::artery::size::circuit {omega parts port m1_gm} {
     return $elements
 }
 
-# The node where the devices or Cin meet a signal net: the net itself, or
-# its device side when the view puts wiring resistance in series. M1's
-# drain stays on d1 and M3's source takes d1's device side.
+# The node where the devices meet a signal net: the net itself, or its
+# device side when the view puts wiring resistance in series. M1's drain
+# stays on d1 and M3's source takes d1's device side.
 proc ::artery::size::device_node {parts net} {
     if {[dict exists $parts series $net] && [dict get $parts series $net] > 0} {
         return ${net}_device
@@ -740,7 +879,7 @@ proc ::artery::size::blackman_port {frequency parts} {
     set ratio {}
     foreach port {short open} {
         set voltages [solve [circuit $omega $parts $port test]]
-        set vgs [sub [dict get $voltages [device_node $parts g1]] [dict get $voltages [device_node $parts src]]]
+        set vgs [sub [dict get $voltages [device_node $parts rf_in]] [dict get $voltages [device_node $parts src]]]
         lappend ratio [mul [z [expr {-$gm}]] $vgs]
     }
     lassign $ratio short_loop open_loop
@@ -755,10 +894,9 @@ proc ::artery::size::blackman_port {frequency parts} {
 # DESIGN
 # Output match: Cout turns the 50 ohm load into load_ohm at ld, and Ld
 # with the supply network tunes ld out at the centre.
-proc ::artery::size::output_match {inputs parts omega} {
+proc ::artery::size::output_match {load parts omega} {
     variable bisection_steps
     set source [dict get $parts source]
-    set load [dict get $inputs load_ohm]
     if {$load <= $source} {
         fail "load_ohm [text $load] must be above the [text $source] ohm load that Cout transforms"
     }
@@ -807,7 +945,7 @@ proc ::artery::size::gate_inductor {parts omega} {
 
 # Input match: Cx from g1 to d1 sets Re(Zin) to the source resistance at
 # the centre, with Lg tuning out the reactance each time.
-proc ::artery::size::input_match {parts omega} {
+proc ::artery::size::input_match {parts omega {least_when_low 0}} {
     variable bisection_steps
     set source [dict get $parts source]
     set resistance {apply {{parts omega cx} {
@@ -821,6 +959,9 @@ proc ::artery::size::input_match {parts omega} {
     set low [dict get $parts cx_least]
     set high 2e-12
     lassign [{*}$resistance $parts $omega $low] top
+    if {$top < $source && $least_when_low} {
+        return $low
+    }
     if {$top < $source} {
         fail "Re(Zin) is [format %.1f $top] ohm with the least Cx, below [text $source] ohm, so Cx cannot match; lengthen the bondwire or narrow M1"
     }
@@ -842,7 +983,7 @@ proc ::artery::size::input_match {parts omega} {
 # BAND CHECK OF R2
 # S11 and S21 across the band in 50 MHz steps at every corner, with every
 # cap_cmim scaled together by 1 - tolerance, 1 and 1 + tolerance. Cases
-# are {frequency_hz corner factor s11_db s21_db}.
+# are {frequency_hz corner factor s11_db s21_db view}.
 proc ::artery::size::band_frequencies {inputs} {
     variable band_step_hz
     set low [expr {[dict get $inputs band_low_ghz] * 1e9}]
@@ -867,7 +1008,7 @@ proc ::artery::size::band_cases {inputs board corners ops chosen view} {
                 set response [response $edge [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
                 set where "at [format %.3f [expr {$edge / 1e9}]] GHz, $corner"
                 lappend cases [list $edge $corner $factor [::artery::measure::decibel [dict get $response s11] "S11 $where"] \
-                    [::artery::measure::decibel [dict get $response s21] "S21 $where"]]
+                    [::artery::measure::decibel [dict get $response s21] "S21 $where"] $view]
             }
         }
     }
@@ -875,17 +1016,17 @@ proc ::artery::size::band_cases {inputs board corners ops chosen view} {
 }
 
 # The worst case of a list of band cases: greatest S11 and least S21,
-# each as {value frequency corner factor}
+# each as {value frequency corner factor view}
 proc ::artery::size::worst_case {cases} {
     set s11 {}
     set s21 {}
     foreach case $cases {
-        lassign $case frequency corner factor s11_db s21_db
+        lassign $case frequency corner factor s11_db s21_db view
         if {$s11 eq "" || $s11_db > [lindex $s11 0]} {
-            set s11 [list $s11_db $frequency $corner $factor]
+            set s11 [list $s11_db $frequency $corner $factor $view]
         }
         if {$s21 eq "" || $s21_db < [lindex $s21 0]} {
-            set s21 [list $s21_db $frequency $corner $factor]
+            set s21 [list $s21_db $frequency $corner $factor $view]
         }
     }
     return [list $s11 $s21]
@@ -944,64 +1085,404 @@ proc ::artery::size::input_q {parts omega} {
     return [expr {$omega / (4.0 * [dict get $parts source]) * $slope}]
 }
 
-# The design at the nominal corner in the chosen view, then the band check
-proc ::artery::size::design {folder inputs board corners nominal view delta c} {
-    variable inductor_step_nh
-    variable prediction_frequencies
-    set omega [expr {2.0 * acos(-1) * sqrt([dict get $inputs band_low_ghz] * [dict get $inputs band_high_ghz]) * 1e9}]
-    set ls [expr {[dict get $inputs bondwire_nh_per_mm] * [dict get $inputs ls_bondwire_mm] / [dict get $inputs ls_bondwires] * 1e-9}]
-    set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cout 1e-12]
+# CHOICES
+# Each bondwire choice as {wires mm henry}, one wire before two at each
+# length, as the inputs list them
+proc ::artery::size::bondwire_choices {inputs} {
+    set choices {}
+    set seen {}
+    foreach mm [dict get $inputs ls_bondwire_mm] {
+        foreach wires [dict get $inputs ls_bondwires] {
+            set henry [expr {[dict get $inputs bondwire_nh_per_mm] * $mm / $wires * 1e-9}]
+            # Two wires of 2 mm are one of 1 mm to the model, so the first stays.
+            set key [format %.6g $henry]
+            if {$key in $seen} {
+                continue
+            }
+            lappend seen $key
+            lappend choices [list $wires $mm $henry]
+        }
+    }
+    return $choices
+}
 
-    # TWO PASSES
-    # Each match is made with the other's values of the pass before.
-    set ops [operating_points $folder $inputs $corners]
+# CENTRED CUT
+# The start of each search: the output and the input matched at the centre
+# at the nominal corner on the schematic view, in two passes, each match
+# made with the other's values of the pass before. Returns the cut on the
+# search's grid, {lg ld cx cout} in steps.
+proc ::artery::size::centred {inputs board nominal ops ls load omega} {
+    variable inductor_step_nh
+    variable side_step_um
+    set chosen [dict create ls $ls lg 5e-9 ld 5e-9 cx 0.0 cout 1e-12]
     foreach pass {1 2} {
-        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen schematic]
 
         # OUTPUT MATCH
-        lassign [output_match $inputs $parts $omega] ld cout
+        lassign [output_match $load $parts $omega] ld cout
         if {$cout * 1e15 > $::artery::netlist::cout_limit_ff} {
             fail "Cout of [format %.0f [expr {$cout * 1e15}]] fF is above the [format %.0f $::artery::netlist::cout_limit_ff] fF bound of R4; raise load_ohm"
         }
         set cout_side [cmim_side $inputs $cout Cout]
         dict set chosen cout [cmim_farad $inputs $cout_side $cout_side]
         dict set chosen ld [expr {[snap [expr {$ld * 1e9}] $inductor_step_nh] * 1e-9}]
-        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen schematic]
 
         # INPUT MATCH
-        set cx [input_match $parts $omega]
+        # Where Re(Zin) stays below the source resistance, the search starts
+        # from the least Cx.
+        set cx [input_match $parts $omega 1]
         set cx_side [cmim_side $inputs $cx Cx]
         dict set chosen cx [cmim_farad $inputs $cx_side $cx_side]
-        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+        set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen schematic]
         set lg [gate_inductor $parts $omega]
         dict set chosen lg [expr {[snap [expr {$lg * 1e9}] $inductor_step_nh] * 1e-9}]
     }
-    set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen $view]
+    return [dict create \
+        lg [expr {int(round([dict get $chosen lg] * 1e9 / $inductor_step_nh))}] \
+        ld [expr {int(round([dict get $chosen ld] * 1e9 / $inductor_step_nh))}] \
+        cx [expr {int(round($cx_side / $side_step_um))}] \
+        cout [expr {int(round($cout_side / $side_step_um))}]]
+}
+
+# The cut of a grid point, in SI units, and the capacitor sides in um
+proc ::artery::size::cut_of {inputs ls grid} {
+    variable inductor_step_nh
+    variable side_step_um
+    set cx_side [expr {[dict get $grid cx] * $side_step_um}]
+    set cout_side [expr {[dict get $grid cout] * $side_step_um}]
+    return [dict create ls $ls \
+        lg [expr {[dict get $grid lg] * $inductor_step_nh * 1e-9}] \
+        ld [expr {[dict get $grid ld] * $inductor_step_nh * 1e-9}] \
+        cx [cmim_farad $inputs $cx_side $cx_side] cout [cmim_farad $inputs $cout_side $cout_side] \
+        cx_side [format %.3f $cx_side] cout_side [format %.3f $cout_side]]
+}
+
+# A grid point that the netlist can draw: positive inductors, capacitor
+# sides from the kit's least up to 1000 um, and Cout within R4's bound
+proc ::artery::size::drawable {inputs grid} {
+    variable side_step_um
+    if {[dict get $grid lg] < 1 || [dict get $grid ld] < 1} {
+        return 0
+    }
+    set least [dict get $inputs cmim_side_least_um]
+    foreach name {cx cout} {
+        set side [expr {[dict get $grid $name] * $side_step_um}]
+        if {$side < $least - 1e-9 || $side > 1000.0} {
+            return 0
+        }
+    }
+    set cout_side [expr {[dict get $grid cout] * $side_step_um}]
+    return [expr {[cmim_farad $inputs $cout_side $cout_side] * 1e15 <= $::artery::netlist::cout_limit_ff}]
+}
+
+# FIGURES OF A CUT
+# Band cases on both views, the worst S11 and least S21 over them, and the
+# cut's standing against the S21 goal
+proc ::artery::size::figures {inputs board corners ops chosen goal} {
+    variable views
+    set cases {}
+    foreach view $views {
+        lappend cases {*}[band_cases $inputs $board $corners $ops $chosen $view]
+    }
+    lassign [worst_case $cases] s11 s21
+    return [dict create cases $cases s11 $s11 s21 $s21 standing [standing [lindex $s11 0] [lindex $s21 0] $goal]]
+}
+
+# MINIMAX
+# A cut stands first by how far its least S21 falls short of the goal, then
+# by its worst S11. better is true only when one is strictly ahead, so a
+# tie keeps the cut found first.
+proc ::artery::size::standing {s11_db s21_db goal} {
+    return [list [expr {max(0.0, $goal - $s21_db)}] $s11_db]
+}
+
+proc ::artery::size::better {one other} {
+    lassign $one one_short one_s11
+    lassign $other other_short other_s11
+    if {abs($one_short - $other_short) > 1e-9} {
+        return [expr {$one_short < $other_short}]
+    }
+    return [expr {$one_s11 < $other_s11 - 1e-9}]
+}
+
+# The best of a list of candidates, each a dict with its standing
+proc ::artery::size::pick {candidates} {
+    set best {}
+    foreach candidate $candidates {
+        if {$best eq "" || [better [dict get $candidate standing] [dict get $best standing]]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# The reasons that a cut is refused: least S21 below the goal, or least mu
+# on either view not above 1. An empty list keeps it.
+proc ::artery::size::refusals {s21_db goal stability} {
+    set reasons {}
+    if {$s21_db < $goal} {
+        lappend reasons "predicted S21 is [format %.2f $s21_db] dB, below the goal of [format %.2f $goal] dB"
+    }
+    dict for {view entry} $stability {
+        lassign $entry mu frequency corner
+        if {$mu <= 1.0} {
+            lappend reasons "predicted mu is [format %.4f $mu] at [format %.3f [expr {$frequency / 1e9}]] GHz at $corner on the $view view, not above 1"
+        }
+    }
+    return $reasons
+}
+
+proc ::artery::size::least_of {stability} {
+    set least {}
+    dict for {view entry} $stability {
+        if {$least eq "" || [lindex $entry 0] < [lindex $least 0]} {
+            set least [list {*}$entry $view]
+        }
+    }
+    return $least
+}
+
+# One band case of a cut: {frequency corner factor s11_db s21_db view}
+proc ::artery::size::case_at {inputs board ops chosen key} {
+    lassign $key frequency corner factor view
+    set response [response $frequency [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
+    set where "at [format %.3f [expr {$frequency / 1e9}]] GHz, $corner"
+    return [list $frequency $corner $factor [::artery::measure::decibel [dict get $response s11] "S11 $where"] \
+        [::artery::measure::decibel [dict get $response s21] "S21 $where"] $view]
+}
+
+# The cases that decided a cut's standing, as keys {frequency corner factor view}:
+# the greatest S11 and the least S21 first
+proc ::artery::size::hints {cases count} {
+    set keys {}
+    foreach index {3 4} order {-decreasing -increasing} {
+        foreach case [lrange [lsort -real -index $index $order $cases] 0 [expr {$count - 1}]] {
+            set key [list {*}[lrange $case 0 2] [lindex $case 5]]
+            if {$key ni $keys} {
+                lappend keys $key
+            }
+        }
+    }
+    return $keys
+}
+
+# REFINEMENT
+# A pattern search on the grid from the centred cut. Each multiple of the
+# steps polls Lg, Cx, Ld and Cout up and down, on the fine multiples in
+# pairs as well, and moves to the first point that stands better, at most
+# search_moves times, before the next smaller multiple. A trial is first
+# solved at the cases that decided the standing so far. Its full standing
+# can only be worse than that, so a trial that does not stand better there
+# is dropped without the other cases.
+proc ::artery::size::directions {{pairs 1}} {
+    set keys {lg cx ld cout}
+    set directions {}
+    foreach key $keys {
+        foreach sign {1 -1} {
+            lappend directions [list $key $sign]
+        }
+    }
+    if {!$pairs} {
+        return $directions
+    }
+    foreach one $keys {
+        foreach other [lrange $keys [expr {[lsearch $keys $one] + 1}] end] {
+            foreach signs {{1 1} {1 -1} {-1 1} {-1 -1}} {
+                lassign $signs first second
+                lappend directions [list $one $first $other $second]
+            }
+        }
+    }
+    return $directions
+}
+
+proc ::artery::size::refine {inputs board corners ops ls grid goal multiples fine {start ""}} {
+    variable search_moves
+    set chosen [cut_of $inputs $ls $grid]
+    if {$start eq ""} {
+        set best [figures $inputs $board $corners $ops $chosen $goal]
+        set polls 1
+    } else {
+        set best [dict remove $start grid chosen stability polls]
+        set polls [dict get $start polls]
+    }
+    set stability {}
+    if {$fine} {
+        set stability [stability $inputs $board $corners $ops $chosen]
+    }
+    set hints [hints [dict get $best cases] 4]
+    set directions [directions $fine]
+    foreach multiple $multiples {
+        set stable [list $grid $chosen $best $stability]
+        for {set move 0} {$move < $search_moves} {incr move} {
+            set moved 0
+            foreach direction $directions {
+                set trial $grid
+                foreach {key sign} $direction {
+                    dict set trial $key [expr {[dict get $trial $key] + $sign * $multiple}]
+                }
+                if {![drawable $inputs $trial]} {
+                    continue
+                }
+                incr polls
+                set trial_chosen [cut_of $inputs $ls $trial]
+                set quick [lmap key $hints {case_at $inputs $board $ops $trial_chosen $key}]
+                lassign [worst_case $quick] s11 s21
+                if {![better [standing [lindex $s11 0] [lindex $s21 0] $goal] [dict get $best standing]]} {
+                    continue
+                }
+                set found [figures $inputs $board $corners $ops $trial_chosen $goal]
+                if {![better [dict get $found standing] [dict get $best standing]]} {
+                    set hints [hints [concat $quick [dict get $found cases]] 4]
+                    continue
+                }
+                lassign [list $trial $trial_chosen $found 1] grid chosen best moved
+                set hints [hints [dict get $best cases] 4]
+                break
+            }
+            if {!$moved} {
+                break
+            }
+        }
+
+        # STABILITY
+        # mu costs a thousand solves, so it is read once at the end of each
+        # fine multiple, and not on the coarse ones. An unstable end goes
+        # back to the last stable point.
+        if {$fine && $grid ne [lindex $stable 0]} {
+            set stability [stability $inputs $board $corners $ops $chosen]
+            if {[lindex [least_of $stability] 0] <= 1.0} {
+                lassign $stable grid chosen best stability
+                set hints [hints [dict get $best cases] 4]
+            }
+        }
+    }
+    return [dict merge $best [dict create grid $grid chosen $chosen stability $stability polls $polls]]
+}
+
+# One line on stderr for each choice, as the search takes minutes
+proc ::artery::size::progress {message} {
+    puts stderr "size: $message"
+    flush stderr
+}
+
+# Rows with a standing, best first. A tie keeps the earlier row, and a row
+# with a reason has no standing and is left out.
+proc ::artery::size::rank {rows} {
+    set ranked {}
+    foreach row $rows {
+        if {[dict exists $row reason]} {
+            continue
+        }
+        set place 0
+        foreach other $ranked {
+            if {[better [dict get $row standing] [dict get $other standing]]} {
+                break
+            }
+            incr place
+        }
+        set ranked [linsert $ranked $place $row]
+    }
+    return $ranked
+}
+
+# SEARCH
+# Every bondwire and load choice is centred and then refined, and the
+# best refined_choices of them are refined further. The result is the best
+# of those that no constraint refuses.
+proc ::artery::size::search {inputs board corners nominal ops omega goal} {
+    variable refined_choices
+    variable coarse_multiples
+    variable fine_multiples
+    set screen {}
+    foreach bondwire [bondwire_choices $inputs] {
+        lassign $bondwire wires mm ls
+        foreach load [dict get $inputs load_ohm] {
+            set row [dict create wires $wires mm $mm ls $ls load $load]
+            if {[catch {centred $inputs $board $nominal $ops $ls $load $omega} grid]} {
+                lappend screen [dict merge $row [dict create reason $grid]]
+                continue
+            }
+            set found [figures $inputs $board $corners $ops [cut_of $inputs $ls $grid] $goal]
+            lappend screen [dict merge $row $found [dict create grid $grid]]
+        }
+    }
+
+    set ranked [rank $screen]
+    if {[llength $ranked] == 0} {
+        fail "no bondwire and load choice could be matched at the centre: [join [lmap row $screen {dict get $row reason}] {; }]"
+    }
+
+    # REFINE
+    # Every choice is refined on the coarse multiples, and the best
+    # refined_choices of them go on to the fine ones.
+    set coarse {}
+    set count 0
+    foreach row $ranked {
+        progress "coarse [incr count] of [llength $ranked]: [wire_text $row], [text [dict get $row load]] ohm"
+        set cut [refine $inputs $board $corners $ops [dict get $row ls] [dict get $row grid] $goal $coarse_multiples 0]
+        lappend coarse [dict merge [dict remove $row cases] $cut]
+    }
+    set refined {}
+    set count 0
+    foreach row [lrange [rank $coarse] 0 [expr {$refined_choices - 1}]] {
+        progress "fine [incr count] of [expr {min($refined_choices, [llength $coarse])}]: [wire_text $row], [text [dict get $row load]] ohm"
+        set cut [refine $inputs $board $corners $ops [dict get $row ls] [dict get $row grid] $goal $fine_multiples 1 $row]
+        set cut [dict merge $row $cut]
+        dict set cut refusals [refusals [lindex [dict get $cut s21] 0] $goal [dict get $cut stability]]
+        lappend refined $cut
+    }
+    set kept {}
+    foreach cut $refined {
+        if {[llength [dict get $cut refusals]] == 0} {
+            lappend kept $cut
+        }
+    }
+    return [dict create screen $screen refined $refined best [pick $kept]]
+}
+
+# The search, then the recipe, Blackman's formula and the predictions for
+# the chosen cut
+proc ::artery::size::design {folder inputs board corners nominal delta c} {
+    variable prediction_frequencies
+    variable views
+    set omega [expr {2.0 * acos(-1) * sqrt([dict get $inputs band_low_ghz] * [dict get $inputs band_high_ghz]) * 1e9}]
+    set goal [expr {[dict get $inputs s21_least_db] + [dict get $inputs s21_model_error_db]}]
+    set ops [operating_points $folder $inputs $corners]
+    set found [search $inputs $board $corners $nominal $ops $omega $goal]
+    set result [dict create omega $omega nominal $nominal ops $ops goal $goal \
+        screen [dict get $found screen] refined [dict get $found refined]]
+    set best [dict get $found best]
+    if {$best eq ""} {
+        return $result
+    }
+    set chosen [dict get $best chosen]
+    set parts [parts $inputs $board $nominal [dict get $ops $nominal] $chosen schematic]
 
     # PREDICTIONS
-    set other [expr {$view eq "schematic" ? "layout" : "schematic"}]
     set predictions [dict create]
     foreach corner $corners {
-        foreach each [list $view $other] {
-            set corner_parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $each]
+        foreach view $views {
+            set corner_parts [parts $inputs $board $corner [dict get $ops $corner] $chosen $view]
             foreach frequency $prediction_frequencies {
-                dict set predictions $each $corner $frequency [response $frequency $corner_parts]
+                dict set predictions $view $corner $frequency [response $frequency $corner_parts]
             }
         }
     }
     set m1 [dict get $ops $nominal schematic m1]
     set design_ft [expr {[dict get $m1 gm] / (2.0 * acos(-1) * [dict get $parts m1 cgs])}]
-    set result [dict create omega $omega view $view other $other nominal $nominal ops $ops chosen $chosen \
-        cx_side $cx_side cout_side $cout_side \
+    set cases [dict create]
+    foreach case [dict get $best cases] {
+        dict lappend cases [lindex $case 5] $case
+    }
+    return [dict merge $result [dict create best $best chosen $chosen \
+        cx_side [dict get $chosen cx_side] cout_side [dict get $chosen cout_side] \
         recipe [recipe $m1 $omega [dict get $inputs source_ohm] $delta $c] \
         blackman [blackman_port [expr {$omega / 2.0 / acos(-1)}] $parts] \
         q [input_q $parts $omega] ft $design_ft \
         fmin_db [fmin $omega $design_ft [dict get $m1 gamma] $delta $c] \
-        predictions $predictions \
-        cases [band_cases $inputs $board $corners $ops $chosen $view] \
-        other_cases [band_cases $inputs $board $corners $ops $chosen $other] \
-        stability [stability $inputs $board $corners $ops $chosen]]
-    return $result
+        predictions $predictions cases $cases stability [dict get $best stability]]]
 }
 
 # Least mu on each view over the corners, as VIEW {mu frequency corner}
@@ -1025,8 +1506,8 @@ proc ::artery::size::sections {} {
     return {
         "INPUT DEVICE M1" {m1_length_um m1_finger_width_um m1_fingers}
         "CASCODE M3" {m3_length_um m3_finger_width_um m3_fingers}
-        "OFF-CHIP INDUCTORS" {lg_nh ls_nh ld_nh}
-        "SIGNAL CAPACITORS" {cin_width_um cin_length_um cx_width_um cx_length_um cout_width_um cout_length_um}
+        "OFF-CHIP INDUCTORS AND DC BLOCK" {lg_nh ls_nh ld_nh dc_block_pf dc_block_ohm}
+        "SIGNAL CAPACITORS" {cx_width_um cx_length_um cout_width_um cout_length_um}
         "DAMPED SUPPLY DECAP" {cdecap_width_um cdecap_length_um rdecap_width_um rdecap_length_um}
         "OUTPUT SNUBBER" {rsnubber_width_um rsnubber_length_um csnubber_width_um csnubber_length_um}
         "CASCODE GATE" {rcascode_width_um rcascode_length_um ccascode_width_um ccascode_length_um}
@@ -1055,7 +1536,7 @@ proc ::artery::size::sizing_text {inputs result command} {
         dict set values ${name}_width_um [dict get $result ${name}_side]
         dict set values ${name}_length_um [dict get $result ${name}_side]
     }
-    set lines [list "# Generated by $command; edit the inputs, not this file."]
+    set lines [list "# Generated by $command; edit designs/lna/inputs.tcl, not this file."]
     set written {}
     foreach {title keys} [sections] {
         lappend lines "" "# $title"
@@ -1094,7 +1575,7 @@ proc ::artery::size::predictions_text {result corners} {
     variable predictions_header
     variable prediction_frequencies
     set lines [list $predictions_header]
-    foreach view [list [dict get $result view] [dict get $result other]] {
+    foreach view {schematic layout} {
         foreach corner $corners {
             foreach frequency $prediction_frequencies {
                 set response [dict get $result predictions $view $corner $frequency]
@@ -1126,19 +1607,22 @@ proc ::artery::size::percent {factor} {
     return [format %+.0f%% [expr {($factor - 1.0) * 100}]]
 }
 
+proc ::artery::size::wire_text {row} {
+    return "[dict get $row wires] x [text [dict get $row mm]] mm"
+}
+
+proc ::artery::size::point_text {entry} {
+    lassign $entry value frequency corner factor view
+    return "[format %.2f [expr {$frequency / 1e9}]] GHz, $corner, cmim [percent $factor], $view"
+}
+
 proc ::artery::size::report {inputs result corners delta c} {
-    set chosen [dict get $result chosen]
-    set recipe [dict get $result recipe]
     set nominal [dict get $result nominal]
-    set view [dict get $result view]
-    set other [dict get $result other]
-    set m1 [dict get $result ops $nominal $view m1]
-    set centre [expr {[dict get $result omega] / 2.0 / acos(-1)}]
     set lines {}
-    lappend lines "size: designed on the $view view at $nominal, centre [format %.3f [expr {$centre / 1e9}]] GHz"
+    lappend lines "size: minimax over both views, S21 goal [format %.2f [dict get $result goal]] dB ([text [dict get $inputs s21_least_db]] dB and the model's [text [dict get $inputs s21_model_error_db]] dB)"
 
     # OPERATING POINT
-    lappend lines "" "operating point (M1 and M3 read at these VDS and VSB)"
+    lappend lines "" "operating point, schematic view (M1 and M3 read at these VDS and VSB)"
     set widths {8 8 9 9 8 9 9 9 9}
     lappend lines [row $widths {corner "ID mA" "VGS1 V" "VDS1 V" gm/ID1 "fT1 GHz" "VGS3 V" "VDS3 V" "VSB3 V"}]
     foreach corner $corners {
@@ -1150,25 +1634,60 @@ proc ::artery::size::report {inputs result corners delta c} {
             [format %.4f [dict get $d3 vds]] [format %.4f [dict get $d3 vsb]]]]
     }
 
+    # SCREEN
+    lappend lines "" "screen: each choice centred at $nominal on the schematic view, worst over both views"
+    set widths {12 8 10 9 34 9}
+    lappend lines [row $widths {bondwire "Ls nH" "load ohm" "S11 dB" "at" "S21 dB"}]
+    foreach row [dict get $result screen] {
+        set cells [list [wire_text $row] [format %.3f [expr {[dict get $row ls] * 1e9}]] [text [dict get $row load]]]
+        if {[dict exists $row reason]} {
+            lappend cells "no match: [dict get $row reason]"
+        } else {
+            lappend cells [format %.2f [lindex [dict get $row s11] 0]] [point_text [dict get $row s11]] \
+                [format %.2f [lindex [dict get $row s21] 0]]
+        }
+        lappend lines [row $widths $cells]
+    }
+
+    # REFINED
+    lappend lines "" "refined: pattern search on Lg, Cx, Ld and Cout"
+    set widths {12 9 8 8 9 10 9 9 8 7}
+    lappend lines [row $widths {bondwire "load ohm" "Lg nH" "Ld nH" "Cx um" "Cout um" "S11 dB" "S21 dB" "mu" polls}]
+    foreach cut [dict get $result refined] {
+        set chosen [dict get $cut chosen]
+        lappend lines [row $widths [list [wire_text $cut] [text [dict get $cut load]] \
+            [format %.2f [expr {[dict get $chosen lg] * 1e9}]] [format %.2f [expr {[dict get $chosen ld] * 1e9}]] \
+            [dict get $chosen cx_side] [dict get $chosen cout_side] [format %.2f [lindex [dict get $cut s11] 0]] \
+            [format %.2f [lindex [dict get $cut s21] 0]] [format %.4f [lindex [least_of [dict get $cut stability]] 0]] \
+            [dict get $cut polls]]]
+        foreach reason [dict get $cut refusals] {
+            lappend lines "  refused: $reason"
+        }
+    }
+    if {![dict exists $result best]} {
+        return [join $lines \n]
+    }
+
     # CHOSEN VALUES
+    set best [dict get $result best]
+    set chosen [dict get $result chosen]
+    set recipe [dict get $result recipe]
+    set m1 [dict get $result ops $nominal schematic m1]
     lappend lines "" "values (recipe: LNA Design Project Report, Appendix A, Figures 1 and 7, at $nominal)"
     set widths {10 14 10 50}
     lappend lines [row $widths {value chosen recipe from}]
-    set wire "[text [dict get $inputs ls_bondwire_mm]] mm x [dict get $inputs ls_bondwires] at [text [dict get $inputs bondwire_nh_per_mm]] nH/mm"
     lappend lines [row $widths [list Ls [format "%.3f nH" [expr {[dict get $chosen ls] * 1e9}]] \
-        [format "%.3f nH" [expr {[dict get $recipe ls] * 1e9}]] "bondwire $wire"]]
+        [format "%.3f nH" [expr {[dict get $recipe ls] * 1e9}]] "bondwire [wire_text $best] at [text [dict get $inputs bondwire_nh_per_mm]] nH/mm"]]
     lappend lines [row $widths [list Lg [format "%.2f nH" [expr {[dict get $chosen lg] * 1e9}]] \
-        [format "%.2f nH" [expr {[dict get $recipe lg] * 1e9}]] "no reactance at the centre"]]
+        [format "%.2f nH" [expr {[dict get $recipe lg] * 1e9}]] "minimax"]]
     lappend lines [row $widths [list Cgs [format "%.1f fF" [expr {[dict get $m1 cgs] * 1e15}]] \
         [format "%.1f fF" [expr {[dict get $recipe cgs] * 1e15}]] "M1, [dict get $m1 fingers] x [text [dict get $inputs m1_finger_width_um]] um at VDS [format %.3f [dict get $m1 vds]] V"]]
-    lappend lines [row $widths [list "Cgs extra" none - \
-        "Cx alone sets Re(Zin)"]]
     lappend lines [row $widths [list Cx [format "%.1f fF" [expr {[dict get $chosen cx] * 1e15}]] - \
-        "Re(Zin) = [text [dict get $inputs source_ohm]] ohm, [dict get $result cx_side] um square"]]
+        "minimax, [dict get $result cx_side] um square"]]
     lappend lines [row $widths [list Cgd [format "%.1f fF" [expr {[dict get $m1 cgd] * 1e15}]] - "M1's own"]]
     lappend lines [row $widths [list Cout [format "%.1f fF" [expr {[dict get $chosen cout] * 1e15}]] - \
-        "[text [dict get $inputs load_ohm]] ohm at ld, [dict get $result cout_side] um square"]]
-    lappend lines [row $widths [list Ld [format "%.2f nH" [expr {[dict get $chosen ld] * 1e9}]] - "ld tuned at the centre"]]
+        "minimax from [text [dict get $best load]] ohm at ld, [dict get $result cout_side] um square"]]
+    lappend lines [row $widths [list Ld [format "%.2f nH" [expr {[dict get $chosen ld] * 1e9}]] - "minimax"]]
     lappend lines [row $widths [list fT [format "%.1f GHz" [expr {[dict get $result ft] / 1e9}]] \
         [format "%.1f GHz" [expr {[dict get $recipe ft] / 1e9}]] "gm / (2 pi Cgs), recipe from the table's finger"]]
     lappend lines [row $widths [list Q [format %.2f [dict get $result q]] [format %.2f [dict get $recipe q]] \
@@ -1178,17 +1697,17 @@ proc ::artery::size::report {inputs result corners delta c} {
 
     # BLACKMAN
     set blackman [dict get $result blackman]
-    lappend lines "" "Blackman at the centre: Zin = Zin_open (1 + T_short) / (1 + T_open)"
+    lappend lines "" "Blackman at the centre, $nominal, schematic view: Zin = Zin_open (1 + T_short) / (1 + T_open)"
     lappend lines "  Cgd + Cx [format %.1f [expr {([dict get $m1 cgd] + [dict get $chosen cx]) * 1e15}]] fF, impedance at d1 that gm drives [ohms [dict get $blackman z_drain]] ohm"
     lappend lines "  Zin_open [ohms [dict get $blackman zin_open]] ohm, T_open [format "%.3f %+.3fj" [real [dict get $blackman loop_open]] [imag [dict get $blackman loop_open]]], T_short [format "%.3f %+.3fj" [real [dict get $blackman loop_short]] [imag [dict get $blackman loop_short]]], Zin [ohms [dict get $blackman zin]] ohm"
 
     # INPUT IMPEDANCE
     lappend lines "" "predicted Zin at port_in (ohm)"
     set widths {8 18 18 18 18}
-    lappend lines [row $widths [list corner "$view 1.99 GHz" "$view 2.1 GHz" "$other 1.99 GHz" "$other 2.1 GHz"]]
+    lappend lines [row $widths {corner "schematic 1.99 GHz" "schematic 2.1 GHz" "layout 1.99 GHz" "layout 2.1 GHz"}]
     foreach corner $corners {
         set cells [list $corner]
-        foreach each [list $view $other] {
+        foreach each {schematic layout} {
             foreach frequency {1.99e9 2.1e9} {
                 lappend cells [ohms [dict get $result predictions $each $corner $frequency zin]]
             }
@@ -1197,19 +1716,20 @@ proc ::artery::size::report {inputs result corners delta c} {
     }
 
     # BAND CHECK
-    foreach {name each} [list cases $view other_cases $other] {
-        set binding [expr {$each eq "schematic" ? "binding" : "printed"}]
-        set title "band check of R2 ($each view, at most [text [dict get $result limits $each]] dB, $binding)"
+    foreach each {schematic layout} {
+        set title "band check of R2 ($each view, at most [text [dict get $result limits $each]] dB, binding)"
         lappend lines "" $title
         set widths {9 10 18 10 18}
         lappend lines [row $widths {frequency "S11 dB" "at" "S21 dB" "at"}]
-        foreach {edge entry} [band_worst [dict get $result $name]] {
+        foreach {edge entry} [band_worst [dict get $result cases $each]] {
             lassign [dict get $entry s11] s11 s11_corner s11_factor
             lassign [dict get $entry s21] s21 s21_corner s21_factor
             lappend lines [row $widths [list "[format %.2f [expr {$edge / 1e9}]] GHz" [format %.2f $s11] \
                 "$s11_corner, cmim [percent $s11_factor]" [format %.2f $s21] "$s21_corner, cmim [percent $s21_factor]"]]
         }
     }
+    lappend lines "" "worst S11 [format %.2f [lindex [dict get $best s11] 0]] dB at [point_text [dict get $best s11]]"
+    lappend lines "least S21 [format %.2f [lindex [dict get $best s21] 0]] dB at [point_text [dict get $best s21]]"
 
     # STABILITY
     lappend lines "" "least mu from [text [expr {$::artery::size::mu_low_hz / 1e9}]] to [text [expr {$::artery::size::mu_high_hz / 1e9}]] GHz at the searched code (binding on both views)"
@@ -1220,19 +1740,26 @@ proc ::artery::size::report {inputs result corners delta c} {
     return [join $lines \n]
 }
 
-# mu of at least 1 on both views, the step's stability constraint
+# mu above 1 on both views, the step's stability constraint
 proc ::artery::size::stability_check {stability} {
     dict for {view entry} $stability {
         lassign $entry mu frequency corner
-        if {$mu < 1.0} {
-            fail "rejected for stability: predicted mu is [format %.4f $mu] at [format %.3f [expr {$frequency / 1e9}]] GHz at $corner on the $view view, below 1"
+        if {$mu <= 1.0} {
+            fail "rejected for stability: predicted mu is [format %.4f $mu] at [format %.3f [expr {$frequency / 1e9}]] GHz at $corner on the $view view, not above 1"
         }
     }
 }
 
+# Worst S11 of the layout view against its aim, printed
+proc ::artery::size::aim_text {cases aim} {
+    lassign [worst_case $cases] s11
+    set verdict [expr {[lindex $s11 0] <= $aim ? "meets" : "misses"}]
+    return "layout view: worst S11 [format %.2f [lindex $s11 0]] dB at [point_text $s11], $verdict the aim of [text $aim] dB"
+}
+
 # COMMAND
 proc ::artery::size::run {options} {
-    variable default_delta
+    variable band_aim_db
     dict with options {}
     set kit_folder [::artery::gmid::kit_folder $kit]
     set delta [number $delta "--delta"]
@@ -1242,9 +1769,6 @@ proc ::artery::size::run {options} {
     }
     if {abs($c) > 1} {
         fail "--c [text $c] is a correlation and must lie from -1 to 1"
-    }
-    if {$view ni {schematic layout}} {
-        fail "--view must be schematic or layout, not '$view'"
     }
     ::artery::distinct_paths [list --out $out --points $points --predictions $predictions] \
         [list --inputs $inputs_path --spec $spec --parasitics $parasitics] {ARTERY SIZE}
@@ -1256,24 +1780,30 @@ proc ::artery::size::run {options} {
         set table [::artery::table::load [::artery::table::path $tables sg13_lv_nmos $corner]]
         ::artery::table::labelled $table [list device sg13_lv_nmos corner $corner kit $kit]
     }
-    set inputs [read_inputs $inputs_path $base $corners $spec $parasitics]
+    set inputs [read_inputs $inputs_path $corners $spec $parasitics]
     set board [board_parameters $spec $corners]
-    set result [design $tables $inputs $board $corners $nominal $view $delta $c]
+    set result [design $tables $inputs $board $corners $nominal $delta $c]
     set limits [band_limits $spec]
     dict set result limits $limits
     puts [report $inputs $result $corners $delta $c]
     puts ""
     flush stdout
-    # R2 binds on the schematic view. The layout view's -10 dB is printed
-    # with its verdict and does not bind while the step's cut is not the
-    # built one (signoff/pending, artery:size).
-    set band [dict create $view [dict get $result cases] [dict get $result other] [dict get $result other_cases]]
-    band_check [dict get $band schematic] schematic $limits
-    if {[catch {band_check [dict get $band layout] layout $limits} message]} {
-        puts "note: $message; printed, not binding"
+    if {![dict exists $result best]} {
+        fail "no refined cut met the S21 goal and the stability constraint; nothing is written"
     }
-    stability_check [dict get $result stability]
-    set command "bin/artery-match size --inputs $inputs_path --parasitics $parasitics --base $base --tables $tables --view $view"
+
+    # GATES
+    # R2 binds on the schematic view and the specification's S11 row on the
+    # layout view, whose aim of -12 dB is printed (review P1).
+    band_check [dict get $result cases schematic] schematic $limits
+    band_check [dict get $result cases layout] layout $limits
+    puts [aim_text [dict get $result cases layout] $band_aim_db]
+    set best [dict get $result best]
+    set reasons [refusals [lindex [dict get $best s21] 0] [dict get $result goal] [dict get $best stability]]
+    if {[llength $reasons] > 0} {
+        fail "rejected: [join $reasons {; }]"
+    }
+    set command "bin/artery-match size --inputs $inputs_path --parasitics $parasitics --tables $tables"
     set sizing [sizing_text $inputs $result $command]
     ::artery::sizing::check_text "$out (as the step would write it)" $sizing
     ::artery::write_files [list --out $out $sizing \
@@ -1297,15 +1827,13 @@ proc ::artery::size::main {arguments} {
     set definitions [list \
         {inputs.arg designs/lna/inputs.tcl "design inputs"} \
         {parasitics.arg designs/lna/parasitics.tcl "wiring and operating points that artery-match parasitics wrote"} \
-        {base.arg designs/lna/sizing.tcl "sizing that gives the values the step does not choose"} \
         {tables.arg tables "folder of the gm/ID tables"} \
         {spec.arg signoff/lna.limits.toml "specification with the corners"} \
         {kit.arg ihp-sg13g2 "kit under PDK_ROOT"} \
-        {view.arg schematic "view the match is centred on, schematic or layout"} \
-        {nominal.arg tt "corner of the design"} \
+        {nominal.arg tt "corner at which each choice is centred"} \
         [list delta.arg $default_delta "gate noise factor delta of Fmin"] \
         [list c.arg $default_c "correlation c of gate and drain noise"] \
-        {out.arg designs/lna/sizing_tool.tcl "sizing to write"} \
+        {out.arg designs/lna/sizing.tcl "sizing to write"} \
         {points.arg build/size/operating_point.csv "operating points to write"} \
         {predictions.arg build/size/predictions.csv "predicted Zin and S21 to write"}]
     lassign [::artery::options $arguments $definitions "artery-match size \[options\]"] options rest
@@ -1590,7 +2118,7 @@ proc ::artery::size::evaluate {options runs} {
         }
         lappend checked $run_view $run_corner $run_path
     }
-    set inputs [read_inputs $inputs_path $sizing $corners $spec $parasitics]
+    set inputs [read_inputs $inputs_path $corners $spec $parasitics]
     set board [board_parameters $spec $corners]
     set ops [operating_points $tables $inputs $corners]
     set chosen [chosen_of $inputs [::artery::sizing::read $sizing]]

@@ -3,13 +3,13 @@ namespace eval ::artery::sizing {
 
     # KEYS OF THE LNA SIZING
     # Each key is "name kind". A kind with kit limits is held to them, a
-    # count is whole and at least 1, and an inductance (nH) or a current
-    # (mA) is positive.
+    # count is whole and at least 1, and an inductance (nH), a capacitance
+    # (pF), a resistance (ohm) or a current (mA) is positive.
     variable keys {
         m1_length_um mos_length m1_finger_width_um mos_width m1_fingers fingers
         m3_length_um mos_length m3_finger_width_um mos_width m3_fingers fingers
         lg_nh inductance ls_nh inductance ld_nh inductance
-        cin_width_um cmim_side cin_length_um cmim_side
+        dc_block_pf capacitance dc_block_ohm resistance
         cx_width_um cmim_side cx_length_um cmim_side
         cout_width_um cmim_side cout_length_um cmim_side
         cdecap_width_um cmim_side cdecap_length_um cmim_side

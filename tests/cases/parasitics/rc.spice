@@ -2,26 +2,23 @@
 .subckt lna_core rf_in rf_out ld src vdd vss
 
 * M1, its second finger written source first
-X1 d1__m1a g1 src__m1a vss__b1 sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0
-X2 src__m1b g1 d1__m1b vss__b2 sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p
+X1 d1__m1a rf_in__g src__m1a vss__b1 sg13_lv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.13u pre_layout=0
+X2 src__m1b rf_in__g d1__m1b vss__b2 sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p
 + ps=5.38u w=5u l=0.13u pre_layout=0
 
 * M3
 X3 ld__m3a vb3 d1__m3a vss__b3 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 X4 d1__m3b vb3 ld__m3b vss__b4 sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u pre_layout=0
 
-* Cin, Cx and the cascode gate's feed
-X5 g1__cin rf_in__cin cap_cmim l=65u w=65u
-X6 g1__cx d1__cx cap_cmim l=3.625u w=3.625u
-X7 vb3__r vdd vss__b5 rppd l=20u w=0.5u b=0 postsim=1
+* Cx and the cascode gate's feed
+X5 rf_in__cx d1__cx cap_cmim l=3.625u w=3.625u
+X6 vb3__r vdd vss__b5 rppd l=20u w=0.5u b=0 postsim=1
 
-* rf_in, 0.5 ohm
-Rw1 rf_in rf_in__cin 0.5
-
-* g1, two 2 ohm in parallel, and a branch to Cx
-Rw2 g1__cin g1 2
-Rw3 g1 g1__cin 2
-Rw4 g1 g1__cx 7
+* rf_in, 0.5 ohm from the pin, two 2 ohm in parallel to the gates, and a branch to Cx
+Rw1 rf_in rf_in__pad 0.5
+Rw2 rf_in__pad rf_in__g 2
+Rw3 rf_in__g rf_in__pad 2
+Rw4 rf_in__g rf_in__cx 7
 
 * src, 1 ohm and then 2 ohm to each source
 Rw5 src src__n1 1
@@ -50,25 +47,25 @@ Rw21 vss__b3 vss__b4 1
 Rw22 vss__b4 vss__b5 1
 
 * Wiring capacitance
-Cw0 g1 vss__b1 1e-14
-Cw1 vss g1__cin 5e-15
+Cw0 rf_in__g vss__b1 1e-14
+Cw1 vss rf_in__pad 5e-15
 Cw2 rf_in vss 2e-15
-Cw3 vss__b2 rf_in__cin 3f
-Cw4 g1 src__m1a 1e-15
-Cw5 g1__cx d1__cx 2e-15
+Cw3 vss__b2 rf_in__pad 3f
+Cw4 rf_in__g src__m1a 1e-15
+Cw5 rf_in__cx d1__cx 2e-15
 Cw6 d1__m1a src__m1a 3e-15
 Cw7 src d1__m1b 1e-15
 Cw8 d1__m3a ld__m3a 6e-15
 Cw9 vb3 d1__m3b 7e-15
 Cw10 d1__x vss 8e-15
 Cw11 src__n1 vss 9e-15
-Cw12 g1 g1__cx 4e-15
+Cw12 rf_in__g rf_in__cx 4e-15
 Cw13 vdd vss 5e-15
 Cw14 ld__m3b vb3__r 1.5e-15
-Cw15 rf_in__cin g1__cin 2.5e-15
+Cw15 rf_in__pad rf_in__g 2.5e-15
 Cw16 rf_out vss__b5 3.5e-15
 Cw17 ld rf_out 4.5e-15
-C1 g1 vss 1e-12
+C1 rf_in__g vss 1e-12
 Rfloat0 net_1 0 1e15
 .ends lna_core
 .end

@@ -6,6 +6,8 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 
 `lna_core` is a cascode common-source stage with inductive degeneration. The input device M1 has its source on its own pad `src`, bonded to board ground through the degeneration bondwire Ls. Its drain d1 feeds the source of the cascode M3, whose drain is the pad `ld`, loaded by the off-chip Ld to the package supply, and feeds `rf_out` through the DC block Cout. The gate-drain capacitor Cx goes from M1's gate to d1.
 
+- M1's gate is the pad rf_in. The input DC block is on the board, 10 pF with 0.1 ohm in series, between the port and Lg, and the gate takes its bias from the mirror's filtered gate line through the rppd XRFEED.
+- No pad or ESD capacitance is modelled yet, so the benches, the layout view and the size step see rf_in without them. This is an open hazard. Both will load the match, and the core has no ESD protection of its own at M1's gate.
 - M3's gate vb3 is held to vss by its own cap_cmim and fed through an rppd from a replica stack (a pmos on the reference's gate line, a diode nmos and an rppd), so that M1's VDS follows the bias and not the supply.
 - An RC snubber from ld to vss and an rppd in series with the supply decap damp the package loops.
 - A constant-gm reference with a start-up device feeds a diode-connected mirror M2, whose three binary-weighted segments are switched by `trim[2:0]`. Its resistor is an rppd in series with a silicided poly rsil, whose larger temperature coefficient makes the current at the searched code rise 8% from the 27 C search to 85 C at ss_hot in the extracted run of `.ci/run` on commit 5dce6a5. With rppd alone the rise was 29 to 30% in our scratch runs and in the plan's replica study.
@@ -13,7 +15,7 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 
 | port | direction | description |
 | --- | --- | --- |
-| rf_in | input | RF input pad, to the gate of M1 through the input DC block |
+| rf_in | input | RF input pad and the gate of M1, DC-blocked on the board |
 | rf_out | output | RF output pad, from the drain of M3 through Cout |
 | ld | inout | drain pad of M3, for the load inductor Ld to the supply |
 | src | inout | source of M1 alone, bonded to board ground through Ls |
@@ -21,7 +23,7 @@ artery-match is a Tcl sizing tool for SG13G2 1.2 V CMOS. It drives ngspice, size
 | vss | ground | quiet ground for bias, decaps, snubber and substrate ties |
 | trim[2:0] | input | bias trim code, CMOS levels, static during RF measurement |
 
-Every size, every off-chip value and the search ceiling are in designs/lna/sizing.tcl. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from it, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the sizing, never the generated files. The built sizing is still the hand cut. The tool's own cut, designs/lna/sizing_tool.tcl, is written by the size step and is not built, for the reasons under "The size step" below.
+Every size, every off-chip value and the search ceiling are in designs/lna/sizing.tcl. The size step writes it from designs/lna/inputs.tcl, so the built block is the tool's own cut. `make netlist` types out cells/lna_core.spice and benches/sizing.sp from the sizing, and layout/lna_core.py reads the same file, so schematic, layout and benches cannot disagree. Edit the inputs, never the generated files. The hand cut that was built before is kept in tests/cases/lna/hand_cut_sizing.tcl for the comparison under "The size step".
 
 The plan names rppd as the only resistor of the core. We added the rsil because the replica study of the plan left the trim without range at tt and ss_hot, and the plan itself proposes a resistor with another temperature coefficient as the remedy. doc/design_review.rst (C2) gives the runs.
 
@@ -29,7 +31,7 @@ The plan names rppd as the only resistor of the core. We added the rsil because 
 
 On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT`, two commands do all the set-up and all the work:
 
-    make          # set-up, gm/ID tables, netlist, layout and size step, then signoff run signoff/lna.toml
+    make          # set-up, gm/ID tables, size step, netlist and layout, then signoff run signoff/lna.toml
     make test     # set-up, then the Tcl tests, closing on "N passed, N failed"
 
 Both start with the install step, `bin/setup` (`make setup` runs it alone). It holds the one list of what the project takes from Debian, each package with a probe of what we use from it, and installs with apt-get what the probes find missing. A probe decides, not dpkg, so a tool built on the machine counts as well. The step then checks the machine's own tools and the kit, which Debian does not provide. As a user other than root, or on a machine without apt-get, it prints the one command to run and fails.
@@ -71,21 +73,21 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold. The extracted column comes from the `signoff run signoff/lna.toml` inside `.ci/run` on a clean clone of commit 4b89792, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same commit, and from `--samples 30` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
+These are the worst figures over tt, ss_hot and ff_cold of the built cut, the size step's own. The extracted column comes from the `signoff run signoff/lna.toml` on the tree of this change before it was committed, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same tree, and from `op --samples 30` at tt and at ss_hot with `--at vdd=1.2` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
 
 | row | limit | extracted | where | schematic | where |
 | --- | --- | --- | --- | --- | --- |
-| s11 | at most -10 dB | -11.21 dB | ff_cold | -11.21 dB | ss_hot |
-| s21 | at least 10 dB | 11.15 dB | ss_hot | 12.69 dB | ss_hot |
-| supply_current | at most 8 mA | 5.63 mA | ss_hot at 1.2 V | 5.73 mA | ss_hot at 1.2 V |
-| supply_current_mismatch | at most 8 mA | 5.59 mA | tt, 30 samples | 5.60 mA | tt, 30 samples |
-| supply_current_hot_mismatch (own) | at most 8 mA, goal 7.2 mA | 6.06 mA | ss_hot, 30 samples | 6.01 mA | ss_hot, 30 samples |
-| stability (goal) | mu at least 1 over all eight codes | 1.00011 | ff_cold | 1.00009 | ff_cold |
-| ringdown_ld, ringdown_vss (own) | at least 60 dB | 102.6 dB | ss_hot, vss | 123.1 dB | ff_cold, ld |
-| startup_fast, startup_slow, startup_zero (own) | 0.98 to 1.02 | 0.9997 | ss_hot | 0.9998 | ss_hot |
-| saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.078 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
+| s11 | at most -10 dB | -12.50 dB | ff_cold | -11.79 dB | ss_hot |
+| s21 | at least 10 dB | 11.15 dB | ss_hot | 12.76 dB | ss_hot |
+| supply_current | at most 8 mA | 5.63 mA | ss_hot at 1.2 V | 5.74 mA | ss_hot at 1.2 V |
+| supply_current_mismatch | at most 8 mA | 5.59 mA | tt, 30 samples | 5.59 mA | tt, 30 samples |
+| supply_current_hot_mismatch (own) | at most 8 mA, goal 7.2 mA | 6.05 mA | ss_hot, 30 samples | 6.04 mA | ss_hot, 30 samples |
+| stability (goal) | mu at least 1 over all eight codes | 1.000084 | ff_cold | 0.99207 | ff_cold, code 0, 7.265 GHz |
+| ringdown_ld, ringdown_vss (own) | at least 60 dB | 119.5 dB | ss_hot, vss | 127.9 dB | ff_cold, ld |
+| startup_fast, startup_slow, startup_zero (own) | 0.98 to 1.02 | 0.9960 | ss_hot | 0.9966 | ss_hot |
+| saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.077 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
 
-The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. M1 sits at a VDS of 0.27 to 0.31 V at 1.2 V, and the supply current at the searched code rises 6.7 to 7.2% from 1.08 V to 1.2 V. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
+The stability goal binds after extraction, which is what is signed off. On the schematic the goal misses at code 0 at ff_cold (section "The step's cut"). The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
 
 ## The gm/ID tables
 
@@ -209,13 +211,24 @@ To scale a table value to N fingers we multiply ID, gm, gds, the noise current a
 
 ## The size step
 
-`artery-match size` reads the design inputs in designs/lna/inputs.tcl and the gm/ID tables, and writes a sizing of the LNA in the format of designs/lna/sizing.tcl. It follows the LNA Design Project Report (the discussion and Appendix A, Figures 1, 4 and 7).
+`artery-match size` writes designs/lna/sizing.tcl, the built sizing, from the design inputs in designs/lna/inputs.tcl, the gm/ID tables and the parasitics in designs/lna/parasitics.tcl. Its first line names the command. It follows the LNA Design Project Report (the discussion and Appendix A, Figures 1, 4 and 7) for the recipe that it prints, and chooses its own values by a minimax over both views.
 
-    make size          # designs/lna/sizing_tool.tcl from the inputs and tables/
+    make size          # designs/lna/sizing.tcl from the inputs, the parasitics and tables/
     make check-size    # its operating points against the op bench (review T3)
-    make check-zin     # its predicted Zin and S21 against a schematic sparam run of its cut
+    make check-zin     # its predicted Zin and S21 against a schematic sparam run of the built cut
 
-The inputs in designs/lna/inputs.tcl are hand-written. They give the band, the source resistance, the bondwire for Ls, the cap_cmim density, the finger factors of the schematic view, the sheet resistance of rppd at the kit's three resistor corners and the load resistance at ld. The wiring, the extracted devices and the operating points come from designs/lna/parasitics.tcl, which the parasitics step generates (below). The step chooses Ls (from the bondwire), Cx, Lg, Ld and Cout. Every other value, the widths of M1 and M3, Cin, the bias sizes and the search ceiling, comes from the base sizing given by `--base`, by default the built designs/lna/sizing.tcl, so that each value is stated once. The first line of the written sizing names the command and its inputs.
+The inputs are hand-written and state every value that the step does not choose once.
+
+| inputs | keys |
+| --- | --- |
+| band and source | `band_low_ghz`, `band_high_ghz`, `source_ohm` |
+| choices of the search | `ls_bondwire_mm` and `ls_bondwires` for Ls, `load_ohm` for the resistance at ld |
+| S21 goal | `s21_least_db` and `s21_model_error_db` |
+| model factors | cap_cmim density, the finger factors of the schematic view, rppd at the kit's three resistor corners |
+| board DC block | `dc_block_pf`, `dc_block_ohm` |
+| the rest of the block | M1, M3, the decap, the snubber, the cascode gate and its replica, the reference, the start-up, the mirror and trim, the bias feed and the search ceiling |
+
+The step chooses Ls, Lg, Ld, Cx and Cout, and copies everything else from the inputs into the sizing. Edit the inputs and run `make size`, never the sizing. A list key takes `set NAME {NUMBER ...}`. An empty or garbled list, a repeated choice, a wire count that is not whole and a negative model error are refused with the file and the line.
 
 ### Parasitics
 
@@ -226,34 +239,36 @@ The inputs in designs/lna/inputs.tcl are hand-written. They give the band, the s
 
 | part | keys | read from |
 | --- | --- | --- |
-| wiring capacitance | `wire_A_B_ff` for fourteen pairs of g1, rf_in, src, d1, ld, vb3, rf_out and vss | the sum of the extraction's Cw between the two nets |
-| wiring resistance | `wire_NET_ohm` for rf_in, g1, src, d1 and ld | the net's Rw from its pin, or its driving devices, to the devices at the other end, each end's current split evenly over its terminals |
+| wiring capacitance | `wire_A_B_ff` for twelve pairs of rf_in, src, d1, ld, vb3, rf_out and vss | the sum of the extraction's Cw between the two nets |
+| wiring resistance | `wire_NET_ohm` for rf_in, src, d1 and ld | the net's Rw from its pin, or its driving devices, to the devices at the other end, each end's current split evenly over its terminals |
 | extracted M1 | `layout_cgs_ratio`, `layout_cgd_ratio`, `layout_cdd_ratio` | one ngspice run of M1's fingers as extracted against one table finger, at tt and the layout's bias |
 | operating points | `VIEW_CORNER_m1_ma`, VGS, VDS and VSB of M1 and M3, vb3, vdd and temp | the op bench logs |
 
-The committed file was read from the extraction of the `.ci/run` of e8b765a. Ten of its wiring capacitances were typed by hand before, and agree with those values within 0.05 fF. The wiring resistances are 0.044 ohm on rf_in, 0.87 on g1, 0.22 on src, 0.31 on d1 and 0.27 on ld.
+The committed file was read from the extraction of the step's first cut on the new layout (a 200 ohm load, Lg 7.24 nH, Ld 7.63 nH, Cx 2.86 um, Cout 24.76 um), by `signoff run signoff/lna.toml` and `make parasitics` on the working tree of this change before it was committed. The step's cut from that file is the built one. With Cin on the board, rf_in holds 27.5 fF to vss, where the hand cut's extraction read 40.1 fF on g1 and 37.9 fF on rf_in, and 14.3 fF to src, where g1 read 16.9 fF. The wiring resistances are 1.86 ohm on rf_in (from its pin to M1's gates), 0.21 on src, 0.31 on d1 and 0.27 on ld.
+
+The extraction of the built cut moved no pair by more than 1.3 fF (ld to vss), no current by more than 0.01% and no voltage by more than 0.5 mV. The step, run on that second file, picked the 200 ohm load again (Lg 7.24 nH, Ld 7.65 nH, Cx 2.885 um, Cout 24.81 um, -12.06 dB predicted), because the 300 ohm choice fell out of the three that the fine search refines. So the pair of sizing and parasitics is not yet a fixed point of the loop, which the size loop of the plan is to close.
 
 ### Operating point
 
-Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench of its own view at the corner's own supply and temperature. The gm/ID table then gives VGS and the small-signal values at that current density. The earlier model took the schematic's bias at 1.2 V at every corner, which put 0.37 mA too much into M1 at ss_hot (review P5).
+Each view takes M1's current and the VDS and VSB of M1 and M3 from the op bench of its own view at the corner's own supply and temperature. The gm/ID table then gives VGS and the small-signal values at that current density. An earlier model took the schematic's bias at 1.2 V at every corner, which put 0.37 mA too much into M1 at ss_hot (review P5).
 
-The currents below are those of designs/lna/parasitics.tcl, whose op bench runs were made in the clone of the `.ci/run` of e8b765a. The last column is what inputs.tcl held before, from the op bench on the schematic at 1.2 V. That file named no run.
+The currents below are those of designs/lna/parasitics.tcl.
 
-| corner | supply | M1, schematic | M1, extracted | M1 before, schematic at 1.2 V |
-| --- | --- | --- | --- | --- |
-| tt | 1.2 V | 4.898 mA | 4.786 mA | 4.898 mA |
-| ss_hot | 1.08 V | 5.061 mA | 4.964 mA | 5.431 mA |
-| ff_cold | 1.32 V | 4.669 mA | 4.884 mA | 4.396 mA |
+| corner | supply | M1, schematic | M1, extracted |
+| --- | --- | --- | --- |
+| tt | 1.2 V | 4.899 mA | 4.789 mA |
+| ss_hot | 1.08 V | 5.063 mA | 4.967 mA |
+| ff_cold | 1.32 V | 4.670 mA | 4.888 mA |
 
-`make check-size` runs the op bench on the schematic at each corner's own supply and compares. VDS and VSB are the bench's own now, so the check holds the tables' VGS against the simulator. In `make check-size` on the tree of commit d904fbd the largest VGS error was 0.3 mV, on M3 at ss_hot.
+`make check-size` runs the op bench on the schematic at each corner's own supply and compares. VDS and VSB are the bench's own, so the check holds the tables' VGS against the simulator.
 
 ### Network model
 
-The step models the whole core in the board model as a small-signal network and solves it by nodal analysis with tcllib's math::complexnumbers. It holds Lg, Cin, M1 with Cx and the explicit capacitances, Ls, M3 with its gate capacitor and resistor, Ld, the supply line with the damped decap, the snubber, Cout with the 50 ohm load, the bias feed, and the quiet ground l_ground on which the bulks and the decaps return.
+The step models the whole core in the board model as a small-signal network and solves it by nodal analysis, with the matrix held as real and imaginary doubles. It holds the board's DC block and Lg in series from the port to rf_in, M1 with Cx and the explicit capacitances, Ls, M3 with its gate capacitor and resistor, Ld, the supply line with the damped decap, the snubber, Cout with the 50 ohm load, the bias feed, and the quiet ground l_ground on which the bulks and the decaps return.
 
 - Each transistor has gm, gmb, gds, Cgs, Cgd, Cgb and Cdb from the table. Its source junction is taken equal to its drain junction, as the table does not give it.
 - On the schematic view one instance of N fingers carries (N - 1) fringes less on Cgs and Cgd, and its junctions shrink by the shared diffusions (section "Tables and many fingers").
-- On the layout view the devices take the extracted form's ratios per um, the fourteen wiring capacitances are added at the pin side of each net, and each signal net's wiring resistance stands in series between its pin side and the devices.
+- On the layout view the devices take the extracted form's ratios per um, the twelve wiring capacitances are added at the pin side of each net, and each signal net's wiring resistance stands in series between its pin side and the devices.
 - The snubber, the decap and the bias resistors are rppd at the corner's resistor corner, typical at tt, wcs at ss_hot and bcs at ff_cold (rsh_rppd of the kit's cornerRES.lib). The rppd's temperature coefficient is left out.
 - Leaving out l_ground made Re(Zin) read 14 ohm high at 2 GHz at tt in a scratch ngspice deck of the core alone, so the model keeps it.
 
@@ -261,14 +276,61 @@ Zin is found with Blackman's formula for M1's gm, Zin = Zin_open (1 + T_short) /
 
 The model also gives all four S-parameters, from the same network with a source at each port in turn, and mu from them with the measure step's own formula. It reads mu from 0.1 to 10 GHz in 50 MHz steps and then in 5 MHz steps 50 MHz either side of the least. The bias is that of the searched code, so the model screens that code alone. A study of the model found it pessimistic at the dip near 0.8 GHz, which is safe, and found that it cannot screen code 0, where it flagged the hand cut at 0.936 and the bench read 1.0001. The sparam bench stays the judge of all eight codes.
 
-### Design
+### Search
 
-1. The output match. Cout turns the 50 ohm load into the input load resistance at ld, and Ld is found by bisection so that the admittance of the whole network at ld has no imaginary part at the centre, 1.99 GHz. Cout above 4.1 pF (R4) is an error.
-2. The input match. Ls comes from the bondwire. Cx is found by bisection so that Re(Zin) at port_in is 50 ohm at the centre, with Lg taken each time as the inductance that cancels the reactance. If Cx alone cannot reach 50 ohm, the step stops and says so. A gate-source cap_cmim would then be needed, and the netlist and layout do not draw one yet.
-3. The band check of R2. S11 and S21 are predicted from 1.8 to 2.2 GHz in 50 MHz steps at each corner with every cap_cmim at -10%, 0 and +10%, on both views. A predicted S11 above -12 dB on the schematic view is an error that names the point, the corner and the figure, and nothing is written. The layout view is held to the specification's -10 dB (review P1). Its verdict is printed and does not bind while the step's cut is not the built one, since the step does not yet design on both views.
-4. Stability. A predicted mu below 1 on either view at any corner is an error, and nothing is written (review P4).
+The rule is minimax. For each choice of bondwire and load resistance, the step looks for the Lg, Ld, Cx and Cout whose worst predicted S11 is lowest, over 1.8 to 2.2 GHz in 50 MHz steps, the three corners, every cap_cmim at -10%, 0 and +10% and both views, while the least predicted S21 over the same points stays at the goal and predicted mu stays above 1 at the searched code.
 
-`--view schematic`, the default, centres the match on the schematic view. The recipe's values (Cgs = gm / (2 pi fT), Ls = Rs / wT, Lg = 1 / (w0^2 Cgs) - Ls, Q and Fmin) are printed from the table's finger at M1's point, with gamma from the table and delta and c set by `--delta` and `--c` (defaults 4 and 0, Figure 7).
+1. Choices. Each bondwire length is taken as one wire and as two in parallel, and a choice whose Ls repeats an earlier one is dropped. Each load resistance is crossed with each bondwire.
+2. Start. Cout turns the 50 ohm load into the load resistance at ld, and Ld tunes ld out at 1.99 GHz. Cx sets Re(Zin) to 50 ohm at 1.99 GHz at tt on the schematic view, with Lg cancelling the reactance. Where Re(Zin) stays below 50 ohm even at the least Cx, the start takes the least Cx.
+3. Coarse search. A pattern search on the grid (Lg and Ld in 0.01 nH, the capacitor sides in 5 nm) moves each of the four values up and down by 64, 32, 16 and 8 steps, at most twelve moves at each size. It moves to the first point that stands better. A cut stands first by how far its least S21 falls short of the goal, and then by its worst S11. A trial is first solved at the eight points that decided the standing so far, and only a trial that stands better there is solved at all 162 points.
+4. Fine search. The three best choices go on with 4, 2 and 1 steps, each value alone and in pairs. mu is read at the end of each size, and an unstable end goes back to the last stable cut.
+5. Gates. A predicted S11 above -12 dB on the schematic view (R2) or above the specification's -10 dB on the layout view is an error that names the point, and nothing is written. The layout view's aim of -12 dB is printed with its verdict. The chosen cut must meet the S21 goal and have mu above 1 on both views, or nothing is written.
+
+The S21 goal is 11 dB plus the model's largest S21 error against the extracted sparam bench on the hand cut, 0.42 dB at ff_cold ("Model against simulation" below), so 11.42 dB. On the built cut the model reads 0.30 to 0.37 dB high, inside that margin. The search is limited by counts, so it gives the same cut on every machine with the same tables. `make size` printed one progress line for each choice and took about 6 minutes on this machine. `size evaluate` prints the same worst figures for any sizing (below).
+
+The study of step 5 found that a gate-source cap_cmim, a shunt cap_cmim at rf_in and M1 widths from 64 to 160 fingers each gained 0.07 dB or less, so the step does not offer them. M1's width is an input, because M1's current comes from the mirror ratio and the trim search.
+
+### The step's cut
+
+`make size` on the tree of this change, with the tables built there, printed this choice. The screen and the coarse search ran on all 36 choices (nine lengths of Ls from 0.4 to 2.0 nH and four loads), and the fine search on the three best.
+
+| bondwire | load | Lg | Ld | Cx | Cout | worst S11 | least S21 | mu |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 x 1.0 mm | 300 ohm | 7.03 nH | 7.86 nH | 2.21 um (7.7 fF) | 21.99 um (729 fF) | -12.18 dB | 11.42 dB | 1.0001 |
+| 1 x 1.0 mm | 200 ohm | 7.24 nH | 7.61 nH | 2.90 um | 24.845 um | -12.06 dB | 11.42 dB | 1.0001 |
+| 1 x 1.0 mm | 250 ohm | 7.29 nH | 7.95 nH | 1.545 um | 23.395 um | -11.92 dB | 11.42 dB | 1.0001 |
+
+The first row is the built cut. Its worst S11 is -12.18 dB on both views, at 1.8 GHz at ss_hot with cap_cmim +10% on the schematic view and at 2.2 GHz at ff_cold with cap_cmim -10% on the layout view, so the minimax has balanced the two. Its least S21 sits on the goal, 11.42 dB at 2.2 GHz at ss_hot on the layout view, so the goal binds. The recipe at tt gives Ls 0.345 nH, Lg 14.07 nH, Cgs 443.6 fF and Q 1.80. Its Ls is shorter than any bondwire and its Lg twice what the match needs, as review R1 found. The input's Q from the slope of X(w) is 0.68.
+
+We built and signed off the cut. The extracted columns are `signoff run signoff/lna.toml` on the tree of this change before it was committed, and the schematic columns `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree, with `op --samples 30` at tt for the mismatch row. The hand cut's columns are the `.ci/run` of 1857967 and the same `signoff sim` commands on a clean clone of 1857967. Each figure is the worst over tt, ss_hot and ff_cold, with the corner where it sits.
+
+| locked row | limit | hand cut, schematic | hand cut, extracted | step's cut, schematic | step's cut, extracted |
+| --- | --- | --- | --- | --- | --- |
+| s11 | at most -10 dB | -11.21 dB (ss_hot) | -11.21 dB (ff_cold) | -11.79 dB (ss_hot) | -12.50 dB (ff_cold) |
+| s21 | at least 10 dB | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 12.76 dB (ss_hot) | 11.15 dB (ss_hot) |
+| supply_current, and its stretch row | at most 8 mA, stretch 6 mA | 5.73 mA (ss_hot) | 5.63 mA (ss_hot) | 5.74 mA (ss_hot) | 5.63 mA (ss_hot) |
+| supply_current_mismatch | at most 8 mA | 5.60 mA (tt) | 5.59 mA (tt) | 5.59 mA (tt) | 5.59 mA (tt) |
+| nf, iip3, supply_rejection and their stretch rows, compression | | not measured | not measured | not measured | not measured |
+| stability (own goal, all eight codes) | mu at least 1 | 1.000085 (ff_cold) | 1.000109 (ff_cold) | 0.99207 (ff_cold, code 0, 7.265 GHz) | 1.000084 (ff_cold) |
+
+The step's cut meets every locked row that has a bench, after extraction and on the schematic, and passes the issue's own bar of -11.5 dB and 11 dB after extraction. The stability goal holds after extraction at all eight codes at every corner, with mu at least 1.000084. On the schematic, mu dips to 0.99207 at code 0 near 7.27 GHz at ff_cold, where the hand cut held 1.000085. The searched code there is 6, and codes 1 to 7 hold 1.0001. This is not a sign-off row, since the extracted netlist is what is signed off, but it is a miss of the schematic view and we list it here. The noise, twotone and supply benches are not written yet.
+
+### Cin on the board and the gate bar
+
+The first cut of the step could not pass R2's -12 dB on the schematic view with a stable cut, because the layout put about 80 fF on g1 and rf_in (review P6). Cin's Metal5 plate alone put 37.9 fF on rf_in and its top plate's fringe 8.9 fF on g1. Cin is now on the board as a DC block of 10 pF with 0.1 ohm in series, in front of Lg, and rf_in is M1's gate pad (review Q3). M1's gate bar was trimmed at the same time, to one row of contacts and Via1 cuts.
+
+The table gives the parts of the input that the change moved, from the extraction of the hand cut (the `.ci/run` of 1857967) and of the built cut (in designs/lna/parasitics.tcl).
+
+| part | hand cut, Cin on chip | built cut |
+| --- | --- | --- |
+| rf_in to vss | 37.9 fF (Cin's Metal5 plate) | 27.5 fF (the gate pad, M1's gate bar and the rf_in stack) |
+| g1 to vss | 40.1 fF | none, g1 is rf_in |
+| gate to src | 16.9 fF | 14.3 fF |
+| gate to d1 | 9.1 fF | 9.1 fF |
+| M1's gate bar | poly 1.0 um, two rows of contacts | poly 0.3 um, one row |
+| series R to M1's gates | 0.87 ohm from Cin's plate | 1.86 ohm from the pin |
+
+The trim took 3.7 fF to vss and 2.6 fF to src, less than the study's estimate of 0.1 dB of S11 for each quarter of the bar's 21.5 fF, because the extraction charges the bar mostly by its edges. It added 1.0 ohm in series with the gate (layout/README.md).
 
 ### Evaluate
 
@@ -276,19 +338,24 @@ The model also gives all four S-parameters, from the same network with a source 
 
 `size evaluate` prints, for any sizing, the worst predicted S11 and the least S21 over the band points, the three corners, cap_cmim at -10%, 0 and +10% and both views, with the point where each sits, and the least mu on each view. It writes nothing. The operating points and the wiring are those of the parasitics file, that is of the built sizing, so a cut with other Lg, Ld, Cx or Cout is read at the built cut's bias. Given sparam bench results, it also prints the model against each across the band, with cap_cmim at the corner's own capacitor corner (wcs at ss_hot, bcs at ff_cold), as the bench has it.
 
-Both cuts, from `size evaluate` on the tree of commit d904fbd with the tables of the `.ci/run` of e8b765a:
-
-| figure | hand cut, schematic | hand cut, layout | tool's cut, schematic | tool's cut, layout |
-| --- | --- | --- | --- | --- |
-| S11 worst | -11.55 dB (1.80 GHz, ss_hot, +10%) | -11.11 dB (2.20 GHz, ff_cold, -10%) | -12.30 dB (2.20 GHz, ff_cold, +10%) | -7.75 dB (2.20 GHz, ff_cold, +10%) |
-| S21 least | 12.81 dB (2.20 GHz, ff_cold, +10%) | 11.50 dB (2.20 GHz, ss_hot, +10%) | 10.74 dB (2.20 GHz, ff_cold, +10%) | 9.74 dB (2.20 GHz, tt, +10%) |
-| mu least | 1.0001 (0.10 GHz, ff_cold) | 1.0001 (0.10 GHz, ff_cold) | 1.0002 (0.10 GHz, ff_cold) | 1.0002 (0.10 GHz, ff_cold) |
-
-The tool's cut passes R2 on the schematic view and fails the specification on the layout view, as it did after extraction. The hand cut misses R2's -12 dB on both views and meets the specification's -10 dB.
-
 ### Model against simulation
 
-The goal for the hand cut is S21 within 0.3 dB and S11 within 0.5 dB of the extracted sparam bench on the layout view, and within 0.2 dB and 0.5 dB of the schematic bench on the schematic view. We compare the worst S11 and the least S21 over the band at each corner. The extracted runs are the `.ci/run` of e8b765a. The schematic runs are `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on the same commit. The model's figures are from `size evaluate --sizing designs/lna/sizing.tcl` with these six runs given.
+The goal for the model is S21 within 0.3 dB and S11 within 0.5 dB of the extracted sparam bench on the layout view, and within 0.2 dB and 0.5 dB of the schematic bench on the schematic view. We compare the worst S11 and the least S21 over the band at each corner, from `size evaluate --sizing designs/lna/sizing.tcl` with six sparam runs given. For the built cut, the extracted runs are those of RUN_EXTRACTED and the schematic runs are `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree.
+
+| view, corner | S11 model / sim | S11 error | S21 model / sim | S21 error |
+| --- | --- | --- | --- | --- |
+| layout, tt | -14.71 / -14.89 dB | +0.18 dB | 11.51 / 11.16 dB | +0.35 dB |
+| layout, ss_hot | -17.53 / -16.99 dB | -0.54 dB | 11.45 / 11.15 dB | +0.30 dB |
+| layout, ff_cold | -12.18 / -12.50 dB | +0.32 dB | 11.66 / 11.29 dB | +0.37 dB |
+| schematic, tt | -15.06 / -14.48 dB | -0.58 dB | 13.03 / 12.88 dB | +0.15 dB |
+| schematic, ss_hot | -12.18 / -11.79 dB | -0.39 dB | 12.89 / 12.76 dB | +0.13 dB |
+| schematic, ff_cold | -15.07 / -15.49 dB | +0.42 dB | 13.05 / 12.88 dB | +0.17 dB |
+
+The schematic view meets its S21 goal. The layout view reads S21 0.30 to 0.37 dB high, so it misses its goal by up to 0.07 dB, and stays inside the 0.42 dB that the S21 goal of the search adds. S11 misses its goal at tt on the schematic view (0.58 dB) and at ss_hot on the layout view (0.54 dB), both at points where the match is deep and a small shift moves the figure far. At the points that bind, 1.8 GHz at ss_hot on the schematic and 2.2 GHz at ff_cold on the layout view, the model reads 0.39 dB better and 0.32 dB worse than the benches. signoff/pending keeps these misses under artery:zin, with the predictions against simulation.
+
+#### The hand cut with Cin on chip
+
+The same comparison on the hand cut, before Cin moved to the board, with the extracted runs of the `.ci/run` of e8b765a and the schematic runs of the same commands on that commit:
 
 | view, corner | S11 model / sim | S11 error | S21 model / sim | S21 error |
 | --- | --- | --- | --- | --- |
@@ -315,53 +382,13 @@ We traced what is left with runs of the extracted sparam deck of that `.ci/run`,
 
 Shorting the Rw moves the bias. At tt M1's current rose 1.7% with the signal nets' Rw shorted and 4.6% with every Rw shorted, and at ff_cold the trim search then picked another code. Only the runs with the signal nets' Rw bypassed by capacitors hold the bias, so the table gives those.
 
-### The tool's cut against the hand cut
-
-| value | hand cut, built | tool's cut |
-| --- | --- | --- |
-| Ls | 1.025 nH | 1.2 nH, a 1.2 mm bondwire |
-| Lg | 7.2 nH | 8.28 nH |
-| Ld | 6.8 nH | 3.00 nH |
-| Cx | 20.3 fF, 3.625 um square | 60.9 fF, 6.32 um square |
-| Cout | 875 fF, 24.1 um square | 1599 fF, 32.6 um square |
-| load resistance at ld | 217 ohm | 100 ohm, an input |
-| M1, M3, Cin and bias | same | same |
-
-The recipe at tt gives Ls 0.345 nH, Lg 14.08 nH, Cgs 443.5 fF, Q 1.80 and Fmin 0.55 dB. Its Ls is shorter than any bondwire and its Lg is twice what the match needs, as review R1 found.
-
-Worst figures over the three corners, with the corner in brackets. The hand cut's schematic column is `signoff sim signoff/lna.toml sparam --corner C --schematic --samples 0` on bcc4abc, and its extracted column is the `.ci/run` of bcc4abc. The tool's columns come from the same commands in a clean clone of 4ef2768 with designs/lna/sizing_tool.tcl copied over designs/lna/sizing.tcl and `make netlist layout`, the extracted one without `--schematic`.
-
-| figure | hand, schematic | hand, extracted | tool, schematic | tool, extracted |
-| --- | --- | --- | --- | --- |
-| S11 worst | -11.21 dB (ss_hot) | -11.21 dB (ff_cold) | -13.49 dB (ss_hot) | -8.20 dB (ff_cold) |
-| S21 worst | 12.69 dB (ss_hot) | 11.15 dB (ss_hot) | 10.86 dB (ss_hot) | 9.38 dB (ss_hot) |
-| mu_min over eight codes | 1.0001 | 1.0001 | 1.0001 | 1.0002 |
-
-The tool's cut has the better S11 on the schematic but fails S11 and S21 after extraction, so the hand cut stays built. The extraction moves Zin at 1.99 GHz by about -13 ohm in resistance and +14 ohm in reactance. The layout view, which reproduces that shift, adds the wiring of g1 and rf_in (40 and 38 fF to vss), the extracted devices' larger Cgd and 9 fF of wiring from g1 to d1. We did not take these out one at a time. The hand cut was tuned on the band edges of both views together. It sits at 54 - j9 ohm on the schematic and 40 + j6 ohm extracted, with S11 at -11.2 dB on both. The step's rule puts the schematic at 50 + j0 and leaves the extracted core at 37 + j14 ohm.
-
-The step foresaw this. Its layout view predicted -7.62 dB of S11 and 9.79 dB of S21 at 2.2 GHz (ff_cold, cap_cmim +10%) for its own cut. In runs of the step on 4ef2768 with `--view layout` and the committed inputs it stops, because Re(Zin) is 40.0 ohm at the least Cx, and with a 1.7 mm bondwire at 49.3 ohm. With a 2.0 mm bondwire it matches, but predicts S21 of 8.55 dB on the layout view and S11 of -7.75 dB on the schematic. In our scratch sweeps of the bondwire, the load resistance and the widths of M1 and M3, no cut under the centre rule was at least as good as the hand cut on both views.
-
-### Predicted against simulated Zin and S21
-
-Zin at port_in and S21 at 1.99 GHz for the tool's cut. The simulated values are from the runs of the table above, the predicted ones from `make size` on 4ef2768. `make check-zin` repeats the tt schematic row at 1.99 and 2.2 GHz in CI, and fails beyond 5 ohm of Zin error or 1 dB of S21 error.
-
-| corner, view | Zin predicted | Zin simulated | S21 predicted | S21 simulated |
-| --- | --- | --- | --- | --- |
-| tt, schematic | 50.0 + j0.1 | 50.0 - j1.0 | 12.32 dB | 12.13 dB |
-| ss_hot, schematic | 51.5 - j3.9 | 50.8 - j2.7 | 12.46 dB | 12.03 dB |
-| ff_cold, schematic | 48.6 + j5.3 | 49.3 + j1.0 | 12.14 dB | 12.32 dB |
-| tt, layout against extracted | 36.7 + j14.3 | 36.9 + j13.8 | 11.74 dB | 11.05 dB |
-| ss_hot, layout against extracted | 37.3 + j11.9 | 37.4 + j13.1 | 11.88 dB | 10.96 dB |
-| ff_cold, layout against extracted | 36.3 + j17.4 | 36.2 + j14.3 | 11.59 dB | 11.31 dB |
-
-Zin is within 4.4 ohm everywhere. S21 is within 0.5 dB on the schematic and read up to 0.92 dB high on the layout view. These predictions are those of the model before the parasitics step, which took the schematic's bias at 1.2 V and no wiring resistance. The section "Model against simulation" above traces what the corrected model leaves.
-
 ### Limits
 
-- The base sizing is the hand cut, which the step also reads. If the tool's cut is ever built, the sizes it does not choose must move into the inputs.
-- Lg and Ld are rounded to 0.01 nH and the capacitor sides to 5 nm after the solve.
-- The parasitics file comes from one extraction and one set of op bench runs, and `make parasitics` must run again when the layout or the bias changes. Nothing in CI compares it with a fresh extraction yet.
+- The size step takes about 6 minutes here, single-threaded. It prints one line on stderr for each choice.
+- Lg and Ld move on 0.01 nH and the capacitor sides on 5 nm. The pattern search can stop in a local minimum. The three choices that go on to the fine search are those with the best coarse results, so a choice whose coarse result is near the third can drop out when the parasitics move a little, as it did on the built cut's own extraction.
+- The parasitics file comes from one extraction and one set of op bench runs, and `make parasitics` must run again when the layout or the bias changes. Nothing in CI compares it with a fresh extraction yet, and the committed pair is not a fixed point of the loop (above).
 - The model reads the built cut's bias for any cut that `size evaluate` is given.
+- No pad or ESD capacitance is modelled on rf_in (section "The design").
 
 ## Reliability
 
@@ -382,13 +409,13 @@ Every command of bin/artery-match and the layout generator refuses a bad input w
 | rppd and rsil side | resistor widths and lengths | 0.5 um | 1000 um | rppd and rsil minW, minL, maxW, maxL |
 | cap_cmim side | capacitor widths and lengths | 1.14 um | 1000 um | cmim minLW, maxLW |
 
-The limits are in tcl/artery/sizing.tcl, which the layout's Python reader also reads. `python3 layout/compare_readers.py` holds the two readers to the same verdict and message on 134 variants of the sizing.
+The limits are in tcl/artery/sizing.tcl, which the layout's Python reader also reads. `python3 layout/compare_readers.py` holds the two readers to the same verdict and message on 147 variants of the sizing.
 
-We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on a clean clone of commit d904fbd, on 8 cores, all 65 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 132 s there.
+We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on the tree of this change, on 8 cores, all 67 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 220 s there.
 
 | class | commands, refused | commands, inside | layout, refused | layout, inside |
 | --- | --- | --- | --- | --- |
-| file cut inside its last number | 13 | 0 | 2 | 0 |
+| file cut inside its last number | 14 | 0 | 2 | 0 |
 | number out of range | 6 | 0 | 1 | 0 |
 | size outside the kit | 15 | 11 | 5 | 2 |
 | current or voltage against the specification | 6 | 1 | 0 | 0 |
@@ -396,5 +423,5 @@ We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt li
 | outputs written together | 2 | 0 | 2 | 0 |
 | table of another kit, device or corner | 5 | 0 | 0 | 0 |
 | netlist from another sizing | 0 | 0 | 2 | 0 |
-| unclear messages | 13 | 0 | 0 | 0 |
+| unclear messages | 14 | 0 | 0 | 0 |
 | misses | 0 | 0 | 0 | 0 |
