@@ -59,7 +59,7 @@ readme-chart: charts
 # At M1's operating point in the op bench on the schematic at each corner's
 # own supply (VGS, VDS and VSB of designs/lna/parasitics.tcl), at a long
 # nmos in strong inversion, and at a pmos of the bias's length.
-M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5688:0.2534:0.0010 ff_cold:0.5120:0.3348:0.0009
+M1_POINTS := tt:0.5377:0.2945:0.0009 ss_hot:0.5689:0.2533:0.0010 ff_cold:0.5121:0.3348:0.0008
 
 check-tables: | setup
 	set -e; for point in $(M1_POINTS); do \

@@ -38,7 +38,7 @@ Both start with the install step, `bin/setup` (`make setup` runs it alone). It h
 
 We tried both commands on a clean clone of commit 16aabf5, after `apt-get remove gnuplot-nox` had left no gnuplot on PATH. `make test` installed gnuplot-nox and reported 405 passed, 0 failed. `make` then ran through to SIGNOFF OPEN with exit 0, in 350 s on 8 cores. That clone had no ../shared beside it, so signoff's lock check read N/A there.
 
-`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1338 s on a clean clone of commit 753687e pinned by taskset to 2 cores of this machine, and 579 s on 8 cores on 34c64b1. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` runs the same install step, the tests, each build target in turn and `signoff run`, and prints signoff/pending.
+`make netlist` and `make layout` build the two views alone, `make tables` builds the gm/ID tables and `make size` runs the size step (both below). `.ci/run` took 1885 s on a clean clone of commit c61bfb2 pinned by taskset to 2 cores of this machine, of which the size step took 356 s and `signoff run` 1212 s. The layout goes to build/gds/lna_core.gds and is never committed. `.ci/run` runs the same install step, the tests, each build target in turn and `signoff run`, and prints signoff/pending.
 
 ## Tools it needs
 
@@ -73,7 +73,7 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold of the built cut, the size step's own. The extracted column comes from the `signoff run signoff/lna.toml` on the tree of this change before it was committed, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same tree, and from `op --samples 30` at tt and at ss_hot with `--at vdd=1.2` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
+These are the worst figures over tt, ss_hot and ff_cold of the built cut, the size step's own. The extracted column comes from the `signoff run signoff/lna.toml` inside `.ci/run` on a clean clone of commit c61bfb2, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same tree, and from `op --samples 30` at tt and at ss_hot with `--at vdd=1.2` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
 
 | row | limit | extracted | where | schematic | where |
 | --- | --- | --- | --- | --- | --- |
@@ -244,7 +244,7 @@ The step chooses Ls, Lg, Ld, Cx and Cout, and copies everything else from the in
 | extracted M1 | `layout_cgs_ratio`, `layout_cgd_ratio`, `layout_cdd_ratio` | one ngspice run of M1's fingers as extracted against one table finger, at tt and the layout's bias |
 | operating points | `VIEW_CORNER_m1_ma`, VGS, VDS and VSB of M1 and M3, vb3, vdd and temp | the op bench logs |
 
-The committed file was read from the extraction of the step's first cut on the new layout (a 200 ohm load, Lg 7.24 nH, Ld 7.63 nH, Cx 2.86 um, Cout 24.76 um), by `signoff run signoff/lna.toml` and `make parasitics` on the working tree of this change before it was committed. The step's cut from that file is the built one. With Cin on the board, rf_in holds 27.5 fF to vss, where the hand cut's extraction read 40.1 fF on g1 and 37.9 fF on rf_in, and 14.3 fF to src, where g1 read 16.9 fF. The wiring resistances are 1.86 ohm on rf_in (from its pin to M1's gates), 0.21 on src, 0.31 on d1 and 0.27 on ld.
+The committed file was read from the extraction of the step's first cut on the new layout (a 200 ohm load, Lg 7.24 nH, Ld 7.63 nH, Cx 2.86 um, Cout 24.76 um), by `signoff run signoff/lna.toml` and `make parasitics` on the working tree of commit c61bfb2 before it was committed. The step's cut from that file is the built one. With Cin on the board, rf_in holds 27.5 fF to vss, where the hand cut's extraction read 40.1 fF on g1 and 37.9 fF on rf_in, and 14.3 fF to src, where g1 read 16.9 fF. The wiring resistances are 1.86 ohm on rf_in (from its pin to M1's gates), 0.21 on src, 0.31 on d1 and 0.27 on ld.
 
 The extraction of the built cut moved no pair by more than 1.3 fF (ld to vss), no current by more than 0.01% and no voltage by more than 0.5 mV. The step, run on that second file, picked the 200 ohm load again (Lg 7.24 nH, Ld 7.65 nH, Cx 2.885 um, Cout 24.81 um, -12.06 dB predicted), because the 300 ohm choice fell out of the three that the fine search refines. So the pair of sizing and parasitics is not yet a fixed point of the loop, which the size loop of the plan is to close.
 
@@ -286,13 +286,13 @@ The rule is minimax. For each choice of bondwire and load resistance, the step l
 4. Fine search. The three best choices go on with 4, 2 and 1 steps, each value alone and in pairs. mu is read at the end of each size, and an unstable end goes back to the last stable cut.
 5. Gates. A predicted S11 above -12 dB on the schematic view (R2) or above the specification's -10 dB on the layout view is an error that names the point, and nothing is written. The layout view's aim of -12 dB is printed with its verdict. The chosen cut must meet the S21 goal and have mu above 1 on both views, or nothing is written.
 
-The S21 goal is 11 dB plus the model's largest S21 error against the extracted sparam bench on the hand cut, 0.42 dB at ff_cold ("Model against simulation" below), so 11.42 dB. On the built cut the model reads 0.30 to 0.37 dB high, inside that margin. The search is limited by counts, so it gives the same cut on every machine with the same tables. `make size` printed one progress line for each choice and took about 6 minutes on this machine. `size evaluate` prints the same worst figures for any sizing (below).
+The S21 goal is 11 dB plus the model's largest S21 error against the extracted sparam bench on the hand cut, 0.42 dB at ff_cold ("Model against simulation" below), so 11.42 dB. On the built cut the model reads 0.30 to 0.37 dB high, inside that margin. The search is limited by counts, so it gives the same cut on every machine with the same tables. `make size` prints one progress line for each choice and took 356 s in the `.ci/run` of c61bfb2. `size evaluate` prints the same worst figures for any sizing (below).
 
 The study of step 5 found that a gate-source cap_cmim, a shunt cap_cmim at rf_in and M1 widths from 64 to 160 fingers each gained 0.07 dB or less, so the step does not offer them. M1's width is an input, because M1's current comes from the mirror ratio and the trim search.
 
 ### The step's cut
 
-`make size` on the tree of this change, with the tables built there, printed this choice. The screen and the coarse search ran on all 36 choices (nine lengths of Ls from 0.4 to 2.0 nH and four loads), and the fine search on the three best.
+`make size` on the tree of commit c61bfb2, with the tables built there, printed this choice, and the size stage of its `.ci/run` wrote the same sizing in 356 s on 2 cores. The screen and the coarse search ran on all 36 choices (nine lengths of Ls from 0.4 to 2.0 nH and four loads), and the fine search on the three best.
 
 | bondwire | load | Lg | Ld | Cx | Cout | worst S11 | least S21 | mu |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -302,7 +302,7 @@ The study of step 5 found that a gate-source cap_cmim, a shunt cap_cmim at rf_in
 
 The first row is the built cut. Its worst S11 is -12.18 dB on both views, at 1.8 GHz at ss_hot with cap_cmim +10% on the schematic view and at 2.2 GHz at ff_cold with cap_cmim -10% on the layout view, so the minimax has balanced the two. Its least S21 sits on the goal, 11.42 dB at 2.2 GHz at ss_hot on the layout view, so the goal binds. The recipe at tt gives Ls 0.345 nH, Lg 14.07 nH, Cgs 443.6 fF and Q 1.80. Its Ls is shorter than any bondwire and its Lg twice what the match needs, as review R1 found. The input's Q from the slope of X(w) is 0.68.
 
-We built and signed off the cut. The extracted columns are `signoff run signoff/lna.toml` on the tree of this change before it was committed, and the schematic columns `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree, with `op --samples 30` at tt for the mismatch row. The hand cut's columns are the `.ci/run` of 1857967 and the same `signoff sim` commands on a clean clone of 1857967. Each figure is the worst over tt, ss_hot and ff_cold, with the corner where it sits.
+We built and signed off the cut. The extracted columns are `signoff run signoff/lna.toml` in the `.ci/run` of c61bfb2, and the schematic columns `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree, with `op --samples 30` at tt for the mismatch row. The hand cut's columns are the `.ci/run` of 1857967 and the same `signoff sim` commands on a clean clone of 1857967. Each figure is the worst over tt, ss_hot and ff_cold, with the corner where it sits.
 
 | locked row | limit | hand cut, schematic | hand cut, extracted | step's cut, schematic | step's cut, extracted |
 | --- | --- | --- | --- | --- | --- |
@@ -340,7 +340,7 @@ The trim took 3.7 fF to vss and 2.6 fF to src, less than the study's estimate of
 
 ### Model against simulation
 
-The goal for the model is S21 within 0.3 dB and S11 within 0.5 dB of the extracted sparam bench on the layout view, and within 0.2 dB and 0.5 dB of the schematic bench on the schematic view. We compare the worst S11 and the least S21 over the band at each corner, from `size evaluate --sizing designs/lna/sizing.tcl` with six sparam runs given. For the built cut, the extracted runs are those of RUN_EXTRACTED and the schematic runs are `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree.
+The goal for the model is S21 within 0.3 dB and S11 within 0.5 dB of the extracted sparam bench on the layout view, and within 0.2 dB and 0.5 dB of the schematic bench on the schematic view. We compare the worst S11 and the least S21 over the band at each corner, from `size evaluate --sizing designs/lna/sizing.tcl` with six sparam runs given. For the built cut, the extracted runs are those of `signoff run signoff/lna.toml` on the tree of c61bfb2, which its `.ci/run` repeated with the same S11 and S21, and the schematic runs are `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree.
 
 | view, corner | S11 model / sim | S11 error | S21 model / sim | S21 error |
 | --- | --- | --- | --- | --- |
@@ -384,7 +384,7 @@ Shorting the Rw moves the bias. At tt M1's current rose 1.7% with the signal net
 
 ### Limits
 
-- The size step takes about 6 minutes here, single-threaded. It prints one line on stderr for each choice.
+- The size step takes about 6 minutes here, single-threaded (356 s in the `.ci/run` of c61bfb2). It prints one line on stderr for each choice.
 - Lg and Ld move on 0.01 nH and the capacitor sides on 5 nm. The pattern search can stop in a local minimum. The three choices that go on to the fine search are those with the best coarse results, so a choice whose coarse result is near the third can drop out when the parasitics move a little, as it did on the built cut's own extraction.
 - The parasitics file comes from one extraction and one set of op bench runs, and `make parasitics` must run again when the layout or the bias changes. Nothing in CI compares it with a fresh extraction yet, and the committed pair is not a fixed point of the loop (above).
 - The model reads the built cut's bias for any cut that `size evaluate` is given.
@@ -411,7 +411,7 @@ Every command of bin/artery-match and the layout generator refuses a bad input w
 
 The limits are in tcl/artery/sizing.tcl, which the layout's Python reader also reads. `python3 layout/compare_readers.py` holds the two readers to the same verdict and message on 147 variants of the sizing.
 
-We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on the tree of this change, on 8 cores, all 67 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 220 s there.
+We keep the bad inputs of issue 14 as cases. tests/cases/bad_inputs/cases.txt lists the cases of the commands, which tests/bad_inputs.test runs as a user would. The layout's cases are in tests/layout.test. Where a refusal case has an earlier output, it checks that the output is unchanged, and the commands' cases also check that no temporary file is left. The inside cases sit on a bound and must pass. The tests run as root here, which writes into a read-only folder, so the commands' cases of outputs written together put a file where the output folder should be, and the layout's case runs as the user nobody. In `make test` on the tree of commit c61bfb2, on 8 cores, all 67 refusal and 12 inside cases of the commands and all 13 refusal and 2 inside cases of the layout passed. The whole suite took 220 s there.
 
 | class | commands, refused | commands, inside | layout, refused | layout, inside |
 | --- | --- | --- | --- | --- |

@@ -126,7 +126,7 @@ We check the layout with signoff:
     signoff run signoff/lna.toml --only drc,lvs,pex
     signoff extract signoff/lna.toml lna_core
 
-On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 554.1 fF in 381 capacitors and 4487 resistors of wiring, in the `signoff run signoff/lna.toml` of the tree that was committed as the step's first built cut. In our runs signoff took 7 to 8 s for DRC, 2 s for LVS and 9 to 11 s for extraction. LVS compares XRSIL as an rsil of its w and l. A layout drawn with an l of 90 um against the netlist's 100 um fails LVS and names XRSIL with both sizes.
+On the committed sizing, DRC, LVS (33 devices and 9 ports) and extraction pass, and the extraction holds 554.1 fF in 381 capacitors and 4487 resistors of wiring, in the `signoff run signoff/lna.toml` of the `.ci/run` of commit c61bfb2. In our runs signoff took 7 to 8 s for DRC, 2 s for LVS and 9 to 11 s for extraction. LVS compares XRSIL as an rsil of its w and l. A layout drawn with an l of 90 um against the netlist's 100 um fails LVS and names XRSIL with both sizes.
 
 `python3 layout/dc_check.py` then simulates the operating point of `cells/lna_core.spice` and of `build/extracted/lna_core.spice` at tt and 1.2 V, and prints both side by side. The deck drives vdd with an ideal 1.2 V, holds vss and the trim pins at 0 V, loads rf_out with 50 ohm, feeds ld from vdd through 1 ohm and grounds src through 0.24 ohm. rf_in is M1's gate and gets no DC path, since its DC block is on the board. `--extracted` takes the netlist of a signoff run instead. Node voltages are those of the piece of each net that the extracted netlist names.
 
