@@ -87,7 +87,7 @@ These are the worst figures over tt, ss_hot and ff_cold of the built cut, the si
 | startup_fast, startup_slow, startup_zero (own) | 0.98 to 1.02 | 0.9960 | ss_hot | 0.9966 | ss_hot |
 | saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.077 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
 
-The stability goal binds after extraction, which is what is signed off. On the schematic the goal misses at code 0 at ff_cold (section "The step's cut"). The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
+The stability goal is judged after extraction, which is what is signed off. On the schematic the goal misses at code 0 at ff_cold (section "The step's cut"). The searched codes are 3, 1 and 5 at tt, ss_hot and ff_cold after extraction (3, 1 and 6 on the schematic), so the trim keeps a code above and below at every corner. The noise, twotone and supply benches are not written yet, so nf, iip3 and supply_rejection are open.
 
 ## The gm/ID tables
 
@@ -313,7 +313,7 @@ We built and signed off the cut. The extracted columns are `signoff run signoff/
 | nf, iip3, supply_rejection and their stretch rows, compression | | not measured | not measured | not measured | not measured |
 | stability (own goal, all eight codes) | mu at least 1 | 1.000085 (ff_cold) | 1.000109 (ff_cold) | 0.99207 (ff_cold, code 0, 7.265 GHz) | 1.000084 (ff_cold) |
 
-The step's cut meets every locked row that has a bench, after extraction and on the schematic, and passes the issue's own bar of -11.5 dB and 11 dB after extraction. The stability goal holds after extraction at all eight codes at every corner, with mu at least 1.000084. On the schematic, mu dips to 0.99207 at code 0 near 7.27 GHz at ff_cold, where the hand cut held 1.000085. The searched code there is 6, and codes 1 to 7 hold 1.0001. This is not a sign-off row, since the extracted netlist is what is signed off, but it is a miss of the schematic view and we list it here. The noise, twotone and supply benches are not written yet.
+The step's cut meets every locked row that has a bench, after extraction and on the schematic, and meets the bars that we set the step's cut after extraction, S11 at most -11.5 dB and S21 at least 11 dB. The stability goal holds after extraction at all eight codes at every corner, with mu at least 1.000084. On the schematic, mu dips to 0.99207 at code 0 near 7.27 GHz at ff_cold, where the hand cut held 1.000085. The searched code there is 6, and codes 1 to 7 hold 1.000067. This is not a sign-off row, since the extracted netlist is what is signed off, but it is a miss of the schematic view and we list it here. The noise, twotone and supply benches are not written yet.
 
 ### Cin on the board and the gate bar
 
