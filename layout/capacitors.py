@@ -32,6 +32,13 @@ def put(drawing, layout, values, name, key, x, y):
     """Capacitor NAME of the sizing keys KEY_width_um and KEY_length_um, with its plate's lower left corner at (x, y)."""
     cap = placed(capacitor(layout, values[f"{key}_width_um"], values[f"{key}_length_um"]), x, y)
     drawing.place(cap["cell"], cap["move"])
+    # Under a side of 2.5 um the kit's cmim draws its TopMetal1 1.26 um square,
+    # below TM1.a's 1.64 um, so any wire on it fails. A patch of PAD covers it.
+    top = cap["top"]
+    if min(top.width(), top.height()) < PAD["TopMetal1"]:
+        half, centre = PAD["TopMetal1"] // 2, top.center()
+        cap["top"] = pya.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+        drawing.box("TopMetal1", cap["top"].left, cap["top"].bottom, cap["top"].right, cap["top"].top)
     DRAWN.add(name)
     return cap
 
@@ -62,16 +69,8 @@ def input_side(layout, row, pair, values):
     row.stack(stack_box, "Metal2", "TopMetal1")
     row.box("TopMetal1", stack_box.right - 500, stack_box.bottom, pair["m1_gate"].right, stack_box.top)
     right = min(stack_box.right, cx["top"].right)
-    left = max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left)
+    left = min(max(min(stack_box.left, right - PAD["TopMetal1"]), cx["top"].left), right - PAD["TopMetal1"])
     row.box("TopMetal1", left, stack_box.top - 500, right, cx["top"].bottom + 500)
-    # On a CX under about 2.5 um the PCell's top plate is narrower than TM1.a's
-    # 1.64 um, so a TopMetal1 patch of that width covers it and the strap.
-    top = cx["top"]
-    if min(top.width(), top.height(), right - left) < PAD["TopMetal1"]:
-        half = PAD["TopMetal1"] // 2
-        centre = top.center()
-        row.box("TopMetal1", min(centre.x - half, left), min(centre.y - half, stack_box.top - 500),
-                max(centre.x + half, right), max(centre.y + half, top.top))
     stack_x, centre = stack_box.center().x, feed_top.center()
     row.box("Via1", centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
     row.box("Metal2", stack_x - 300, centre.y - 250, stack_x + 300, stack_box.bottom + 500)

@@ -1005,10 +1005,7 @@ proc ::artery::size::band_cases {inputs board corners ops chosen view} {
     foreach edge [band_frequencies $inputs] {
         foreach corner $corners {
             foreach factor [list [expr {1.0 - $cap_tolerance}] 1.0 [expr {1.0 + $cap_tolerance}]] {
-                set response [response $edge [parts $inputs $board $corner [dict get $ops $corner] $chosen $view $factor]]
-                set where "at [format %.3f [expr {$edge / 1e9}]] GHz, $corner"
-                lappend cases [list $edge $corner $factor [::artery::measure::decibel [dict get $response s11] "S11 $where"] \
-                    [::artery::measure::decibel [dict get $response s21] "S21 $where"] $view]
+                lappend cases [case_at $inputs $board $ops $chosen [list $edge $corner $factor $view]]
             }
         }
     }
@@ -1208,13 +1205,7 @@ proc ::artery::size::better {one other} {
 
 # The best of a list of candidates, each a dict with its standing
 proc ::artery::size::pick {candidates} {
-    set best {}
-    foreach candidate $candidates {
-        if {$best eq "" || [better [dict get $candidate standing] [dict get $best standing]]} {
-            set best $candidate
-        }
-    }
-    return $best
+    return [lindex [rank $candidates] 0]
 }
 
 # The reasons that a cut is refused: least S21 below the goal, or least mu
@@ -1738,16 +1729,6 @@ proc ::artery::size::report {inputs result corners delta c} {
         lappend lines [format "  %-10s mu %.4f at %.3f GHz, %s" $each $mu [expr {$frequency / 1e9}] $corner]
     }
     return [join $lines \n]
-}
-
-# mu above 1 on both views, the step's stability constraint
-proc ::artery::size::stability_check {stability} {
-    dict for {view entry} $stability {
-        lassign $entry mu frequency corner
-        if {$mu <= 1.0} {
-            fail "rejected for stability: predicted mu is [format %.4f $mu] at [format %.3f [expr {$frequency / 1e9}]] GHz at $corner on the $view view, not above 1"
-        }
-    }
 }
 
 # Worst S11 of the layout view against its aim, printed

@@ -27,7 +27,7 @@ The block is 214.9 x 124.3 um on the committed sizing and has two rows. The uppe
 - Each gate bar (poly, Metal1 and Metal2) runs under its fingers, on the source side, and ends in a gate stack of Metal1 to TopMetal1 inside the ring, 4 um wide with full cut arrays. M1's stack stands left of M1, under d1. M3's stands right of M3, between d1 and ld. Both gates leave the ring on TopMetal1, so neither takes a narrow wire or a single cut.
 - M1's gate bar is rf_in and as narrow as the kit allows, with one row of contacts and one of Via1 cuts (below). Its joint to the gate stack lies outside the fingers and keeps 0.9 um of Metal1 and Metal2. M3's bar is vb3, which CCASCODE holds at AC ground, and keeps two rows of each.
 - M1's gate stack joins the rf_in stack outside the ring on TopMetal1. The rf_in stack runs from Metal2 to TopMetal1 and carries the rf_in port, where the pad's wire arrives on TopMetal1 from the left. CX's top plate joins it on TopMetal1, and XRFEED's rf_in end joins it on Metal2. CX's bottom plate joins d1 on Metal5.
-- The kit's cmim draws a top plate narrower than TM1.a's 1.64 um when its side is under about 2.5 um, and the strap merged with it then fails TM1.a. On such a CX a patch of TopMetal1 1.7 um square covers the top plate and the strap. The committed CX is 2.21 um.
+- Under a side of 2.5 um the kit's cmim draws its TopMetal1 1.26 um square, below TM1.a's 1.64 um, and any wire merged with it then fails TM1.a. Every capacitor that small gets a patch of TopMetal1 1.7 um square over its top plate, and CX's strap is at least 1.7 um wide. The committed CX is 2.21 um. A probe of the committed sizing with CSNUBBER at 2.0 um passed DRC and LVS with the patch and failed TM1.a without it, in `signoff run signoff/lna.toml --only drc,lvs` on a copy of the tree.
 - From M3's gate stack, TopMetal1 crosses the ring's right side, runs down the lane between the ring and the capacitor column, and enters CCASCODE's top plate at its upper left corner. The lane is 5.5 um, so that this strap keeps 1.7 um of TopMetal1 space from the ring's vss TopMetal1 on one side and from the plates of COUT, CSNUBBER and CCASCODE on the other.
 - ld runs on Metal5 from M3's drain bus into COUT's bottom plate. XRSNUBBER stands under the plate, right of CSNUBBER, with its ld pad raised to Metal5 and its other pad raised to CSNUBBER's top plate on TopMetal1.
 - CCASCODE lies under CSNUBBER, and their bottom plates join in Metal5 on vss. XRCASCODE stands right of CCASCODE, its vb3 pad on the top plate and its replica pad on Metal4 from the bias rows.
