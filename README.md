@@ -73,7 +73,7 @@ All benches instantiate the core in one board and package model, benches/board.s
 
 ## Results
 
-These are the worst figures over tt, ss_hot and ff_cold of the built cut, the size step's own. The extracted column comes from the `signoff run signoff/lna.toml` inside `.ci/run` on a clean clone of commit c61bfb2, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same tree, and from `op --samples 30` at tt and at ss_hot with `--at vdd=1.2` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
+These are the worst figures over tt, ss_hot and ff_cold of the built cut, the size step's own. The extracted column comes from the `signoff run signoff/lna.toml` inside `.ci/run` on a clean clone of commit 841e227, on the core with RC parasitics, as written to build/signoff/lna/spec/table.md. The schematic column comes from `signoff sim signoff/lna.toml op sparam ringdown startup saturation --corner C --schematic --samples 0` on the same tree, and from `op --samples 30` at tt and at ss_hot with `--at vdd=1.2` for the two mismatch rows. The layout is in doc/lna_core.png. signoff/pending lists what is still open.
 
 | row | limit | extracted | where | schematic | where |
 | --- | --- | --- | --- | --- | --- |
@@ -83,7 +83,7 @@ These are the worst figures over tt, ss_hot and ff_cold of the built cut, the si
 | supply_current_mismatch | at most 8 mA | 5.59 mA | tt, 30 samples | 5.59 mA | tt, 30 samples |
 | supply_current_hot_mismatch (own) | at most 8 mA, goal 7.2 mA | 6.05 mA | ss_hot, 30 samples | 6.04 mA | ss_hot, 30 samples |
 | stability (goal) | mu at least 1 over all eight codes | 1.000084 | ff_cold | 0.99207 | ff_cold, code 0, 7.265 GHz |
-| ringdown_ld, ringdown_vss (own) | at least 60 dB | 119.5 dB | ss_hot, vss | 127.9 dB | ff_cold, ld |
+| ringdown_ld, ringdown_vss (own) | at least 60 dB | 119.4 dB | ss_hot, vss | 127.9 dB | ff_cold, ld |
 | startup_fast, startup_slow, startup_zero (own) | 0.98 to 1.02 | 0.9960 | ss_hot | 0.9966 | ss_hot |
 | saturation_m1, saturation_m3 (goals) | at least 0.05 V | 0.077 V | ss_hot, M1 | 0.078 V | ss_hot, M1 |
 
@@ -246,7 +246,7 @@ The step chooses Ls, Lg, Ld, Cx and Cout, and copies everything else from the in
 
 The committed file was read from the extraction of the step's first cut on the new layout (a 200 ohm load, Lg 7.24 nH, Ld 7.63 nH, Cx 2.86 um, Cout 24.76 um), by `signoff run signoff/lna.toml` and `make parasitics` on the working tree of commit c61bfb2 before it was committed. The step's cut from that file is the built one. With Cin on the board, rf_in holds 27.5 fF to vss, where the hand cut's extraction read 40.1 fF on g1 and 37.9 fF on rf_in, and 14.3 fF to src, where g1 read 16.9 fF. The wiring resistances are 1.86 ohm on rf_in (from its pin to M1's gates), 0.21 on src, 0.31 on d1 and 0.27 on ld.
 
-The extraction of the built cut moved no pair by more than 1.3 fF (ld to vss), no current by more than 0.01% and no voltage by more than 0.5 mV. The step, run on that second file, picked the 200 ohm load again (Lg 7.24 nH, Ld 7.65 nH, Cx 2.885 um, Cout 24.81 um, -12.06 dB predicted), because the 300 ohm choice fell out of the three that the fine search refines. So the pair of sizing and parasitics is not yet a fixed point of the loop, which the size loop of the plan is to close.
+We then ran `signoff run signoff/lna.toml` and `make parasitics` on the built cut in the same working tree. That extraction moved no pair by more than 1.3 fF (ld to vss), no current by more than 0.01% and no voltage by more than 0.5 mV. `make size` on that second file picked the 200 ohm load again (Lg 7.24 nH, Ld 7.65 nH, Cx 2.885 um, Cout 24.81 um, -12.06 dB predicted), because the 300 ohm choice fell out of the three that the fine search refines. So the pair of sizing and parasitics is not yet a fixed point of the loop, which the size loop of the plan is to close.
 
 ### Operating point
 
@@ -302,7 +302,7 @@ The study of step 5 found that a gate-source cap_cmim, a shunt cap_cmim at rf_in
 
 The first row is the built cut. Its worst S11 is -12.18 dB on both views, at 1.8 GHz at ss_hot with cap_cmim +10% on the schematic view and at 2.2 GHz at ff_cold with cap_cmim -10% on the layout view, so the minimax has balanced the two. Its least S21 sits on the goal, 11.42 dB at 2.2 GHz at ss_hot on the layout view, so the goal binds. The recipe at tt gives Ls 0.345 nH, Lg 14.07 nH, Cgs 443.6 fF and Q 1.80. Its Ls is shorter than any bondwire and its Lg twice what the match needs, as review R1 found. The input's Q from the slope of X(w) is 0.68.
 
-We built and signed off the cut. The extracted columns are `signoff run signoff/lna.toml` in the `.ci/run` of c61bfb2, and the schematic columns `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree, with `op --samples 30` at tt for the mismatch row. The hand cut's columns are the `.ci/run` of 1857967 and the same `signoff sim` commands on a clean clone of 1857967. Each figure is the worst over tt, ss_hot and ff_cold, with the corner where it sits.
+We built and signed off the cut. The extracted columns are `signoff run signoff/lna.toml` in the `.ci/run` of c61bfb2, whose figures here the `.ci/run` of 841e227 read again after the small-capacitor patch of the layout, and the schematic columns `signoff sim signoff/lna.toml op sparam --corner C --schematic --samples 0` on the same tree, with `op --samples 30` at tt for the mismatch row. The hand cut's columns are the `.ci/run` of 1857967 and the same `signoff sim` commands on a clean clone of 1857967. Each figure is the worst over tt, ss_hot and ff_cold, with the corner where it sits.
 
 | locked row | limit | hand cut, schematic | hand cut, extracted | step's cut, schematic | step's cut, extracted |
 | --- | --- | --- | --- | --- | --- |
@@ -317,7 +317,7 @@ The step's cut meets every locked row that has a bench, after extraction and on 
 
 ### Cin on the board and the gate bar
 
-The first cut of the step could not pass R2's -12 dB on the schematic view with a stable cut, because the layout put about 80 fF on g1 and rf_in (review P6). Cin's Metal5 plate alone put 37.9 fF on rf_in and its top plate's fringe 8.9 fF on g1. Cin is now on the board as a DC block of 10 pF with 0.1 ohm in series, in front of Lg, and rf_in is M1's gate pad (review Q3). M1's gate bar was trimmed at the same time, to one row of contacts and Via1 cuts.
+The first cut of the step could not pass R2's -12 dB on the schematic view with a stable cut, because the layout put about 80 fF on g1 and rf_in (review P6). In the study of step 5 (review P6 and Q3), Cin's Metal5 plate alone put 37.9 fF on rf_in and its top plate's fringe 8.9 fF on g1. Cin is now on the board as a DC block of 10 pF with 0.1 ohm in series, in front of Lg, and rf_in is M1's gate pad (review Q3). M1's gate bar was trimmed at the same time, to one row of contacts and Via1 cuts.
 
 The table gives the parts of the input that the change moved, from the extraction of the hand cut (the `.ci/run` of 1857967) and of the built cut (in designs/lna/parasitics.tcl).
 
@@ -351,7 +351,7 @@ The goal for the model is S21 within 0.3 dB and S11 within 0.5 dB of the extract
 | schematic, ss_hot | -12.18 / -11.79 dB | -0.39 dB | 12.89 / 12.76 dB | +0.13 dB |
 | schematic, ff_cold | -15.07 / -15.49 dB | +0.42 dB | 13.05 / 12.88 dB | +0.17 dB |
 
-The schematic view meets its S21 goal. The layout view reads S21 0.30 to 0.37 dB high, so it misses its goal by up to 0.07 dB, and stays inside the 0.42 dB that the S21 goal of the search adds. S11 misses its goal at tt on the schematic view (0.58 dB) and at ss_hot on the layout view (0.54 dB), both at points where the match is deep and a small shift moves the figure far. At the points that bind, 1.8 GHz at ss_hot on the schematic and 2.2 GHz at ff_cold on the layout view, the model reads 0.39 dB better and 0.32 dB worse than the benches. signoff/pending keeps these misses under artery:zin, with the predictions against simulation.
+The schematic view meets its S21 goal. The layout view reads S21 0.30 to 0.37 dB high, so it misses its goal by up to 0.07 dB, and stays inside the 0.42 dB that the S21 goal of the search adds. S11 misses its goal at tt on the schematic view (0.58 dB) and at ss_hot on the layout view (0.54 dB), both at points where the match is deep and a small shift moves the figure far. At the points that bind, 1.8 GHz at ss_hot on the schematic and 2.2 GHz at ff_cold on the layout view, the model reads 0.39 dB better and 0.32 dB worse than the benches. signoff/pending keeps these misses under artery:size.
 
 #### The hand cut with Cin on chip
 
