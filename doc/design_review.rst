@@ -98,8 +98,8 @@ Findings of the first review
      - medium
      - The fault's build is ``make netlist layout``. M2 and the trim segments
        have sizes of their own.
-     - the half_width fault against spec:s11 (now). The NF entry comes with
-       the noise bench (later).
+     - the half_width fault against spec:s11 (now). The half-width device stays
+       under the NF limit, so its NF entry will be a listed miss (later).
 
 Findings of the second review
 -----------------------------
